@@ -1,0 +1,26 @@
+* coab dip: supply sag to {depth} for 10 ms, back to 3.3 V in 1 us
+.include spice/coab.spice
+.include bench/pins.spice
+.param depth=0.4
+.param tdip=1.2m
+.param tback={tdip+10m}
+.param tend={tback+1m}
+
+Vsup sup 0 pwl(0 0 1u {vdd} {tdip} {vdd} {tdip+1u} {depth} {tback} {depth} {tback+1u} {vdd})
+Rsup sup vdd 10
+Ren vdd en 10k
+Rpd pd 0 10k
+Vs100 s100 0 0.8
+Vs200 s200 0 0.8
+Rs100 s100 ibn100 100
+Rs200 s200 ibn200 100
+
+Xdut vdd 0 en pd trim0 trim1 trim2 trim3 trim4 trim5 vref ibn100 ibn200 coab
+.tran 1u {tend} 0 20u
+
+.control
+save v(vref) v(vdd)
+run
+wrdata dip.dat v(vref) v(vdd)
+.endc
+.end

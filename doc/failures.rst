@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Runs are schematic simulations in ngspice 45 with the kit's models.
+
+Reference off by 4 mV in a temperature sweep
+--------------------------------------------
+
+A ``dc temp`` sweep of the core with an ideal amplifier put VREF 4 mV away from separate runs at the same temperatures. The OSDI models of the kit take their temperature when the circuit is set up, so a temperature sweep inside one analysis is wrong. Every temperature is now a run of its own (``option temp`` followed by a new analysis).
+
+Operating point in the start-up state
+-------------------------------------
+
+The first DC runs landed with the latch reset and the injector pulling 300 nA from vgp, which moved VREF by 3 mV through the amplifier's finite transconductance. A DC solution of a circuit with a latch is arbitrary. Every DC bench now starts from the settled state of a power-up transient (see below), and prints the core current.
+
+Solver stall in the npn13G2 thermal network
+-------------------------------------------
+
+Start-up transients stopped with "timestep too small" on a Q3 unit. The kit's npn13G2 has self-heating on by default, and its thermal node stalls the solver at zero current. Self-heating is off on every unit (``selft=0``); at 25 nA a unit dissipates 15 nW, so the error is nil.
+
+Solver stall in power-down
+--------------------------
+
+With the 1 ms ramp, the run stopped on Q1 some 30 us after enable fell. Nodes A and B floated down from 0.57 V towards zero with nothing driving them. Node A and B are now clamped to ground by on_b, so the core sits in a defined state in power-down.
+
+Absolute tolerance too coarse for a nanoamp circuit
+---------------------------------------------------
+
+The idle bench stalled at 66 us with the default absolute current tolerance of 1 pA, a hundredth of a unit current. ``abstol=1e-14``, ``gmin=1e-14``, ``rshunt=1e14`` (10 fA a volt on every node) and ``trtol=1`` are set for every run in the sign-off configuration.
+
+Operating point does not converge
+---------------------------------
+
+With the folded-cascode amplifier in the loop, the DC operating point failed with every stepping method, the nodes reaching NaN. Nodesets on the amplifier's inner nodes made it converge at one corner and not at another. Benches that need an operating point now run in two passes (``scripts/twophase.tcl``): a 2 ms power-up transient, then the bench itself with every node set to its settled value. The settling pass is tried on a coarser time grid when the kit's npn13G2 stalls the solver, because the stall depends on the grid.
+
+Injector overdrive locks the core high
+--------------------------------------
+
+At ff and 3.6 V the injector pulled vgp down until the legs carried four times their current. The amplifier is biased from those legs, and its output then could not rise far enough to pull the core back, so VREF stayed at 3 V. A diode of 16 mirror units now sits on vgp while the start-up is armed, which limits every four-unit leg to a quarter of the injector current.
+
+Slow cascode bias in the amplifier
+----------------------------------
+
+With the 1 ms ramp at tt, the core sat at 40 nA from the latch setting (2.14 V) until the supply reached 2.9 V. The amplifier's NMOS cascode gate was fed by 0.1 of inb and took over 200 us to charge 0.3 pF of gates. The bias branch now carries 0.4 of inb. The folding nodes still rise late, so VREF settles 445 us after the supply passes 2.0 V at tt and 481 us at ss, against 500 us allowed (startup bench, schematic).
+
+Operating point far from the settled state
+------------------------------------------
+
+In the tempco bench, operating points at 55 C from the state settled at 27 C failed at ff. Each temperature now has a settling run of its own at that temperature and code, and VREF is read at its end.

@@ -1,0 +1,15 @@
+# mismatch bench figures for one sample, from the code table that bench/trim.sp writes
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] design.tcl]
+
+lassign [measure::read_table [file join $env(SIGNOFF_DIR) trim.dat] 2] codes values
+set codes [lmap code $codes {expr {int($code)}}]
+if {[llength $codes] != 64} {
+    error "trim table has [llength $codes] codes, 64 expected"
+}
+set low [lindex $values 0]
+set mid [lindex $values 32]
+set high [lindex $values 63]
+dict set figures span_use_pct [measure::span_use $low $mid $high $design::vref_target]
+dict set figures step_max_pct [dict get [measure::trim_figures $codes $values 32] step_max_pct]
+measure::print_figures $figures

@@ -1,0 +1,85 @@
+# two-pass runs for benches that need an operating point: a power-up transient
+# settles the circuit, and every node of the deck then starts from its settled value
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval twophase {}
+
+# circuit and control parts of a deck, includes made absolute
+proc twophase::split_deck {path} {
+    set root [pwd]
+    set circuit {}
+    set control {}
+    set part circuit
+    foreach line [split [measure::read_lines_text $path] \n] {
+        if {[regexp -nocase {^\.control} $line]} {
+            set part control
+        }
+        if {$part eq "circuit" && [regexp -nocase {^\.include\s+(\S+)} $line -> file]
+                && [file pathtype $file] eq "relative"} {
+            set line ".include [file join $root $file]"
+        }
+        lappend $part $line
+    }
+    if {$control eq {}} {
+        error "deck $path has no control section"
+    }
+    return [list [join [lrange $circuit 1 end] \n] [join $control \n]]
+}
+
+proc twophase::write_deck {run name body} {
+    global env
+    set path [file join $run $name.sp]
+    set channel [open $path w]
+    puts $channel "* coab $name"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel $body
+    close $channel
+    return $path
+}
+
+# power-up transient, then one nodeset line for each node of the circuit
+# the kit's npn13G2 can stall the solver early in the supply ramp, at a step that
+# depends on the time grid, so a failed pass is tried again on a coarser grid
+proc twophase::settle {circuit run {prelude ""}} {
+    set here [pwd]
+    cd $run
+    try {
+        foreach step {0.5u 1u 2u} {
+            set control ".control\n$prelude\nsave all\ntran $step 2m 1.9m $step\nset filetype=ascii\nwrite settle.raw\nlet settled = 1\necho \"settled = \$&settled\"\n.endc\n.end"
+            file delete settle.raw
+            if {![catch {measure::run_ngspice [write_deck $run settle "$circuit\n$control"] settle.log} problem]} {
+                break
+            }
+            puts stderr "settle pass at a $step grid failed: $problem"
+        }
+        set final [measure::read_raw_final settle.raw]
+    } finally {
+        cd $here
+    }
+    set lines {}
+    dict for {name value} $final {
+        if {[string match v(* $name] && ![string match *#* $name]} {
+            lappend lines ".nodeset $name=$value"
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "settle.raw holds no node voltage"
+    }
+    set path [file join $run nodeset.spice]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc twophase::run {circuit control run name} {
+    set here [pwd]
+    cd $run
+    try {
+        set figures [measure::run_ngspice [write_deck $run $name "$circuit\n.include nodeset.spice\n$control"] $name.log]
+    } finally {
+        cd $here
+    }
+    return $figures
+}

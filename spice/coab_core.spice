@@ -1,0 +1,176 @@
+* coab_core: delta-vbe core, trimmed r2, cascoded pmos mirror, start-up
+
+.subckt coab_core_q8 c vss
+* one instance a unit, so that every unit draws its own area mismatch
+XQ1 c c vss vss npn13G2 selft=0 ; one emitter unit, self-heating off because it is nil at 25 nA and stalls the solver
+XQ2 c c vss vss npn13G2 selft=0 ; unit, as above
+XQ3 c c vss vss npn13G2 selft=0 ; unit, as above
+XQ4 c c vss vss npn13G2 selft=0 ; unit, as above
+XQ5 c c vss vss npn13G2 selft=0 ; unit, as above
+XQ6 c c vss vss npn13G2 selft=0 ; unit, as above
+XQ7 c c vss vss npn13G2 selft=0 ; unit, as above
+XQ8 c c vss vss npn13G2 selft=0 ; unit, as above
+.ends coab_core_q8
+
+.subckt coab_core_r4 a b vss
+XR1 a n1 vss rhigh w=1u l=19.4u ; unit ru, about 28.8 kohm, sets the trim step to one nineteenth of delta-vbe
+XR2 n1 n2 vss rhigh w=1u l=19.4u ; unit, as above
+XR3 n2 n3 vss rhigh w=1u l=19.4u ; unit, as above
+XR4 n3 b vss rhigh w=1u l=19.4u ; unit, as above
+.ends coab_core_r4
+
+.subckt coab_core_r16 a b vss
+XR1 a n1 vss coab_core_r4 ; unit, as above
+XR2 n1 n2 vss coab_core_r4 ; unit, as above
+XR3 n2 n3 vss coab_core_r4 ; unit, as above
+XR4 n3 b vss coab_core_r4 ; unit, as above
+.ends coab_core_r16
+
+.subckt coab_core vdd vss vss_su on on_b vgp va vb vref t0 t1 t2 t3 t4 t5 t6 itail inb isense ibank ibcas
+
+* q1, four units at eight times q2's density
+XQ1a va va vss vss npn13G2 selft=0 ; four units at eight times the density of q2
+XQ1b va va vss vss npn13G2 selft=0 ; unit, as above
+XQ1c va va vss vss npn13G2 selft=0 ; unit, as above
+XQ1d va va vss vss npn13G2 selft=0 ; unit, as above
+
+* q2, 32 units
+XQ2a e2 vss coab_core_q8 ; 32 units in four groups
+XQ2b e2 vss coab_core_q8 ; unit, as above
+XQ2c e2 vss coab_core_q8 ; unit, as above
+XQ2d e2 vss coab_core_q8 ; unit, as above
+
+* q3, 32 units at q2's density so that vref carries vbe2
+XQ3a t0 vss coab_core_q8 ; 32 units, the density of q2
+XQ3b t0 vss coab_core_q8 ; unit, as above
+XQ3c t0 vss coab_core_q8 ; unit, as above
+XQ3d t0 vss coab_core_q8 ; unit, as above
+
+* r1, 19 units
+XR1a vb r1a vss coab_core_r16 ; 54.7 mV of delta-vbe over 547 kohm sets 100 nA at 27 C
+XR1b r1a r1b vss rhigh w=1u l=19.4u ; unit, as above
+XR1c r1b r1c vss rhigh w=1u l=19.4u ; unit, as above
+XR1d r1c e2 vss rhigh w=1u l=19.4u ; unit, as above
+
+* r2 fixed part, 145 units
+XR2a vref r2a vss coab_core_r16 ; with the 32 units of mid code vref sits at its zero-coefficient point
+XR2b r2a r2b vss coab_core_r16 ; unit, as above
+XR2c r2b r2c vss coab_core_r16 ; unit, as above
+XR2d r2c r2d vss coab_core_r16 ; unit, as above
+XR2e r2d r2e vss coab_core_r16 ; unit, as above
+XR2f r2e r2f vss coab_core_r16 ; unit, as above
+XR2g r2f r2g vss coab_core_r16 ; unit, as above
+XR2h r2g r2h vss coab_core_r16 ; unit, as above
+XR2i r2h r2i vss coab_core_r16 ; unit, as above
+XR2j r2i t6 vss rhigh w=1u l=19.4u ; unit, as above
+
+* trim segments, binary, smallest next to q3
+XS5a t6 s5 vss coab_core_r16 ; segment 5, 32 units, in at mid code
+XS5b s5 t5 vss coab_core_r16 ; unit, as above
+XS4 t5 t4 vss coab_core_r16 ; segment 4, 16 units
+XS3a t4 s3 vss coab_core_r4 ; segment 3, 8 units
+XS3b s3 t3 vss coab_core_r4 ; unit, as above
+XS2 t3 t2 vss coab_core_r4 ; segment 2, 4 units
+XS1a t2 s1 vss rhigh w=1u l=19.4u ; segment 1, 2 units
+XS1b s1 t1 vss rhigh w=1u l=19.4u ; unit, as above
+XS0 t1 t0 vss rhigh w=1u l=19.4u ; segment 0, 1 unit, lowest where its switch has the most gate drive
+
+* mirror, one unit is 25 nA
+XMa1 pa vgp vdd vdd sg13_hv_pmos w=1u l=16u ; 0.15 V of overdrive at 25 nA keeps the legs matched, leg a has four units
+XMa2 pa vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMa3 pa vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMa4 pa vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMb1 pb vgp vdd vdd sg13_hv_pmos w=1u l=16u ; leg b, four units
+XMb2 pb vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMb3 pb vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMb4 pb vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMo1 po vgp vdd vdd sg13_hv_pmos w=1u l=16u ; output leg, four units
+XMo2 po vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMo3 po vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMo4 po vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMk1 pk vgp vdd vdd sg13_hv_pmos w=1u l=16u ; bank reference, four units for 100 nA
+XMk2 pk vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMk3 pk vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMk4 pk vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMn1 pn vgp vdd vdd sg13_hv_pmos w=1u l=16u ; amplifier nmos bias, two units
+XMn2 pn vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMc1 pc vgp vdd vdd sg13_hv_pmos w=1u l=16u ; bank cascode bias, one unit
+XMt1 itail vgp vdd vdd sg13_hv_pmos w=1u l=16u ; amplifier tail, two units without cascode for headroom at 2.0 V
+XMt2 itail vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
+XMp1 np vgp vdd vdd sg13_hv_pmos w=1u l=16u ; cascode bias leg, one unit
+
+* cascodes, one a unit
+XCa1 va vcp pa vdd sg13_hv_pmos w=1u l=4u ; shorter than the unit, so its vsg is lower and the unit keeps 0.2 V
+XCa2 va vcp pa vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCa3 va vcp pa vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCa4 va vcp pa vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCb1 vb vcp pb vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCb2 vb vcp pb vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCb3 vb vcp pb vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCb4 vb vcp pb vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCo1 vref vcp po vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCo2 vref vcp po vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCo3 vref vcp po vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCo4 vref vcp po vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCk1 ibank vcp pk vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCk2 ibank vcp pk vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCk3 ibank vcp pk vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCk4 ibank vcp pk vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCn1 inb vcp pn vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCn2 inb vcp pn vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCc1 ibcas vcp pc vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+
+* cascode bias
+* the bias leg has no cascode of its own, so vcp comes down as soon as vgp does
+XMpn np np vss vss sg13_hv_nmos w=1u l=8u ; diode of a unity nmos mirror
+XMps vcp np vss vss sg13_hv_nmos w=1u l=8u ; copies 25 nA into the vcp diode
+XMpd vcp vcp vdd vdd sg13_hv_pmos w=0.5u l=40u ; narrow long diode, vsg 0.2 V above a cascode's
+
+* power-down parking
+XMup1 vgp on vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; small, only has to beat leakage
+XMup2 vcp on vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; small, only has to beat leakage
+* node a and b are clamped in power-down so the npn units never sit at an undefined bias
+XMdn1 va on_b vss vss sg13_hv_nmos w=0.3u l=2u ; narrow, leaks picoamps into the core when on
+XMdn2 vb on_b vss vss sg13_hv_nmos w=0.3u l=2u ; matched to XMdn1
+
+* start-up detector
+XCdet isense vss_su cap_cmim w=12u l=12u ; 0.2 pF holds the detector below the set threshold through a 1 us ramp
+XMdr isense on_b vss_su vss_su sg13_hv_nmos w=0.5u l=1u ; empties the detector on every power-down
+XMlk isense ninj vss_su vss_su sg13_hv_nmos w=0.3u l=10u ; leaker, about 1/300 of the reference current
+
+* latch, set from the detector, reset by on_b
+XMs1 qb isense vss_su vss_su sg13_hv_nmos w=2u l=0.5u ; strong, so the set threshold sits just above the nmos threshold
+XMs2 qb q vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
+XMs3 qs isense vdd vdd sg13_hv_pmos w=0.3u l=4u ; weak pull-up against XMs1
+XMs4 qb q qs vdd sg13_hv_pmos w=0.3u l=4u ; weak pull-up against XMs1
+XMr1 q on_b vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
+XMr2 q qb vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
+XMr3 qr on_b vdd vdd sg13_hv_pmos w=0.3u l=4u ; weak, so q rises late at power-up
+XMr4 q qb qr vdd sg13_hv_pmos w=0.3u l=4u ; weak, so q rises late at power-up
+XCq q vss_su cap_cmim w=5u l=5u ; 38 fF holds q low while the supply ramps, so the latch powers up reset
+XCqb qb vdd cap_cmim w=5u l=5u ; 38 fF lifts qb with the supply
+
+* arming gate, high while on and the latch is reset
+XMg1 armed q vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
+XMg2 armed on_b vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
+XMg3 ga q vdd vdd sg13_hv_pmos w=2u l=0.5u ; wide, it sources the injector reference
+XMg4 armed on_b ga vdd sg13_hv_pmos w=2u l=0.5u ; wide, it sources the injector reference
+
+* injector and its reference
+XMrf ninj vss_su armed vdd sg13_hv_pmos w=0.3u l=100u ; long channel limits the reference to 0.1 to 0.45 uA over 2.0 to 3.6 V
+XMrd ninj ninj vss_su vss_su sg13_hv_nmos w=10u l=1u ; wide diode, weak inversion
+XMin vgp ninj vss_su vss_su sg13_hv_nmos w=10u l=1u ; copies the reference onto vgp
+
+* start-up diode on vgp, switched out by the latch
+* without it the injector drives vgp to ground and the amplifier, biased from the overdriven legs, cannot pull it back
+XMsd vgp vgp sd vdd sg13_hv_pmos w=16u l=16u ; sixteen units, so a four-unit leg takes a quarter of the injector current
+XMsw sd q vdd vdd sg13_hv_pmos w=2u l=0.5u ; switch, 0.1 V drop at 0.5 uA
+
+
+* estimated wire loads
+Cwvgp vgp vdd 30f ; estimated wire load
+Cwvref vref vss 20f ; estimated wire load
+Cwva va vss 10f ; estimated wire load
+Cwvb vb vss 10f ; estimated wire load
+
+.ends coab_core

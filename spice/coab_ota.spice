@@ -1,0 +1,56 @@
+.subckt coab_ota vdd vss inp inn out itail inb isense
+
+* input pair
+XMI1 fa inp itail itail sg13_hv_pmos w=40u l=20u  ; weak inversion for 0.55 uS at 24 nA, area keeps its offset share near 0.2 mV
+XMI2 fb inn itail itail sg13_hv_pmos w=40u l=20u  ; matched to XMI1
+XMSEN isense inn itail itail sg13_hv_pmos w=5u l=20u  ; one eighth of a pair device for about 3 nA
+
+* reference for the sinks
+XMR1 inb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit of the sink mirror, long so the sinks match to 0.25 mV input share
+XMR2 inb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
+XMR3 inb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
+XMR4 inb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
+XMR5 inb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit, five units take inb
+
+* folding sinks
+XMFA1 fa inb vss vss sg13_hv_nmos w=1u l=200u  ; unit, four units sink 0.8 inb
+XMFA2 fa inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
+XMFA3 fa inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
+XMFA4 fa inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
+XMFB1 fb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit, four units sink 0.8 inb
+XMFB2 fb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
+XMFB3 fb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
+XMFB4 fb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
+
+* cascode bias
+XMC1A vpc inb vss vss sg13_hv_nmos w=1u l=200u  ; unit, two units give 0.4 inb so that the cascode gates charge within microseconds at start-up
+XMC1B vpc inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
+XMC2 vpc vpc vdd vdd sg13_hv_pmos w=1u l=100u  ; long diode sits 0.2 V below the load gates so the loads keep 0.18 V
+XMC3 ncas vpc vdd vdd sg13_hv_pmos w=1u l=100u  ; copies XMC2
+XMC4 ncas ncas nrep vss sg13_hv_nmos w=10u l=4u  ; replica of the lower cascodes at a third of their current
+XMC5 nrep nrep vss vss sg13_hv_nmos w=10u l=4u  ; weak inversion diode puts the folding nodes near 0.4 V
+
+* nmos cascodes
+XMNA1 ma ncas fa vss sg13_hv_nmos w=10u l=4u  ; weak inversion for 0.1 V saturation and a folding pole in the MHz range
+XMNB1 mb ncas fb vss sg13_hv_nmos w=10u l=4u  ; matched to XMNA1
+
+* The upper cascodes take the excess drain voltage at high supply.
+* A single nmos cascode with 2.5 V across it loses gain to impact ionization current.
+XMNA2 da vpc ma vss sg13_hv_nmos w=10u l=4u  ; as the lower cascodes
+XMNB2 out vpc mb vss sg13_hv_nmos w=10u l=4u  ; as the lower cascodes
+
+* pmos cascode mirror
+XMLA pa da vdd vdd sg13_hv_pmos w=20u l=20u  ; weak inversion needs only 0.1 V, area keeps its offset share near 0.2 mV
+XMLB pb da vdd vdd sg13_hv_pmos w=20u l=20u  ; matched to XMLA
+XMPA da vpc pa vdd sg13_hv_pmos w=10u l=4u  ; weak inversion keeps the output within 0.3 V of vdd
+XMPB out vpc pb vdd sg13_hv_pmos w=10u l=4u  ; matched to XMPA
+
+* compensation
+XC1 out vdd cap_cmim w=36.5u l=36.5u  ; 2 pF with the 3 pF gate load sets unity gain near 16 kHz
+
+* estimated wire loads
+Cwinp inp vss 10f ; estimated wire load
+Cwinn inn vss 10f ; estimated wire load
+Cwtail itail vss 10f ; estimated wire load
+
+.ends coab_ota
