@@ -1,28 +1,45 @@
-* coab trim: vref at all 64 codes
+* coab trim: vref at all 64 codes, stepped through in one transient
 .include spice/coab.spice
-.include bench/pins.spice
-.include bench/dc.spice
+.param tstart=1.5m
+.param tcode=40u
 
-* the ramp settles the first pass, the dc value serves the operating point
-Vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
+* binary counter on the trim pins, 20 ns edges through 10 kohm
+Vt0 td0 0 pulse(0 {vdd} {tstart+tcode} 20n 20n {tcode-20n} {2*tcode})
+Vt1 td1 0 pulse(0 {vdd} {tstart+2*tcode} 20n 20n {2*tcode-20n} {4*tcode})
+Vt2 td2 0 pulse(0 {vdd} {tstart+4*tcode} 20n 20n {4*tcode-20n} {8*tcode})
+Vt3 td3 0 pulse(0 {vdd} {tstart+8*tcode} 20n 20n {8*tcode-20n} {16*tcode})
+Vt4 td4 0 pulse(0 {vdd} {tstart+16*tcode} 20n 20n {16*tcode-20n} {32*tcode})
+Vt5 td5 0 pulse(0 {vdd} {tstart+32*tcode} 20n 20n {32*tcode-20n} {64*tcode})
+Rt0 td0 trim0 10k
+Rt1 td1 trim1 10k
+Rt2 td2 trim2 10k
+Rt3 td3 trim3 10k
+Rt4 td4 trim4 10k
+Rt5 td5 trim5 10k
+
+Vsup sup 0 pwl(0 0 10u {vdd})
+.include bench/dc.spice
+.tran 1u {tstart+64*tcode} 0 2u
 
 .control
+save v(vref) i(Vs100)
+run
+meas tran core avg i(Vs100) from=1.4m to=1.5m
+let core_na = abs(core)*1e9
+echo "core_na = $&core_na"
+if core_na < 10
+  echo "Error: core current $&core_na nA, the core has not started"
+end
+
+* vref 1 us before the end of each code, on a 1 us grid, written as microvolts
+* above 1 V because echo keeps six digits, which would round a volt to 10 uV
+linearize v(vref)
 let code = 0
 while code < 64
-  alter Et0 gain = code - 2*floor(code/2)
-  alter Et1 gain = floor(code/2) - 2*floor(code/4)
-  alter Et2 gain = floor(code/4) - 2*floor(code/8)
-  alter Et3 gain = floor(code/8) - 2*floor(code/16)
-  alter Et4 gain = floor(code/16) - 2*floor(code/32)
-  alter Et5 gain = floor(code/32) - 2*floor(code/64)
-  op
-  if abs(i(Vs100)) < 10n
-    echo "Error: core at zero current at code $&code"
-  end
-  echo "$&code $&v(vref)" >> trim.dat
+  let index = 1500 + (code + 1)*40 - 1
+  let offset_uv = (v(vref)[index] - 1)*1e6
+  echo "$&code $&offset_uv" >> trim.dat
   let code = code + 1
 end
-let core_na = abs(i(Vs100))*1e9
-echo "core_na = $&core_na"
 .endc
 .end

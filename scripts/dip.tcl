@@ -1,7 +1,7 @@
 # dip bench figures, from the table that bench/dip.sp writes
 source [file join [file dirname [info script]] measure.tcl]
 
-lassign [measure::read_table [file join $env(SIGNOFF_DIR) dip.dat] 4] time vref - vdd
+lassign [measure::drop_repeats [measure::read_table [file join $env(SIGNOFF_DIR) dip.dat] 4]] time vref - vdd
 set t_fall [measure::crossing $time $vdd 2.0 fall]
 set t_back [measure::crossing $time $vdd 2.0 rise $t_fall]
 set t_end [lindex $time end]

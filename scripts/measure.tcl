@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval measure {
     namespace export read_table read_figures box_tc crossing settle_time \
         count_pulses worst nearest_code trim_figures span_use run_ngspice \
-        print_figures phase_margin read_raw_final
+        print_figures phase_margin read_raw_final drop_repeats read_codes
 
     variable real_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable integer_pattern {^[+-]?[0-9]+$}
@@ -417,6 +417,46 @@ proc measure::read_raw_final {path} {
         dict set final [lindex $entry 1] [number $value "rawfile value"]
     }
     return $final
+}
+
+# wrdata rounds time to its print precision, so steps shorter than that repeat a
+# time; the later sample of each repeat is kept
+proc measure::drop_repeats {columns} {
+    set time [lindex $columns 0]
+    set keep {}
+    set count [llength $time]
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i + 1 < $count && [lindex $time $i+1] == [lindex $time $i]} {
+            continue
+        }
+        if {[llength $keep] && [lindex $time $i] < [lindex $time [lindex $keep end]]} {
+            error "drop_repeats: time runs backwards at sample $i"
+        }
+        lappend keep $i
+    }
+    set result {}
+    foreach column $columns {
+        if {[llength $column] != $count} {
+            error "drop_repeats: columns differ in length"
+        }
+        set kept {}
+        foreach i $keep {
+            lappend kept [lindex $column $i]
+        }
+        lappend result $kept
+    }
+    return $result
+}
+
+# code table of the trim bench, vref written in microvolts above 1 V
+proc measure::read_codes {path} {
+    lassign [read_table $path 2] codes offsets
+    if {[llength $codes] != 64} {
+        error "trim table has [llength $codes] codes, 64 expected"
+    }
+    set codes [lmap code $codes {expr {int($code)}}]
+    set values [lmap offset $offsets {expr {1.0 + $offset * 1e-6}}]
+    return [list $codes $values]
 }
 
 # trim figures

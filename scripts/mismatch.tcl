@@ -2,11 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] design.tcl]
 
-lassign [measure::read_table [file join $env(SIGNOFF_DIR) trim.dat] 2] codes values
-set codes [lmap code $codes {expr {int($code)}}]
-if {[llength $codes] != 64} {
-    error "trim table has [llength $codes] codes, 64 expected"
-}
+lassign [measure::read_codes [file join $env(SIGNOFF_DIR) trim.dat]] codes values
 set low [lindex $values 0]
 set mid [lindex $values 32]
 set high [lindex $values 63]

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set table [measure::read_table [file join $env(SIGNOFF_DIR) startup.dat] 10]
-lassign $table time vref - vdd - enable - armed - core
+lassign [measure::drop_repeats $table] time vref - vdd - enable - armed - core
 
 set half [expr {$env(SIGNOFF_VDD) / 2.0}]
 set t_supply [measure::crossing $time $vdd 2.0 rise]

@@ -2,8 +2,8 @@
 source [file join [file dirname [info script]] twophase.tcl]
 source [file join [file dirname [info script]] design.tcl]
 
+set root [pwd]
 set run $env(SIGNOFF_DIR)
-lassign [twophase::split_deck bench/trim.sp] circuit
 
 proc code_lines {code} {
     set lines {}
@@ -13,25 +13,19 @@ proc code_lines {code} {
     return [join $lines \n]
 }
 
-set alive {
-if abs(i(Vs100)) < 10n
-  echo "Error: core at zero current"
-end
-}
-set report "let core_na = abs(i(Vs100))*1e9\necho \"core_na = \$&core_na\"\n.endc\n.end"
-
-# code table at 27 c
-twophase::settle $circuit $run "option temp=27"
-set control ".control\noption temp=27\n"
-for {set code 0} {$code < 64} {incr code} {
-    append control [code_lines $code] "\nop\n" $alive "echo \"$code \$&v(vref)\" >> codes.dat\n"
-}
-append control $report
-file delete [file join $run codes.dat]
-twophase::run $circuit $control $run codes
-lassign [measure::read_table [file join $run codes.dat] 2] codes values
-set codes [lmap code $codes {expr {int($code)}}]
+# code table at 27 c, from the trim bench's transient
+lassign [twophase::split_deck bench/trim.sp] circuit control
+file delete [file join $run trim.dat]
+twophase::run_plain "$circuit\n[string map [list .control ".control\noption temp=27"] $control]" $run codes
+lassign [measure::read_codes [file join $run trim.dat]] codes values
 set code [measure::nearest_code $codes $values $design::vref_target]
+
+# steady circuit with the trim code on alterable sources
+set circuit [join [list \
+    ".include [file join $root spice/coab.spice]" \
+    ".include [file join $root bench/pins.spice]" \
+    ".include [file join $root bench/dc.spice]" \
+    "Vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})"] \n]
 
 # temperature sweep at that code, read at the end of a settling run at each temperature
 # because an operating point far from the settled one can fail to converge

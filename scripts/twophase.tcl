@@ -73,6 +73,18 @@ proc twophase::settle {circuit run {prelude ""}} {
     return $path
 }
 
+# a deck that needs no operating point, run as it is
+proc twophase::run_plain {deck run name} {
+    set here [pwd]
+    cd $run
+    try {
+        set figures [measure::run_ngspice [write_deck $run $name $deck] $name.log]
+    } finally {
+        cd $here
+    }
+    return $figures
+}
+
 proc twophase::run {circuit control run name} {
     set here [pwd]
     cd $run

@@ -161,6 +161,14 @@ XMrf ninj vss_su armed vdd sg13_hv_pmos w=0.3u l=100u ; long channel limits the 
 XMrd ninj ninj vss_su vss_su sg13_hv_nmos w=10u l=1u ; wide diode, weak inversion
 XMin vgp ninj vss_su vss_su sg13_hv_nmos w=10u l=1u ; copies the reference onto vgp
 
+* supply-step reset
+* a fast return of the supply after a sag kicks the latch and the detector back to reset,
+* because a latch that held its state at 0.4 V would leave the dead core unstarted
+XCk vdd kick cap_cmim w=10u l=10u ; 150 fF gives 0.4 uA of kick on a 1 us ramp and nothing on a 1 ms ramp
+XMkd kick kick vss_su vss_su sg13_hv_nmos w=0.3u l=4u ; diode that drains the kick within microseconds
+XMk1 isense kick vss_su vss_su sg13_hv_nmos w=0.5u l=1u ; empties the detector
+XMk2 q kick vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; resets the latch against its weak pull-up
+
 * start-up diode on vgp, switched out by the latch
 * without it the injector drives vgp to ground and the amplifier, biased from the overdriven legs, cannot pull it back
 XMsd vgp vgp sd vdd sg13_hv_pmos w=16u l=16u ; sixteen units, so a four-unit leg takes a quarter of the injector current

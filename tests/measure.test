@@ -536,7 +536,7 @@ test span_use-2.3 {text input} -body {
 set fake_bin [file join [temporaryDirectory] bin]
 file mkdir $fake_bin
 set fake [open [file join $fake_bin ngspice] w]
-puts $fake {#!/bin/sh
+puts $fake {#!/usr/bin/env sh
 if [ "$1" != "-b" ] || [ ! -f "$2" ]; then
     echo "fake ngspice: bad arguments $*"
     exit 3
@@ -700,6 +700,24 @@ test read_raw_final-1.4 {complex data is refused} -body {
 test read_raw_final-1.5 {a missing file is refused} -body {
     measure::read_raw_final [file join $cases no_such.raw]
 } -returnCodes error -match glob -result {*no such file*}
+
+# repeated times
+
+test drop_repeats-1.1 {the later sample of a repeated time is kept} -body {
+    measure::drop_repeats {{0 1 1 2} {5 6 7 8} {0 1 1 2}}
+} -result {{0 1 2} {5 7 8} {0 1 2}}
+
+test drop_repeats-1.2 {no repeat leaves the columns alone} -body {
+    measure::drop_repeats {{0 1 2} {3 4 5}}
+} -result {{0 1 2} {3 4 5}}
+
+test drop_repeats-1.3 {time running backwards is refused} -body {
+    measure::drop_repeats {{0 2 1} {3 4 5}}
+} -returnCodes error -match glob -result {*backwards*}
+
+test drop_repeats-1.4 {columns of unequal length are refused} -body {
+    measure::drop_repeats {{0 1 2} {3 4}}
+} -returnCodes error -match glob -result {*length*}
 
 cleanupTests
 file delete -force $scratch

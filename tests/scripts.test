@@ -414,7 +414,7 @@ proc trim_table {path base step {jump 0} {count 64}} {
     set channel [open $path w]
     for {set code 0} {$code < $count} {incr code} {
         set value [expr {$base + $code * $step + ($code >= 32 ? $jump : 0)}]
-        puts $channel "$code [format %.9g $value]"
+        puts $channel "$code [format %.9g [expr {($value - 1.0) * 1e6}]]"
     }
     close $channel
 }
