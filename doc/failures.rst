@@ -23,10 +23,10 @@ Solver stall in power-down
 
 With the 1 ms ramp, the run stopped on Q1 some 30 us after enable fell. Nodes A and B floated down from 0.57 V towards zero with nothing driving them. Node A and B are now clamped to ground by on_b, so the core sits in a defined state in power-down.
 
-Absolute tolerance too coarse for a nanoamp circuit
----------------------------------------------------
+Tolerances too coarse for a nanoamp circuit
+-------------------------------------------
 
-The idle bench stalled at 66 us with the default absolute current tolerance of 1 pA, a hundredth of a unit current. ``abstol=1e-14``, ``gmin=1e-14``, ``rshunt=1e14`` (10 fA a volt on every node) and ``trtol=1`` are set for every run in the sign-off configuration.
+The idle bench stalled at 66 us with the default absolute current tolerance of 1 pA, a hundredth of a unit current, and power-up runs stalled on Q1 within the first 2 us of the supply ramp, at times that moved with the time grid. The default charge tolerance of 10 fC is the charge of 10 fF at 1 V, the size of the circuit's own node capacitances. ``abstol=1e-14``, ``chgtol=1e-18``, ``gmin=1e-14``, ``rshunt=1e14`` (10 fA a volt on every node) and ``trtol=1`` are set for every run in the sign-off configuration.
 
 Operating point does not converge
 ---------------------------------
@@ -46,4 +46,19 @@ With the 1 ms ramp at tt, the core sat at 40 nA from the latch setting (2.14 V) 
 Operating point far from the settled state
 ------------------------------------------
 
-In the tempco bench, operating points at 55 C from the state settled at 27 C failed at ff. Each temperature now has a settling run of its own at that temperature and code, and VREF is read at its end.
+In the tempco bench, operating points at 55 C from the state settled at 27 C failed at ff. Each temperature now has a settling run of its own at that temperature and code, and VREF is read at its end. In one mismatch sample, operating points at codes far from the settled code 32 fell into gmin and source stepping and ran for over ten minutes. The trim table is now one transient that steps the pins through all 64 codes, 40 us a code, and reads VREF at the end of each.
+
+Trim table read before it settled
+---------------------------------
+
+With 20 us a code, steps where bit 0 turns on read 40 uV high, 1.4% of a step, because the charge from the 96 um switch gate leaves the string slowly. At 40 us a code the transient table agrees with operating points to within 0.1% of a step.
+
+Latch held through a supply sag
+-------------------------------
+
+With a 10 ms sag to 0.4 V at ff and 70 C, the latch kept its set state at 0.4 V and the detector node stayed at 0.4 V, so on the supply's return nothing started the dead core (dip bench). A 150 fF cap_cmim from vdd now kicks a reset node on a fast supply rise, which empties the detector and resets the latch. Its diode drains the node within microseconds, and a 1 ms ramp gives it too little current to act. A sag that the core survives now also restarts it, which takes up to 450 us at ff.
+
+Repeated times in written tables
+--------------------------------
+
+With the finer charge tolerance, ngspice takes steps shorter than the precision of ``wrdata``, which then prints the same time twice, and the measurements refuse times that do not increase. ``measure::drop_repeats`` keeps the later sample of each repeated time.
