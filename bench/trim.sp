@@ -3,13 +3,13 @@
 .param tstart=1.5m
 .param tcode=40u
 
-* binary counter on the trim pins, 20 ns edges through 10 kohm
-Vt0 td0 0 pulse(0 {vdd} {tstart+tcode} 20n 20n {tcode-20n} {2*tcode})
-Vt1 td1 0 pulse(0 {vdd} {tstart+2*tcode} 20n 20n {2*tcode-20n} {4*tcode})
-Vt2 td2 0 pulse(0 {vdd} {tstart+4*tcode} 20n 20n {4*tcode-20n} {8*tcode})
-Vt3 td3 0 pulse(0 {vdd} {tstart+8*tcode} 20n 20n {8*tcode-20n} {16*tcode})
-Vt4 td4 0 pulse(0 {vdd} {tstart+16*tcode} 20n 20n {16*tcode-20n} {32*tcode})
-Vt5 td5 0 pulse(0 {vdd} {tstart+32*tcode} 20n 20n {32*tcode-20n} {64*tcode})
+* binary counter on the trim pins, 100 ns edges through 10 kohm
+Vt0 td0 0 pulse(0 {vdd} {tstart+tcode} 100n 100n {tcode-100n} {2*tcode})
+Vt1 td1 0 pulse(0 {vdd} {tstart+2*tcode} 100n 100n {2*tcode-100n} {4*tcode})
+Vt2 td2 0 pulse(0 {vdd} {tstart+4*tcode} 100n 100n {4*tcode-100n} {8*tcode})
+Vt3 td3 0 pulse(0 {vdd} {tstart+8*tcode} 100n 100n {8*tcode-100n} {16*tcode})
+Vt4 td4 0 pulse(0 {vdd} {tstart+16*tcode} 100n 100n {16*tcode-100n} {32*tcode})
+Vt5 td5 0 pulse(0 {vdd} {tstart+32*tcode} 100n 100n {32*tcode-100n} {64*tcode})
 Rt0 td0 trim0 10k
 Rt1 td1 trim1 10k
 Rt2 td2 trim2 10k
@@ -19,7 +19,7 @@ Rt5 td5 trim5 10k
 
 Vsup sup 0 pwl(0 0 10u {vdd})
 .include bench/dc.spice
-.tran 1u {tstart+64*tcode} 0 2u
+.tran 1u {tstart+64*tcode} 0 1u
 
 .control
 save v(vref) i(Vs100)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading it against the specification and its limits, by reviewers who took no part in it. Each finding below was then traced into the circuit and a bench. "Now" gives what the named run prints on the schematic at the sign-off corners (tt, ss, ff), or says that the case is not built yet.
+The plan was reviewed by reading it against the specification and its limits, by reviewers who took no part in it. Each finding below was then traced into the circuit and a bench. "Now" gives what the sign-off run of 2026-12-25 (``signoff run signoff/coab.toml``) printed on the schematic at the sign-off corners (tt, ss, ff), or says that the case is not built yet.
 
 Findings on the plan
 --------------------
@@ -33,7 +33,7 @@ Findings on the plan
      - Blocks startup_leakage
      - The core returns the start-up current through its own port vss_su, read through a 0 V source in idle. A planted fault ties off the latch's set input.
      - idle, fault latch_set_tied
-     - Settled start-up current 1.6 pA at tt, 26 pA at ff. The extracted core is not built yet.
+     - Settled start-up current 0.064 nA at tt, 0.026 nA at ss, 0.126 nA at ff; the fault is caught. The extracted core is not built yet.
    * - R4
      - With one Q1 and eight Q2, npn area mismatch fills the whole trim span at 3 sigma.
      - Blocks trim_covers_mismatch
@@ -51,25 +51,25 @@ Findings on the plan
      - Blocks settle_after_enable
      - on_b discharges the detector node.
      - startup, 1 us and 1 ms toggles
-     - VREF within 1% 197 to 334 us after enable rises.
+     - VREF within 1% 197 to 348 us after enable rises, with one start-up each.
    * - R7
      - A core-current detector releases before the amplifier can hold the loop on a slow ramp.
      - Blocks settle_after_ramp at 1 ms
      - The detector senses a current taken from the amplifier's common source, which flows only when the input pair conducts. The tail has no cascode and the pair's well sits on its common source.
      - startup at 1 ms
-     - The latch sets at 2.05 to 2.23 V. VREF settles 441 to 481 us after VDD passes 2.0 V, close to the 500 us limit.
+     - The latch sets at 2.07 to 2.24 V with the core at 19 to 52 nA. VREF settles 401 to 447 us after VDD passes 2.0 V.
    * - R8
      - The injector stayed armed in power-down and fought the vgp pull-up.
      - Power-down current
      - Injector, leaker and their reference are gated by on.
      - startup prints pd_idd_na
-     - Supply current in power-down 0.76 nA at tt, 1.09 nA at ff.
+     - Supply current in power-down 0.76 nA at tt, 0.69 nA at ss, 1.09 nA at ff.
    * - R9
      - Breaking the loop at vgp drops Cc and the mirror gates from the amplifier's load.
      - Misreads the margin
      - Middlebrook double injection at vgp without a DC break.
      - loop
-     - Phase margin 89 to 90 degrees, crossover 10 to 16 kHz. The step check is not built yet.
+     - Phase margin 88.4 to 90.2 degrees, crossover 10 to 16 kHz. The step check is not built yet and is on the pending list.
    * - R10
      - 10 pF on VREF at ss leaves no time for the start-up.
      - Settling at ss
@@ -79,9 +79,9 @@ Findings on the plan
    * - R11
      - The trim step window is 0.258 to 0.3%, and switch resistance spoils carries.
      - Trim rows
-     - Spans and steps are shares of the mid-code VREF, smallest segment lowest, switch 0 under 0.3% of a unit at ss.
+     - Spans and steps are shares of the mid-code VREF, smallest segment lowest, switch 0 under 0.3% of a unit at ss. The trim unit is 0.935 of the core unit, so the nominal step sits near 0.264% with both spans above 8.1% (see D2).
      - trim
-     - Spans 9.0% and 8.7%, largest step 0.283%.
+     - Spans 8.16 to 8.45%, largest step 0.2634 to 0.2641%.
    * - R12
      - Logic gates see 3.6 V against a 3.3 V rating.
      - Reliability margin
@@ -98,6 +98,8 @@ Findings on the plan
 Later cases
 -----------
 
+Three cases from a second reading of the plan. All three held for the plan. D1 and D2 also held for the first-cut circuit in simulation (dip and mismatch benches). For D3 the first-cut amplifier was already sized to 0.37 mV of offset sigma, against the plan's 1 mV, and the tempco bench under mismatch now measures the result.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 22 8 22 14 20
@@ -111,18 +113,18 @@ Later cases
    * - D1
      - A supply sag to 0.4 V for 10 ms stops the core but can leave the latch set, so nothing restarts it.
      - Blocks restart
-     - The project's own row restart_after_dip, at sag depths of 0.4, 1.0 and 1.5 V.
+     - A 150 fF cap_cmim from vdd kicks a reset node on a fast supply rise, which empties the detector and resets the latch, so a sag that stops the core also restarts it. The project's own row restart_after_dip holds it, at sag depths of 0.4, 1.0 and 1.5 V.
      - dip
-     - See the results table in the README.
+     - VREF within 1% 0 to 449 us after VDD passes 2.0 V on its return, worst at ff.
    * - D2
-     - Resistor mismatch (1.2% a unit) makes the 31 to 32 carry step exceed 0.3% in about one part in four, and no bench looks at it.
+     - Resistor mismatch (1.2% a unit) makes the 31 to 32 carry step exceed 0.3% in about one part in four, and no bench looked at it. With the first trim segments, 15 of 30 samples exceeded 0.3%, up to 0.329%.
      - Trim step under mismatch
-     - The mismatch bench now reads all 64 codes and prints the largest step of each sample. Larger units or thermometer-coded upper segments are not built yet.
-     - mismatch
-     - See the results table in the README.
+     - The trim segments use their own unit, 3 um by 57.8 um of rhigh: nine times the area of the core unit, so a third of its sigma, and 0.935 of its value, for a nominal step of 0.264%. The mismatch bench reads all 64 codes, and the project's own row trim_step_mismatch holds the largest step of each of 30 samples.
+     - mismatch, 30 samples
+     - Largest step 0.262 to 0.279% over the 30 samples.
    * - D3
      - Trimming out a constant amplifier offset with a PTAT trim leaves a slope, about 85 ppm/C for a 3 sigma part at 1 mV sigma.
      - Tempco under mismatch
-     - The amplifier's offset sigma is 0.37 mV (input pair 40u/20u, sinks and loads sized for it). A bench that trims each mismatch sample and sweeps it over temperature is not built yet.
-     - A design-time run of the amplifier alone with the kit's mismatch libraries, 30 samples a corner, whose deck is not in the project
-     - Offset sigma 0.36 to 0.39 mV over the corners and 0 to 70 C, from that run. The per-sample tempco bench is pending.
+     - The amplifier's offset sigma is 0.37 mV (input pair 40u/20u, sinks and loads sized for it), from a design-time run of the amplifier alone whose deck is not in the project. The tempco bench now runs under mismatch as well: it trims each sample at 27 C on settled values and sweeps it from 0 to 70 C; the project's own rows tempco_mismatch and vref_trimmed_mismatch hold each of 30 samples to the limits of tempco and vref_trimmed.
+     - tempco, 30 mismatch samples at tt
+     - Coefficient 1.5 to 56 ppm/C after each sample's own trim, trimmed VREF within 0.123% of the target.

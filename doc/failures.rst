@@ -62,3 +62,13 @@ Repeated times in written tables
 --------------------------------
 
 With the finer charge tolerance, ngspice takes steps shorter than the precision of ``wrdata``, which then prints the same time twice, and the measurements refuse times that do not increase. ``measure::drop_repeats`` keeps the later sample of each repeated time.
+
+Carry step under resistor mismatch
+----------------------------------
+
+With every trim segment built from the core's unit (1 um by 19.4 um, 1.2% sigma a unit in the kit's mismatch model), the largest step of the 30 mismatch samples exceeded 0.3% in 15 of them, up to 0.329%, always at a carry. The 31 to 32 carry swaps 63 units, so its sigma was near 9% of a step, against a nominal step of 0.282%, 6% below the limit. The segments now use a trim unit of 3 um by 57.8 um, nine times the area, a third of the sigma, and 0.935 of the core unit, which brings the nominal step to 0.264% while the spans keep 8.2% at every corner. Two more core units in the fixed part of R2 keep mid code at its zero-coefficient point.
+
+Solver stall at a trim edge
+---------------------------
+
+After the trim units changed, 2 of the 30 mismatch samples stopped with 'timestep too small' where bit 0 rises into code 59. With 100 ns counter edges in place of 20 ns, 3 other samples stopped in the same way, into codes 59 and 63. A limit of 50 iterations a time point changed nothing. A largest time step of 1 us in place of 2 us ran all five failing samples, and then all 30 (mismatch bench, seed 1). On the first failing sample the code table on the finer grid agrees with the other runs within 0.3 uV. The 100 ns edges stay.

@@ -345,6 +345,44 @@ proc measure::nearest_code {codes values target} {
     return $best_code
 }
 
+# trim search on measured values: from a first guess, step to the neighbouring code
+# while it lands nearer the target, at most moves steps; measure is a command prefix
+# that takes a code and returns the value there. Returns the code and its value.
+proc measure::refine_code {code measure target low high {moves 4}} {
+    set code [integer $code "refine_code code"]
+    set target [number $target "refine_code target"]
+    if {$code < $low || $code > $high} {
+        error "refine_code: first code $code outside $low to $high"
+    }
+    set seen [dict create]
+    set value_of {{code} {
+        upvar seen seen measure measure
+        if {![dict exists $seen $code]} {
+            dict set seen $code [measure::number [{*}$measure $code] "refine_code value at $code"]
+        }
+        return [dict get $seen $code]
+    }}
+    set best [apply $value_of $code]
+    for {set move 0} {$move < $moves} {incr move} {
+        set next ""
+        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+            if {$neighbour < $low || $neighbour > $high} {
+                continue
+            }
+            set value [apply $value_of $neighbour]
+            if {abs($value - $target) < abs($best - $target)} {
+                set next $neighbour
+                set best $value
+            }
+        }
+        if {$next eq ""} {
+            break
+        }
+        set code $next
+    }
+    return [list $code $best]
+}
+
 # loop figures
 
 # the loop gain carries the feedback sign, so negative feedback starts between 0 and -90 degrees

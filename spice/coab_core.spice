@@ -13,7 +13,7 @@ XQ8 c c vss vss npn13G2 selft=0 ; unit, as above
 .ends coab_core_q8
 
 .subckt coab_core_r4 a b vss
-XR1 a n1 vss rhigh w=1u l=19.4u ; unit ru, about 28.8 kohm, sets the trim step to one nineteenth of delta-vbe
+XR1 a n1 vss rhigh w=1u l=19.4u ; unit ru, about 28.8 kohm, the unit of r1 and of the fixed part of r2
 XR2 n1 n2 vss rhigh w=1u l=19.4u ; unit, as above
 XR3 n2 n3 vss rhigh w=1u l=19.4u ; unit, as above
 XR4 n3 b vss rhigh w=1u l=19.4u ; unit, as above
@@ -25,6 +25,21 @@ XR2 n1 n2 vss coab_core_r4 ; unit, as above
 XR3 n2 n3 vss coab_core_r4 ; unit, as above
 XR4 n3 b vss coab_core_r4 ; unit, as above
 .ends coab_core_r16
+
+.subckt coab_core_rt4 a b vss
+* trim unit rt: nine times the area of ru, so that the 31 to 32 carry, which swaps 63 units, keeps its sigma near 3% of a step
+XR1 a n1 vss rhigh w=3u l=57.8u ; 0.935 ru, so the step is 0.26% and the span keeps 8% at every corner
+XR2 n1 n2 vss rhigh w=3u l=57.8u ; unit, as above
+XR3 n2 n3 vss rhigh w=3u l=57.8u ; unit, as above
+XR4 n3 b vss rhigh w=3u l=57.8u ; unit, as above
+.ends coab_core_rt4
+
+.subckt coab_core_rt16 a b vss
+XR1 a n1 vss coab_core_rt4 ; unit, as above
+XR2 n1 n2 vss coab_core_rt4 ; unit, as above
+XR3 n2 n3 vss coab_core_rt4 ; unit, as above
+XR4 n3 b vss coab_core_rt4 ; unit, as above
+.ends coab_core_rt16
 
 .subckt coab_core vdd vss vss_su on on_b vgp va vb vref t0 t1 t2 t3 t4 t5 t6 itail inb isense ibank ibcas
 
@@ -52,8 +67,8 @@ XR1b r1a r1b vss rhigh w=1u l=19.4u ; unit, as above
 XR1c r1b r1c vss rhigh w=1u l=19.4u ; unit, as above
 XR1d r1c e2 vss rhigh w=1u l=19.4u ; unit, as above
 
-* r2 fixed part, 145 units
-XR2a vref r2a vss coab_core_r16 ; with the 32 units of mid code vref sits at its zero-coefficient point
+* r2 fixed part, 147 units
+XR2a vref r2a vss coab_core_r16 ; with the 32 trim units of mid code vref sits at its zero-coefficient point
 XR2b r2a r2b vss coab_core_r16 ; unit, as above
 XR2c r2b r2c vss coab_core_r16 ; unit, as above
 XR2d r2c r2d vss coab_core_r16 ; unit, as above
@@ -62,18 +77,20 @@ XR2f r2e r2f vss coab_core_r16 ; unit, as above
 XR2g r2f r2g vss coab_core_r16 ; unit, as above
 XR2h r2g r2h vss coab_core_r16 ; unit, as above
 XR2i r2h r2i vss coab_core_r16 ; unit, as above
-XR2j r2i t6 vss rhigh w=1u l=19.4u ; unit, as above
+XR2j r2i r2j vss rhigh w=1u l=19.4u ; unit, as above
+XR2k r2j r2k vss rhigh w=1u l=19.4u ; unit, as above, with r2l makes up the 2.1 ru that the shorter trim unit takes from mid code
+XR2l r2k t6 vss rhigh w=1u l=19.4u ; unit, as above
 
-* trim segments, binary, smallest next to q3
-XS5a t6 s5 vss coab_core_r16 ; segment 5, 32 units, in at mid code
-XS5b s5 t5 vss coab_core_r16 ; unit, as above
-XS4 t5 t4 vss coab_core_r16 ; segment 4, 16 units
-XS3a t4 s3 vss coab_core_r4 ; segment 3, 8 units
-XS3b s3 t3 vss coab_core_r4 ; unit, as above
-XS2 t3 t2 vss coab_core_r4 ; segment 2, 4 units
-XS1a t2 s1 vss rhigh w=1u l=19.4u ; segment 1, 2 units
-XS1b s1 t1 vss rhigh w=1u l=19.4u ; unit, as above
-XS0 t1 t0 vss rhigh w=1u l=19.4u ; segment 0, 1 unit, lowest where its switch has the most gate drive
+* trim segments of rt, binary, smallest next to q3
+XS5a t6 s5 vss coab_core_rt16 ; segment 5, 32 units, in at mid code
+XS5b s5 t5 vss coab_core_rt16 ; unit, as above
+XS4 t5 t4 vss coab_core_rt16 ; segment 4, 16 units
+XS3a t4 s3 vss coab_core_rt4 ; segment 3, 8 units
+XS3b s3 t3 vss coab_core_rt4 ; unit, as above
+XS2 t3 t2 vss coab_core_rt4 ; segment 2, 4 units
+XS1a t2 s1 vss rhigh w=3u l=57.8u ; segment 1, 2 units
+XS1b s1 t1 vss rhigh w=3u l=57.8u ; unit, as above
+XS0 t1 t0 vss rhigh w=3u l=57.8u ; segment 0, 1 unit, lowest where its switch has the most gate drive
 
 * mirror, one unit is 25 nA
 XMa1 pa vgp vdd vdd sg13_hv_pmos w=1u l=16u ; 0.15 V of overdrive at 25 nA keeps the legs matched, leg a has four units

@@ -448,6 +448,40 @@ test nearest_code-2.3 {nan value} -body {
     measure::nearest_code {0 1} {1.0 nan} 1.2
 } -returnCodes error -match glob -result {*not a number*}
 
+# refine_code
+
+proc rising_vref {code} {
+    return [expr {1.0 + 0.002 * $code}]
+}
+proc falling_vref {code} {
+    return [expr {1.2 - 0.002 * $code}]
+}
+proc garbled_vref {code} {
+    return "vref ="
+}
+
+test refine_code-1.1 {walks up and down to the nearest code, rising and falling} -body {
+    list [measure::refine_code 30 rising_vref 1.0671 0 63] \
+        [measure::refine_code 36 rising_vref 1.0671 0 63] \
+        [measure::refine_code 30 falling_vref 1.1329 0 63]
+} -match approx -result {{34 1.068} {34 1.068} {34 1.132}}
+
+test refine_code-1.2 {stops after its moves} -body {
+    measure::refine_code 20 rising_vref 1.0671 0 63 4
+} -match approx -result {24 1.048}
+
+test refine_code-1.3 {stops at the end of the range} -body {
+    measure::refine_code 61 rising_vref 1.5 0 63
+} -match approx -result {63 1.126}
+
+test refine_code-2.1 {garbled value} -body {
+    measure::refine_code 30 garbled_vref 1.0671 0 63
+} -returnCodes error -match glob -result {*not a number*}
+
+test refine_code-2.2 {first code outside the range} -body {
+    measure::refine_code 64 rising_vref 1.0671 0 63
+} -returnCodes error -match glob -result {*outside*}
+
 # trim_figures
 
 proc linear_trim {slope} {

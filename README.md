@@ -21,7 +21,7 @@ Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It give
       └─────────────────────────┘
 ```
 
-The amplifier holds node A (Q1) at node B (R1 over Q2, one eighth of Q1's current density), so R1 carries delta-VBE/R1 and VREF = VBE3 + (R2/R1) delta-VBE. R2 has 145 fixed units and six binary segments of 1 to 32 units next to Q3. A high trim bit leaves its segment in, so VREF rises with the code, and code 32 is the untrimmed mid code. The sinks mirror the core current, so they are PTAT over rhigh.
+The amplifier holds node A (Q1) at node B (R1 over Q2, one eighth of Q1's current density), so R1 carries delta-VBE/R1 and VREF = VBE3 + (R2/R1) delta-VBE. R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 trim units rt next to Q3. rt is 0.935 ru, which sets the step near 0.26%, and nine times its area, so that the 31 to 32 carry, which swaps 63 units, stays below 0.3% under resistor mismatch. A high trim bit leaves its segment in, so VREF rises with the code, and code 32 is the untrimmed mid code. The sinks mirror the core current, so they are PTAT over rhigh.
 
 ## Pins
 
@@ -38,7 +38,38 @@ Logic gates (control, trim inverters, start-up latch) see the full supply, up to
 
 ## Results
 
-RESULTS_TABLE
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, 30 mismatch samples, as `signoff run signoff/coab.toml` printed it on 2026-12-25 (its spec table, build/signoff/coab/spec/table.md). Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The run ended in SIGNOFF OPEN: every row is met but model_agreement, whose model is not built yet. The stretch rows are goals beyond the limits; the noise stretch goal is missed, 289 uVrms against 100.
+
+| Row | What | Limit | Worst | Where | Status | Run |
+|---|---|---|---|---|---|---|
+| vref_typical | VREF, mid trim code, typical | at least 0.98, at most 1.1 V | 1.0254 V | tt | met | signoff run, schematic |
+| sink100_typical | 100 nA sink at 0.8 V, typical | at least 90, at most 110 nA | 100.48 nA | tt | met | signoff run, schematic |
+| sink200_typical | 200 nA sink at 0.8 V, typical | at least 180, at most 220 nA | 200.97 nA | tt | met | signoff run, schematic |
+| vref_corners | VREF, mid trim code, every corner | at least 0.95, at most 1.13 V | 1.0254 V | tt | met | signoff run, schematic |
+| sink100_corners | 100 nA sink at 0.8 V, every corner | at least 55, at most 200 nA | 68.55 nA | ss | met | signoff run, schematic |
+| sink200_corners | 200 nA sink at 0.8 V, every corner | at least 110, at most 400 nA | 137.1 nA | ss | met | signoff run, schematic |
+| vref_trimmed | VREF after the 27 C trim, distance from its target | at most 0.15 % | 0.096766 % | ff | met | signoff run, schematic |
+| supply_current | supply current, enabled, delivered bias excluded | at most 3 uA | 0.64912 uA | tt | met | signoff run, schematic |
+| startup_leakage | settled start-up branch current | at most 2 nA | 0.12616 nA | ff | met | signoff run, schematic |
+| settle_after_ramp | VREF within 1% of final, from VDD passing 2.0 V | at most 500 us | 447 us | ss ramp=1m vdd=3.3 | met | signoff run, schematic |
+| settle_after_enable | VREF within 1% of final, from the enable edge | at most 500 us | 348.39 us | ff ramp=1u vdd=3.3 | met | signoff run, schematic |
+| second_pulse | start-up pulses after the first, per power-up or enable | at most 0 | 0 | tt ramp=1u vdd=3.3 | met | signoff run, schematic |
+| loop_stability | phase margin of the core loop | at least 45 deg | 88.423 deg | ss | met | signoff run, schematic |
+| tempco | box-method coefficient, 0 to 70 C, after a 27 C trim | at most 80 ppm/C | 3.4362 ppm/C | ss | met | signoff run, schematic |
+| tempco_stretch | box-method coefficient, stretch | at most 40 ppm/C | 3.4362 ppm/C | ss | met (stretch) | signoff run, schematic |
+| trim_span_low | trim span below the mid code | at least 8 % | 8.4271 % | ff temp=27 | met | signoff run, schematic |
+| trim_span_high | trim span above the mid code | at least 8 % | 8.1642 % | ff temp=27 | met | signoff run, schematic |
+| trim_step | largest trim step | at most 0.3 % | 0.2641 % | tt temp=27 | met | signoff run, schematic |
+| trim_covers_mismatch | untrimmed VREF error as a share of the trim span on its side, mean and 3 sigma | at least -100, at most 100 % | 50.118 % | tt temp=27, 3sigma of 30 samples | met | signoff run, schematic |
+| line_regulation | VREF change over 2.0 to 3.6 V | at most 0.3 %/V | 0.007666 %/V | ff | met | signoff run, schematic |
+| sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.055438 % | ss vdd=2.0 | met | signoff run, schematic |
+| sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.055432 % | ss vdd=2.0 | met | signoff run, schematic |
+| noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 288.56 uVrms | tt | missed (stretch, not a limit) | signoff run, schematic |
+| model_agreement | model VREF against the transistors at 0, 27 and 70 C | at most 1.5 mV | none | none | pending: the model is not built yet | none |
+| restart_after_dip | VREF within 1% of final after a 10 ms supply sag, from VDD passing 2.0 V on its return | at most 500 us | 448.82 us | ff depth=1.5 vdd=3.3 | met | signoff run, schematic |
+| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.27933 % | tt temp=27 sample 14 | met | signoff run, schematic |
+| tempco_mismatch | box-method coefficient of each mismatch sample, 0 to 70 C, after that sample's own 27 C trim | at most 80 ppm/C | 56.29 ppm/C | tt sample 14 | met | signoff run, schematic |
+| vref_trimmed_mismatch | VREF of each mismatch sample after its 27 C trim, distance from the target | at most 0.15 % | 0.12337 % | tt sample 22 | met | signoff run, schematic |
 
 ## Use
 
@@ -52,7 +83,7 @@ make unit                         # tests of the measurement scripts
 make test                         # unit tests, then signoff run on every configuration, then the pending list
 ```
 
-`make test` is what CI runs (`.ci/run`).
+`make test` is what CI runs (`.ci/run`). It took 35 minutes on 8 cores on 2026-12-25.
 
 ## Contents
 
