@@ -23,19 +23,6 @@ Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It give
 
 The amplifier holds node A (Q1) at node B (R1 over Q2, one eighth of Q1's current density), so R1 carries delta-VBE/R1 and VREF = VBE3 + (R2/R1) delta-VBE. R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 trim units rt next to Q3. rt is 0.935 ru, which sets the step near 0.26%, and nine times its area, so that the 31 to 32 carry, which swaps 63 units, stays below 0.3% under resistor mismatch. A high trim bit leaves its segment in, so VREF rises with the code, and code 32 is the untrimmed mid code. The sinks mirror the core current, so they are PTAT over rhigh.
 
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 2.0 to 3.6 V battery, ground and substrate |
-| en | input, vdd level | enable, active high |
-| pd | input, vdd level | power-down, active high, overrides en |
-| trim0 to trim5 | input, vdd level | R2 trim code, 32 is the mid code |
-| vref | output | reference, for a high-impedance load of up to 5 pF |
-| ibn100, ibn200 | output | current sinks, compliant from 0.4 to 1.4 V |
-
-Logic gates (control, trim inverters, start-up latch) see the full supply, up to 3.6 V, above the 3.3 V rating of the sg13_hv devices in the kit's process specification. Analog gates stay below 3.3 V.
-
 ## Results
 
 Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, 30 mismatch samples, as `signoff run signoff/coab.toml` printed it on 2026-12-25 (its spec table, build/signoff/coab/spec/table.md). Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The run ended in SIGNOFF OPEN: every row is met but model_agreement, whose model is not built yet. The stretch rows are goals beyond the limits; the noise stretch goal is missed, 289 uVrms against 100.
@@ -70,6 +57,19 @@ Worst figure of each row over the corners (tt, ss, ff), the conditions of its be
 | trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.27933 % | tt temp=27 sample 14 | met | signoff run, schematic |
 | tempco_mismatch | box-method coefficient of each mismatch sample, 0 to 70 C, after that sample's own 27 C trim | at most 80 ppm/C | 56.29 ppm/C | tt sample 14 | met | signoff run, schematic |
 | vref_trimmed_mismatch | VREF of each mismatch sample after its 27 C trim, distance from the target | at most 0.15 % | 0.12337 % | tt sample 22 | met | signoff run, schematic |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 2.0 to 3.6 V battery, ground and substrate |
+| en | input, vdd level | enable, active high |
+| pd | input, vdd level | power-down, active high, overrides en |
+| trim0 to trim5 | input, vdd level | R2 trim code, 32 is the mid code |
+| vref | output | reference, for a high-impedance load of up to 5 pF |
+| ibn100, ibn200 | output | current sinks, compliant from 0.4 to 1.4 V |
+
+Logic gates (control, trim inverters, start-up latch) see the full supply, up to 3.6 V, above the 3.3 V rating of the sg13_hv devices in the kit's process specification. Analog gates stay below 3.3 V.
 
 ## Use
 
