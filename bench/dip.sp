@@ -1,12 +1,13 @@
-* coab dip: supply sag to {depth} for 10 ms, back to 3.3 V in 1 us
+* coab dip: supply sag to {depth} for 10 ms, back to {vdd} in {rise}
 .include spice/coab.spice
 .include bench/pins.spice
 .param depth=0.4
+.param rise=1u
 .param tdip=1.2m
 .param tback={tdip+10m}
-.param tend={tback+1m}
+.param tend={tback+rise+1m}
 
-Vsup sup 0 pwl(0 0 1u {vdd} {tdip} {vdd} {tdip+1u} {depth} {tback} {depth} {tback+1u} {vdd})
+Vsup sup 0 pwl(0 0 1u {vdd} {tdip} {vdd} {tdip+1u} {depth} {tback} {depth} {tback+rise} {vdd})
 Rsup sup vdd 10
 Ren vdd en 10k
 Rpd pd 0 10k

@@ -16,7 +16,7 @@ Xdut vdd 0 en pd trim0 trim1 trim2 trim3 trim4 trim5 vref ibn100 ibn200 coab
 .control
 save v(vref) i(Vs100) i(Vs200)
 tran 1u 1.5m 0 2u
-meas tran vref avg v(vref) from=1.4m to=1.5m
+meas tran vref_avg avg v(vref) from=1.4m to=1.5m
 meas tran sink100 avg i(Vs100) from=1.4m to=1.5m
 meas tran sink200 avg i(Vs200) from=1.4m to=1.5m
 let core_na = abs(sink100)*1e9
@@ -24,7 +24,7 @@ if core_na < 10
   echo "Error: core current $&core_na nA, the core has not started"
 end
 echo "core_na = $&core_na"
-echo "vref = $&vref"
+echo "vref = $&vref_avg"
 let sink100_na = abs(sink100)*1e9
 let sink200_na = abs(sink200)*1e9
 echo "sink100_na = $&sink100_na"

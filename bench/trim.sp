@@ -33,7 +33,16 @@ end
 
 * vref 1 us before the end of each code, on a 1 us grid, written as microvolts
 * above 1 V because echo keeps six digits, which would round a volt to 10 uV
-linearize v(vref)
+linearize v(vref) i(Vs100)
+
+* least core current over the 64 codes, so that no code is read from a dead core
+let stepping = abs(i(Vs100)[1500,1500 + 64*40 - 1])
+let core_least_na = vecmin(stepping)*1e9
+echo "core_least_na = $&core_least_na"
+if core_least_na < 10
+  echo "Error: core current fell to $&core_least_na nA while the codes stepped"
+end
+
 let code = 0
 while code < 64
   let index = 1500 + (code + 1)*40 - 1

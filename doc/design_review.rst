@@ -98,7 +98,7 @@ Findings on the plan
 Later cases
 -----------
 
-Three cases from a second reading of the plan. All three held for the plan. D1 and D2 also held for the first-cut circuit in simulation (dip and mismatch benches). For D3 the first-cut amplifier was already sized to 0.37 mV of offset sigma, against the plan's 1 mV, and the tempco bench under mismatch now measures the result.
+Three cases from a second reading of the plan. All three held for the plan. D1 and D2 also held for the first-cut circuit in simulation (dip and mismatch benches); D1 holds still for a slow supply return. For D3 the first-cut amplifier was already sized to 0.37 mV of offset sigma, against the plan's 1 mV, and the tempco bench under mismatch now measures the result.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ Three cases from a second reading of the plan. All three held for the plan. D1 a
      - Blocks restart
      - A 150 fF cap_cmim from vdd kicks a reset node on a fast supply rise, which empties the detector and resets the latch, so a sag that stops the core also restarts it. The project's own row restart_after_dip holds it, at sag depths of 0.4, 1.0 and 1.5 V.
      - dip
-     - VREF within 1% 0 to 449 us after VDD passes 2.0 V on its return, worst at ff.
+     - VREF within 1% 0 to 449 us after VDD passes 2.0 V on a 1 us return, worst at ff. Still open for a slower return: over 100 us or 1 ms the core stays off (own row restart_after_slow_dip, pending).
    * - D2
      - Resistor mismatch (1.2% a unit) makes the 31 to 32 carry step exceed 0.3% in about one part in four, and no bench looked at it. With the first trim segments, 15 of 30 samples exceeded 0.3%, up to 0.329%.
      - Trim step under mismatch

@@ -66,9 +66,14 @@ With the finer charge tolerance, ngspice takes steps shorter than the precision 
 Carry step under resistor mismatch
 ----------------------------------
 
-With every trim segment built from the core's unit (1 um by 19.4 um, 1.2% sigma a unit in the kit's mismatch model), the largest step of the 30 mismatch samples exceeded 0.3% in 15 of them, up to 0.329%, always at a carry. The 31 to 32 carry swaps 63 units, so its sigma was near 9% of a step, against a nominal step of 0.282%, 6% below the limit. The segments now use a trim unit of 3 um by 57.8 um, nine times the area, a third of the sigma, and 0.935 of the core unit, which brings the nominal step to 0.264% while the spans keep 8.2% at every corner. Two more core units in the fixed part of R2 keep mid code at its zero-coefficient point.
+With every trim segment built from the core's unit (1 um by 19.4 um, 1.2% sigma a unit in the kit's mismatch model), the largest step of the 30 mismatch samples exceeded 0.3% in 15 of them, up to 0.329%, always at a carry (mismatch bench, 30 samples, schematic). The 31 to 32 carry swaps 63 units, so its sigma was near 9% of a step, against a nominal step of 0.282%, 6% below the limit. The segments now use a trim unit of 3 um by 57.8 um, nine times the area, a third of the sigma, and 0.935 of the core unit, which brings the nominal step to 0.264% while both spans keep above 8.1% at every corner, and the largest step of the 30 samples to 0.279% (sign-off run of 2026-12-25, schematic). Two more core units in the fixed part of R2 keep mid code at its zero-coefficient point.
 
 Solver stall at a trim edge
 ---------------------------
 
-After the trim units changed, 2 of the 30 mismatch samples stopped with 'timestep too small' where bit 0 rises into code 59. With 100 ns counter edges in place of 20 ns, 3 other samples stopped in the same way, into codes 59 and 63. A limit of 50 iterations a time point changed nothing. A largest time step of 1 us in place of 2 us ran all five failing samples, and then all 30 (mismatch bench, seed 1). On the first failing sample the code table on the finer grid agrees with the other runs within 0.3 uV. The 100 ns edges stay.
+After the trim units changed, 2 of the 30 mismatch samples (mismatch bench, seed 1, schematic) stopped with 'timestep too small' where bit 0 rises into code 59. With 100 ns counter edges in place of 20 ns, 3 other samples stopped in the same way, into codes 59 and 63. A limit of 50 iterations a time point changed nothing. A largest time step of 1 us in place of 2 us ran all five failing samples, and then all 30 (mismatch bench, seed 1). On the first failing sample the code table on the finer grid agrees with the other runs within 0.3 uV. The 100 ns edges stay.
+
+Latch held through a slow supply return
+---------------------------------------
+
+The supply-step kick resets the latch only when the supply comes back fast. With the same 10 ms sag to 0.4 V and the supply back at 3.3 V over 100 us or 1 ms, VREF still sat at 0.29 to 0.40 V 1 ms after the return at tt and ff (dip deck with a slower return, run by hand; then the dip bench at tt). The latch keeps its set state at 0.4 V and the kick is too small on a slow edge. Not fixed yet: the project's own row restart_after_slow_dip holds the case and stands on the pending list. The second review's suggestion, a latch that the sense current holds and a leaker that stays on, is one way.

@@ -3,7 +3,8 @@ package require Tcl 8.6
 namespace eval measure {
     namespace export read_table read_figures box_tc crossing settle_time \
         count_pulses worst nearest_code trim_figures span_use run_ngspice \
-        print_figures phase_margin read_raw_final drop_repeats read_codes
+        print_figures phase_margin read_raw_final drop_repeats read_codes \
+        refine_code require_core read_trim_run
 
     variable real_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable integer_pattern {^[+-]?[0-9]+$}
@@ -495,6 +496,26 @@ proc measure::read_codes {path} {
     set codes [lmap code $codes {expr {int($code)}}]
     set values [lmap offset $offsets {expr {1.0 + $offset * 1e-6}}]
     return [list $codes $values]
+}
+
+# a bench that reads a dead core reads nothing: each named current figure, in nA,
+# must be there and at least least
+proc measure::require_core {figures names least} {
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "require_core: no figure $name"
+        }
+        set value [number [dict get $figures $name] "require_core $name"]
+        if {$value < $least} {
+            error "require_core: $name is $value nA, under $least nA, so the core is not running"
+        }
+    }
+}
+
+# code table of one run of the trim deck, from its log and its table
+proc measure::read_trim_run {log table} {
+    require_core [read_figures $log] {core_na core_least_na} 10
+    return [read_codes $table]
 }
 
 # trim figures

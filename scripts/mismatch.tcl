@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] design.tcl]
 
-lassign [measure::read_codes [file join $env(SIGNOFF_DIR) trim.dat]] codes values
+lassign [measure::read_trim_run [file join $env(SIGNOFF_DIR) run.log] [file join $env(SIGNOFF_DIR) trim.dat]] codes values
 set low [lindex $values 0]
 set mid [lindex $values 32]
 set high [lindex $values 63]

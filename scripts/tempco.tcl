@@ -18,7 +18,7 @@ proc code_lines {code} {
 lassign [twophase::split_deck bench/trim.sp] circuit control
 file delete [file join $run trim.dat]
 twophase::run_plain "$circuit\n[string map [list .control ".control\noption temp=27"] $control]" $run codes
-lassign [measure::read_codes [file join $run trim.dat]] codes values
+lassign [measure::read_trim_run [file join $run codes.log] [file join $run trim.dat]] codes values
 set code [measure::nearest_code $codes $values $design::vref_target]
 
 # steady circuit: the trim deck's own circuit, its counter sources made alterable dc

@@ -27,8 +27,9 @@ XR4 n3 b vss coab_core_r4 ; unit, as above
 .ends coab_core_r16
 
 .subckt coab_core_rt4 a b vss
-* trim unit rt: nine times the area of ru, so that the 31 to 32 carry, which swaps 63 units, keeps its sigma near 3% of a step
-XR1 a n1 vss rhigh w=3u l=57.8u ; 0.935 ru, so the step is 0.26% and the span keeps 8% at every corner
+* trim unit rt: nine times the area of ru, a third of its mismatch sigma, so that the 31 to 32 carry, which swaps 63 units,
+* stays below 0.3% (largest step 0.279% in 30 mismatch samples, sign-off run of 2026-12-25)
+XR1 a n1 vss rhigh w=3u l=57.8u ; 0.935 ru, so the step is 0.264% and both spans keep above 8.1% at every corner
 XR2 n1 n2 vss rhigh w=3u l=57.8u ; unit, as above
 XR3 n2 n3 vss rhigh w=3u l=57.8u ; unit, as above
 XR4 n3 b vss rhigh w=3u l=57.8u ; unit, as above
@@ -180,8 +181,9 @@ XMin vgp ninj vss_su vss_su sg13_hv_nmos w=10u l=1u ; copies the reference onto 
 
 * supply-step reset
 * a fast return of the supply after a sag kicks the latch and the detector back to reset,
-* because a latch that held its state at 0.4 V would leave the dead core unstarted
-XCk vdd kick cap_cmim w=10u l=10u ; 150 fF gives 0.4 uA of kick on a 1 us ramp and nothing on a 1 ms ramp
+* because a latch that held its state at 0.4 V would leave the dead core unstarted;
+* a return over 100 us or 1 ms kicks too little and the core stays off (dip bench); that case is still open
+XCk vdd kick cap_cmim w=10u l=10u ; 150 fF gives 0.44 uA of kick on a 2.9 V return in 1 us, and 0.5 nA on a 1 ms ramp, which its diode takes
 XMkd kick kick vss_su vss_su sg13_hv_nmos w=0.3u l=4u ; diode that drains the kick within microseconds
 XMk1 isense kick vss_su vss_su sg13_hv_nmos w=0.5u l=1u ; empties the detector
 XMk2 q kick vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; resets the latch against its weak pull-up

@@ -714,26 +714,93 @@ test phase_margin-1.5 {garbled gain is refused} -body {
 
 # rawfile
 
+# an ascii rawfile of two points of time, v(vref) and v(xdut.vgp), written by the test
+proc raw_case {name flags values} {
+    set text "Title: * settle\nDate: Fri Dec 25 10:01:17  2026\nPlotname: Transient Analysis\n"
+    append text "Flags: $flags\nNo. Variables: 3\nNo. Points: 2\nVariables:\n"
+    append text "\t0\ttime\ttime\n\t1\tv(vref)\tvoltage\n\t2\tv(xdut.vgp)\tvoltage\nValues:\n"
+    append text " 0\t1.0e-03\n\t1.020000e+00\n\t2.500000e+00\n 1\t1.5e-03\n"
+    foreach value $values {
+        append text "\t$value\n"
+    }
+    return [makeFile $text $name]
+}
+
 test read_raw_final-1.1 {last point of each vector} -body {
-    set final [measure::read_raw_final [file join $cases settle.raw]]
+    set final [measure::read_raw_final [raw_case settle.raw real {1.025600e+00 2.497000e+00}]]
     list [dict get $final time] [dict get $final v(vref)] [dict get $final v(xdut.vgp)]
 } -match approx -result {1.5e-3 1.0256 2.497}
 
 test read_raw_final-1.2 {nan is refused} -body {
-    measure::read_raw_final [file join $cases settle_nan.raw]
+    measure::read_raw_final [raw_case settle_nan.raw real {1.025600e+00 nan}]
 } -returnCodes error -match glob -result {*not a number*}
 
 test read_raw_final-1.3 {a cut file is refused} -body {
-    measure::read_raw_final [file join $cases settle_short.raw]
+    measure::read_raw_final [raw_case settle_short.raw real {1.025600e+00}]
 } -returnCodes error -match glob -result {*tokens*}
 
 test read_raw_final-1.4 {complex data is refused} -body {
-    measure::read_raw_final [file join $cases settle_complex.raw]
+    measure::read_raw_final [raw_case settle_complex.raw complex {1.025600e+00 2.497000e+00}]
 } -returnCodes error -match glob -result {*complex*}
 
 test read_raw_final-1.5 {a missing file is refused} -body {
     measure::read_raw_final [file join $cases no_such.raw]
 } -returnCodes error -match glob -result {*no such file*}
+
+# core checks
+
+test require_core-1.1 {running core passes, in either order of the names} -body {
+    list [measure::require_core {core_na 100.5 core_least_na 97.2} {core_na core_least_na} 10] \
+        [measure::require_core {core_least_na 97.2 core_na 100.5} {core_least_na core_na} 10]
+} -result {{} {}}
+
+test require_core-1.2 {a current under the least fails, whichever name holds it} -body {
+    list [catch {measure::require_core {core_na 100.5 core_least_na 0.02} {core_na core_least_na} 10} one] \
+        [catch {measure::require_core {core_na 0.02 core_least_na 100.5} {core_na core_least_na} 10} two] \
+        [string match {*core_least_na is 0.02 nA*} $one] [string match {*core_na is 0.02 nA*} $two]
+} -result {1 1 1 1}
+
+test require_core-1.3 {ten times below the least fails, ten times above passes} -body {
+    list [catch {measure::require_core {core_na 1.0} core_na 10}] \
+        [catch {measure::require_core {core_na 100.0} core_na 10}]
+} -result {1 0}
+
+test require_core-2.1 {a missing figure fails} -body {
+    measure::require_core {core_na 100.5} {core_na core_least_na} 10
+} -returnCodes error -match glob -result {*no figure core_least_na*}
+
+test require_core-2.2 {a garbled figure fails} -body {
+    measure::require_core {core_na 1e-7x} core_na 10
+} -returnCodes error -match glob -result {*not a number*}
+
+proc trim_table_case {} {
+    set text ""
+    for {set code 0} {$code < 64} {incr code} {
+        append text "$code [expr {25000 + ($code - 32) * 2700}]\n"
+    }
+    return [makeFile $text trim_case.dat]
+}
+
+test read_trim_run-1.1 {table of a running core} -body {
+    set log [makeFile "core_na = 100.48\ncore_least_na = 99.7\n" trim_good.log]
+    lassign [measure::read_trim_run $log [trim_table_case]] codes values
+    list [llength $codes] [lindex $values 0] [lindex $values 63]
+} -match approx -result {64 0.9386 1.1087}
+
+test read_trim_run-1.2 {a core that died while the codes stepped fails} -body {
+    set log [makeFile "core_na = 100.48\ncore_least_na = 0.003\n" trim_dead.log]
+    measure::read_trim_run $log [trim_table_case]
+} -returnCodes error -match glob -result {*not running*}
+
+test read_trim_run-1.3 {an error line in the log fails} -body {
+    set log [makeFile "core_na = 100.48\ncore_least_na = 99.7\nError: core current fell to 2 nA while the codes stepped\n" trim_error.log]
+    measure::read_trim_run $log [trim_table_case]
+} -returnCodes error -match glob -result {*reports a failure*}
+
+test read_trim_run-2.1 {a log without the stepping figure fails} -body {
+    set log [makeFile "core_na = 100.48\n" trim_old.log]
+    measure::read_trim_run $log [trim_table_case]
+} -returnCodes error -match glob -result {*no figure core_least_na*}
 
 # repeated times
 

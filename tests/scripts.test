@@ -408,9 +408,56 @@ test dip-2.4 {startup table in place of the dip table} -setup {
     failure dip $run
 } -match glob -result {exit 1: *has 10 columns, expected 4}
 
+# core check of the plain decks
+
+# the ngspice log of a plain deck run, as the test gives it
+proc alive_log {run text} {
+    set channel [open [file join $run run.log] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+test alive-1.1 {a running core passes and prints nothing} -setup {
+    set run [run_folder alive]
+    alive_log $run "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nvref = 1.0254\ncore_na = 100.48\n"
+} -body {
+    run_script alive $run
+} -result {}
+
+test alive-1.2 {a core at a tenth of the least fails} -setup {
+    set run [run_folder alive]
+    alive_log $run "vref = 0.0213\ncore_na = 1.0\n"
+} -body {
+    failure alive $run
+} -match glob -result {exit 1: *core_na is 1.0 nA*}
+
+test alive-2.1 {an error line fails} -setup {
+    set run [run_folder alive]
+    alive_log $run "core_na = 0.004\nError: core current 0.004 nA, the core has not started\n"
+} -body {
+    failure alive $run
+} -match glob -result {exit 1: *reports a failure*}
+
+test alive-2.2 {a log without the core figure fails} -setup {
+    set run [run_folder alive]
+    alive_log $run "vref = 1.0254\n"
+} -body {
+    failure alive $run
+} -match glob -result {exit 1: *no figure core_na*}
+
+test alive-2.3 {a missing log fails} -body {
+    failure alive [run_folder alive_empty]
+} -match glob -result {exit 1: *no such file*run.log}
+
 # trim table
 
+# the trim deck's log beside its table, from a core that ran through all the codes
+proc trim_log {run {text "core_na = 100.5\ncore_least_na = 99.1\n"}} {
+    alive_log $run $text
+}
+
 proc trim_table {path base step {jump 0} {count 64}} {
+    trim_log [file dirname $path]
     set channel [open $path w]
     for {set code 0} {$code < $count} {incr code} {
         set value [expr {$base + $code * $step + ($code >= 32 ? $jump : 0)}]
@@ -450,9 +497,28 @@ test trim-2.1 {63 codes} -setup {
     failure trim $run
 } -result {exit 1: trim table has 63 codes, 64 expected}
 
-test trim-2.2 {missing table} -body {
-    failure trim [run_folder trim_empty]
+test trim-2.2 {missing table} -setup {
+    set run [run_folder trim_empty]
+    trim_log $run
+} -body {
+    failure trim $run
 } -match glob -result {exit 1: *no such file*trim.dat}
+
+test trim-2.4 {core dead while the codes stepped} -setup {
+    set run [run_folder trim]
+    trim_table [file join $run trim.dat] 1.000 0.5e-3
+    trim_log $run "core_na = 100.5\ncore_least_na = 0.004\n"
+} -body {
+    failure trim $run
+} -match glob -result {exit 1: *core_least_na is 0.004 nA*}
+
+test trim-2.5 {missing log} -setup {
+    set run [run_folder trim]
+    trim_table [file join $run trim.dat] 1.000 0.5e-3
+    file delete [file join $run run.log]
+} -body {
+    failure trim $run
+} -match glob -result {exit 1: *no such file*run.log}
 
 test trim-2.3 {a code written twice} -setup {
     set run [run_folder trim]
@@ -500,6 +566,14 @@ test mismatch-2.1 {63 codes} -setup {
 } -body {
     failure mismatch $run
 } -result {exit 1: trim table has 63 codes, 64 expected}
+
+test mismatch-2.4 {core that never started} -setup {
+    set run [run_folder mismatch]
+    trim_table [file join $run trim.dat] 1.000 0.5e-3
+    trim_log $run "core_na = 0.01\ncore_least_na = 0.004\nError: core current 0.01 nA, the core has not started\n"
+} -body {
+    failure mismatch $run
+} -match glob -result {exit 1: *reports a failure*}
 
 test mismatch-2.2 {mid above the target with no span below} -setup {
     set run [run_folder mismatch]

@@ -1,6 +1,6 @@
 # Coab
 
-Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.65 uA. Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
+Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.65 uA (idle bench at tt, schematic). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
 
 ```
                                    vdd
@@ -25,7 +25,7 @@ The amplifier holds node A (Q1) at node B (R1 over Q2, one eighth of Q1's curren
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, 30 mismatch samples, as `signoff run signoff/coab.toml` printed it on 2026-12-25 (its spec table, build/signoff/coab/spec/table.md). Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The run ended in SIGNOFF OPEN: every row is met but model_agreement, whose model is not built yet. The stretch rows are goals beyond the limits; the noise stretch goal is missed, 289 uVrms against 100.
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, 30 mismatch samples, as `signoff run signoff/coab.toml` printed it on 2026-12-25 (its spec table, build/signoff/coab/spec/table.md). Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The run ended in SIGNOFF OPEN: every row is met but model_agreement, whose model is not built yet. A later row, restart_after_slow_dip, is not in this table: in a run of the dip bench at tt on the same day the core did not restart after a sag whose supply returns over 100 us or 1 ms, and the row is on the pending list (see doc/failures.rst). The stretch rows are goals beyond the limits; the noise stretch goal is missed, 289 uVrms against 100.
 
 | Row | What | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|---|
