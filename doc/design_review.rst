@@ -115,7 +115,7 @@ Three cases from a second reading of the plan. All three held for the plan. D1 a
      - Blocks restart
      - A 150 fF cap_cmim from vdd kicks a reset node on a fast supply rise, which empties the detector and resets the latch, so a sag that stops the core also restarts it. The project's own row restart_after_dip holds it, at sag depths of 0.4, 1.0 and 1.5 V.
      - dip
-     - VREF within 1% 0 to 449 us after VDD passes 2.0 V on a 1 us return, worst at ff. Still open for a slower return: over 100 us or 1 ms the core stays off (own row restart_after_slow_dip, pending).
+     - VREF within 1% 0 to 449 us after VDD passes 2.0 V on a 1 us return, worst at ff. Still open for a slower return: over 100 us or 1 ms the core stays off in 5 of 6 runs, all but ss at 100 us (own row restart_after_slow_dip, pending).
    * - D2
      - Resistor mismatch (1.2% a unit) makes the 31 to 32 carry step exceed 0.3% in about one part in four, and no bench looked at it. With the first trim segments, 15 of 30 samples exceeded 0.3%, up to 0.329%.
      - Trim step under mismatch

@@ -76,4 +76,4 @@ After the trim units changed, 2 of the 30 mismatch samples (mismatch bench, seed
 Latch held through a slow supply return
 ---------------------------------------
 
-The supply-step kick resets the latch only when the supply comes back fast. With the same 10 ms sag to 0.4 V and the supply back at 3.3 V over 100 us or 1 ms, VREF still sat at 0.29 to 0.40 V 1 ms after the return at tt and ff (dip deck with a slower return, run by hand; then the dip bench at tt). The latch keeps its set state at 0.4 V and the kick is too small on a slow edge. Not fixed yet: the project's own row restart_after_slow_dip holds the case and stands on the pending list. The second review's suggestion, a latch that the sense current holds and a leaker that stays on, is one way.
+The supply-step kick resets the latch only when the supply comes back fast. With the same 10 ms sag to 0.4 V and the supply back at 3.3 V over 100 us or 1 ms, VREF still sat at 0.29 to 0.43 V 1 ms after the return in 5 of the 6 runs; only ss with a 100 us return restarted, in 271 us (dip bench, tt, ss and ff, in the CI run of 2026-12-25). The latch keeps its set state at 0.4 V and the kick is too small on a slow edge. Not fixed yet: the project's own row restart_after_slow_dip holds the case and stands on the pending list. The second review's suggestion, a latch that the sense current holds and a leaker that stays on, is one way.

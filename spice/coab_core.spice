@@ -182,7 +182,7 @@ XMin vgp ninj vss_su vss_su sg13_hv_nmos w=10u l=1u ; copies the reference onto 
 * supply-step reset
 * a fast return of the supply after a sag kicks the latch and the detector back to reset,
 * because a latch that held its state at 0.4 V would leave the dead core unstarted;
-* a return over 100 us or 1 ms kicks too little and the core stays off (dip bench); that case is still open
+* a return over 100 us or 1 ms kicks too little, and the core stayed off in 5 of 6 dip runs; that case is still open
 XCk vdd kick cap_cmim w=10u l=10u ; 150 fF gives 0.44 uA of kick on a 2.9 V return in 1 us, and 0.5 nA on a 1 ms ramp, which its diode takes
 XMkd kick kick vss_su vss_su sg13_hv_nmos w=0.3u l=4u ; diode that drains the kick within microseconds
 XMk1 isense kick vss_su vss_su sg13_hv_nmos w=0.5u l=1u ; empties the detector

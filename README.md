@@ -25,7 +25,7 @@ The amplifier holds node A (Q1) at node B (R1 over Q2, one eighth of Q1's curren
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, 30 mismatch samples, as `signoff run signoff/coab.toml` printed it on 2026-12-25 (its spec table, build/signoff/coab/spec/table.md). Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The run ended in SIGNOFF OPEN: every row is met but model_agreement, whose model is not built yet. A later row, restart_after_slow_dip, is not in this table: in a run of the dip bench at tt on the same day the core did not restart after a sag whose supply returns over 100 us or 1 ms, and the row is on the pending list (see doc/failures.rst). The stretch rows are goals beyond the limits; the noise stretch goal is missed, 289 uVrms against 100.
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, 30 mismatch samples, as `signoff run signoff/coab.toml` printed it on 2026-12-25 (its spec table, build/signoff/coab/spec/table.md). Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The run ended in SIGNOFF OPEN: every row is met but model_agreement, whose model is not built yet. A later row, restart_after_slow_dip, is not in this table: in the CI run of the same day the core did not restart in 5 of 6 runs (tt, ss and ff) after a sag whose supply returns over 100 us or 1 ms, and the row is on the pending list (see doc/failures.rst). The stretch rows are goals beyond the limits; the noise stretch goal is missed, 289 uVrms against 100.
 
 | Row | What | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|---|
