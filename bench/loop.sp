@@ -29,6 +29,50 @@ if core_na < 10
   echo "Error: core at zero current"
 end
 
+* amplifier headroom, the model's own vds and vdss in volts
+* unit 1 of each folding sink stands for its parallel units, which share all four nodes
+* every device has its own vectors, so a value that cannot be read leaves no stale one behind
+let vds_xmna1 = @n.xota.xmna1.nsg13_hv_nmos[vds]
+let vdss_xmna1 = @n.xota.xmna1.nsg13_hv_nmos[vdss]
+echo "vds_xmna1 = $&vds_xmna1"
+echo "vdss_xmna1 = $&vdss_xmna1"
+let vds_xmnb1 = @n.xota.xmnb1.nsg13_hv_nmos[vds]
+let vdss_xmnb1 = @n.xota.xmnb1.nsg13_hv_nmos[vdss]
+echo "vds_xmnb1 = $&vds_xmnb1"
+echo "vdss_xmnb1 = $&vdss_xmnb1"
+let vds_xmna2 = @n.xota.xmna2.nsg13_hv_nmos[vds]
+let vdss_xmna2 = @n.xota.xmna2.nsg13_hv_nmos[vdss]
+echo "vds_xmna2 = $&vds_xmna2"
+echo "vdss_xmna2 = $&vdss_xmna2"
+let vds_xmnb2 = @n.xota.xmnb2.nsg13_hv_nmos[vds]
+let vdss_xmnb2 = @n.xota.xmnb2.nsg13_hv_nmos[vdss]
+echo "vds_xmnb2 = $&vds_xmnb2"
+echo "vdss_xmnb2 = $&vdss_xmnb2"
+let vds_xmfa1 = @n.xota.xmfa1.nsg13_hv_nmos[vds]
+let vdss_xmfa1 = @n.xota.xmfa1.nsg13_hv_nmos[vdss]
+echo "vds_xmfa1 = $&vds_xmfa1"
+echo "vdss_xmfa1 = $&vdss_xmfa1"
+let vds_xmfb1 = @n.xota.xmfb1.nsg13_hv_nmos[vds]
+let vdss_xmfb1 = @n.xota.xmfb1.nsg13_hv_nmos[vdss]
+echo "vds_xmfb1 = $&vds_xmfb1"
+echo "vdss_xmfb1 = $&vdss_xmfb1"
+let vds_xmpa = @n.xota.xmpa.nsg13_hv_pmos[vds]
+let vdss_xmpa = @n.xota.xmpa.nsg13_hv_pmos[vdss]
+echo "vds_xmpa = $&vds_xmpa"
+echo "vdss_xmpa = $&vdss_xmpa"
+let vds_xmpb = @n.xota.xmpb.nsg13_hv_pmos[vds]
+let vdss_xmpb = @n.xota.xmpb.nsg13_hv_pmos[vdss]
+echo "vds_xmpb = $&vds_xmpb"
+echo "vdss_xmpb = $&vdss_xmpb"
+let vds_xmla = @n.xota.xmla.nsg13_hv_pmos[vds]
+let vdss_xmla = @n.xota.xmla.nsg13_hv_pmos[vdss]
+echo "vds_xmla = $&vds_xmla"
+echo "vdss_xmla = $&vdss_xmla"
+let vds_xmlb = @n.xota.xmlb.nsg13_hv_pmos[vds]
+let vdss_xmlb = @n.xota.xmlb.nsg13_hv_pmos[vdss]
+echo "vds_xmlb = $&vds_xmlb"
+echo "vdss_xmlb = $&vdss_xmlb"
+
 * voltage injection, then current injection
 ac dec 20 1m 100meg
 let tv = -v(vgo)/v(vgp)

@@ -1,10 +1,27 @@
-# loop bench figures, from the loop gain that bench/loop.sp writes
+# loop bench figures, from the loop gain that bench/loop.sp writes, and the
+# amplifier headroom from the operating point figures that the deck prints
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] headroom.tcl]
 
 set table [measure::read_table [file join $env(SIGNOFF_DIR) loop.dat] 4]
 lassign $table freqs gains_db - phases_deg
 lassign [measure::phase_margin $freqs $gains_db $phases_deg] margin crossover
-dict set figures pm_deg $margin
-dict set figures crossover_khz [expr {$crossover / 1e3}]
-dict set figures dc_gain_db [lindex $gains_db 0]
+set loop [dict create pm_deg $margin crossover_khz [expr {$crossover / 1e3}] \
+    dc_gain_db [lindex $gains_db 0]]
+
+# scripts/dcbench.tcl sources this script with the deck's figures in figures, and every
+# device of the headroom must then be among them. Run on its own, it gives the loop figures alone.
+if {[info exists figures]} {
+    set margins [headroom::margins $figures $headroom::devices]
+    foreach device $headroom::devices {
+        set figures [dict remove $figures vds_$device vdss_$device]
+    }
+    set figures [dict merge $figures $loop]
+    dict for {device value} $margins {
+        dict set figures margin_${device}_mv $value
+    }
+    dict set figures headroom_mv [lindex [headroom::least $margins] 1]
+} else {
+    set figures $loop
+}
 measure::print_figures $figures

@@ -25,19 +25,25 @@ XMFB4 fb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
 * cascode bias
 XMC1A vpc inb vss vss sg13_hv_nmos w=1u l=200u  ; unit, two units give 0.4 inb so that the cascode gates charge within microseconds at start-up
 XMC1B vpc inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
-XMC2 vpc vpc vdd vdd sg13_hv_pmos w=1u l=100u  ; long diode sits 0.2 V below the load gates so the loads keep 0.18 V
-XMC3 ncas vpc vdd vdd sg13_hv_pmos w=1u l=100u  ; copies XMC2
+XMC2 vpc vpc vdd vdd sg13_hv_pmos w=1u l=45u  ; near weak inversion, so loads and cascodes both keep 0.1 V of margin at ss 0 C and at ff 70 C
+XMC3 ncas vpc vdd vdd sg13_hv_pmos w=1u l=45u  ; copies XMC2
 XMC4 ncas ncas nrep vss sg13_hv_nmos w=10u l=4u  ; replica of the lower cascodes at a third of their current
-XMC5 nrep nrep vss vss sg13_hv_nmos w=10u l=4u  ; weak inversion diode puts the folding nodes near 0.4 V
+XMC5 nrep nrep vss vss sg13_hv_nmos w=5u l=4u  ; half width lifts the folding nodes, so the sinks keep 0.14 V of margin at ff 70 C
+
+* upper cascode bias
+* referred to ground, because a gate on vpc follows vdd down and at 2.0 V pushes ma and mb onto the lower cascodes
+XMC6 nup vpc vdd vdd sg13_hv_pmos w=1u l=45u  ; copies XMC2
+XMC7 nup nup nlev vss sg13_hv_nmos w=10u l=4u  ; replica of the upper cascodes, so ma and mb follow nlev
+XMC8 nlev nlev vss vss sg13_hv_nmos w=1u l=100u  ; density of the sink units, so nlev sits at inb
 
 * nmos cascodes
 XMNA1 ma ncas fa vss sg13_hv_nmos w=10u l=4u  ; weak inversion for 0.1 V saturation and a folding pole in the MHz range
 XMNB1 mb ncas fb vss sg13_hv_nmos w=10u l=4u  ; matched to XMNA1
 
-* The upper cascodes take the excess drain voltage at high supply.
-* A single nmos cascode with 2.5 V across it loses gain to impact ionization current.
-XMNA2 da vpc ma vss sg13_hv_nmos w=10u l=4u  ; as the lower cascodes
-XMNB2 out vpc mb vss sg13_hv_nmos w=10u l=4u  ; as the lower cascodes
+* the upper cascodes take all of the excess drain voltage, up to 2.4 V at 3.6 V, and their impact
+* ionization lowers the loop gain from 100 to 122 dB at 2.0 V to 82 to 99 dB at 3.6 V
+XMNA2 da nup ma vss sg13_hv_nmos w=10u l=4u  ; as the lower cascodes
+XMNB2 out nup mb vss sg13_hv_nmos w=10u l=4u  ; as the lower cascodes
 
 * pmos cascode mirror
 XMLA pa da vdd vdd sg13_hv_pmos w=20u l=20u  ; weak inversion needs only 0.1 V, area keeps its offset share near 0.2 mV
