@@ -27,7 +27,7 @@ XMC1A vpc inb vss vss sg13_hv_nmos w=1u l=200u  ; unit, two units give 0.4 inb s
 XMC1B vpc inb vss vss sg13_hv_nmos w=1u l=200u  ; unit
 XMC2 vpc vpc vdd vdd sg13_hv_pmos w=1u l=45u  ; near weak inversion, so loads and cascodes both keep 0.1 V of margin at ss 0 C and at ff 70 C
 XMC3 ncas vpc vdd vdd sg13_hv_pmos w=1u l=45u  ; copies XMC2
-XMC4 ncas ncas nrep vss sg13_hv_nmos w=10u l=4u  ; replica of the lower cascodes at a third of their current
+XMC4 ncas ncas nrep vss sg13_hv_nmos w=10u l=4u  ; replica of the lower cascodes at a third more than their current
 XMC5 nrep nrep vss vss sg13_hv_nmos w=5u l=4u  ; half width lifts the folding nodes, so the sinks keep 0.14 V of margin at ff 70 C
 
 * upper cascode bias
