@@ -20,8 +20,8 @@ Xdut vdd 0 en pd trim0 trim1 trim2 trim3 trim4 trim5 vref ibn100 ibn200 coab
 .tran 1u {tend} 0 20u
 
 .control
-save v(vref) v(vdd)
+save v(vref) v(vdd) v(xdut.xcore.armed) i(Vs100)
 run
-wrdata dip.dat v(vref) v(vdd)
+wrdata dip.dat v(vref) v(vdd) v(xdut.xcore.armed) i(Vs100)
 .endc
 .end

@@ -1,14 +1,15 @@
-* coab startup: supply ramp, then enable low for 1 us and for 1 ms
+* coab startup: supply ramp, then enable low for 1 us, for 1 ms and for 50 ns
 .include spice/coab.spice
 .include bench/pins.spice
 .param ramp=1u
 .param t1={ramp+600u}
 .param t2={t1+601u}
-.param tend={t2+1.6m}
+.param t3={t2+1.6m}
+.param tend={t3+600u}
 
 Vsup sup 0 pwl(0 0 {ramp} {vdd})
 Rsup sup vdd 10
-Ven ens 0 pwl(0 0 {ramp} {vdd} {t1} {vdd} {t1+20n} 0 {t1+1u} 0 {t1+1u+20n} {vdd} {t2} {vdd} {t2+20n} 0 {t2+1m} 0 {t2+1m+20n} {vdd})
+Ven ens 0 pwl(0 0 {ramp} {vdd} {t1} {vdd} {t1+20n} 0 {t1+1u} 0 {t1+1u+20n} {vdd} {t2} {vdd} {t2+20n} 0 {t2+1m} 0 {t2+1m+20n} {vdd} {t3} {vdd} {t3+20n} 0 {t3+50n} 0 {t3+70n} {vdd})
 Ren ens en 10k
 Rpd pd 0 10k
 Vs100 s100 0 0.8

@@ -1,14 +1,47 @@
 # dip bench figures, from the table that bench/dip.sp writes
 source [file join [file dirname [info script]] measure.tcl]
 
-lassign [measure::drop_repeats [measure::read_table [file join $env(SIGNOFF_DIR) dip.dat] 4]] time vref - vdd
+lassign [measure::drop_repeats [measure::read_table [file join $env(SIGNOFF_DIR) dip.dat] 8]] \
+    time vref - vdd - armed - sink
+set core [lmap value $sink {expr {abs($value)}}]
 set t_fall [measure::crossing $time $vdd 2.0 fall]
 set t_back [measure::crossing $time $vdd 2.0 rise $t_fall]
 set t_end [lindex $time end]
+
+# core current before the sag
+# read 50 us ahead of the falling supply, because the edge couples into the mirror gates
+set before [measure::interpolate $time $core [expr {$t_fall - 50e-6}] "core current"]
+if {$before < 10e-9} {
+    error "core current is [format %.3g [expr {$before * 1e9}]] nA before the sag, the core was not running"
+}
 
 set final [measure::interpolate $time $vref $t_end "vref"]
 if {$final < 0.9} {
     error "vref is [format %.3f $final] V at the end, the core did not restart after the dip"
 }
+
+# sag
+set core_min_pct [expr {[measure::peak $time $core $t_fall $t_back min] / $before * 100}]
+
+# injections: armed through half the present supply
+# below 1.0 V of supply armed follows the supply by leakage and chatters around its half,
+# so it is taken as low there, and a pulse that is high when the supply reaches 1.0 V counts once
+set margin [lmap level $armed supply $vdd {expr {$supply < 1.0 ? -1.0 : $level - $supply / 2}}]
+set injections [measure::count_rises $time $margin 0.0 $t_fall $t_end]
+
+# return
+set low [measure::peak $time $vref $t_back $t_end min]
+set high [measure::peak $time $vref $t_back $t_end max]
+set low_after_pct [expr {max(0.0, ($final - $low) / $final * 100)}]
+set deviation_pct [expr {max(abs($low / $final - 1), abs($high / $final - 1)) * 100}]
+
+# a core that kept at least half its current needs no start-up
+set survived [expr {$core_min_pct >= 50}]
+
 dict set figures settle_dip_us [expr {[measure::settle_time $time $vref $t_back $t_end 0.01] * 1e6}]
+dict set figures injections $injections
+dict set figures core_min_pct $core_min_pct
+dict set figures low_after_pct $low_after_pct
+dict set figures survivor_injections [expr {$survived ? $injections : 0}]
+dict set figures survivor_dev_pct [expr {$survived ? $deviation_pct : 0.0}]
 measure::print_figures $figures

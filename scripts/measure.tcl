@@ -4,7 +4,8 @@ namespace eval measure {
     namespace export read_table read_figures box_tc crossing settle_time \
         count_pulses worst nearest_code trim_figures span_use run_ngspice \
         print_figures phase_margin read_raw_final drop_repeats read_codes \
-        refine_code require_core read_trim_run
+        refine_code require_core read_trim_run settle_band window count_rises \
+        peak step_response
 
     variable real_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable integer_pattern {^[+-]?[0-9]+$}
@@ -236,21 +237,32 @@ proc measure::crossing {times values level direction {after ""}} {
 
 proc measure::settle_time {times values start stop tolerance} {
     lassign [series $times $values settle_time] times values
-    set start [number $start "settle_time start"]
     set stop [number $stop "settle_time stop"]
     set tolerance [number $tolerance "settle_time tolerance"]
     if {$tolerance <= 0} {
         error "settle_time: tolerance must be positive, got $tolerance"
     }
-    if {$stop <= $start} {
-        error "settle_time: window $start .. $stop is empty"
-    }
     set final [interpolate $times $values $stop "settle_time stop"]
-    set first [interpolate $times $values $start "settle_time start"]
     if {$final == 0.0} {
         error "settle_time: final value is zero, the band is empty"
     }
-    set band [expr {$tolerance * abs($final)}]
+    return [settle_band $times $values $start $stop [expr {$tolerance * abs($final)}]]
+}
+
+# time from start until the values stay within band of their value at stop
+proc measure::settle_band {times values start stop band} {
+    lassign [series $times $values settle_band] times values
+    set start [number $start "settle_band start"]
+    set stop [number $stop "settle_band stop"]
+    set band [number $band "settle_band band"]
+    if {$band <= 0} {
+        error "settle_band: band must be positive, got $band"
+    }
+    if {$stop <= $start} {
+        error "settle_band: window $start .. $stop is empty"
+    }
+    set final [interpolate $times $values $stop "settle_band stop"]
+    set first [interpolate $times $values $start "settle_band start"]
 
     set window_times [list $start]
     set window_values [list $first]
@@ -265,7 +277,7 @@ proc measure::settle_time {times values start stop tolerance} {
         }
     }
     if {$inside < 2} {
-        error "settle_time: $inside samples in the window $start .. $stop, need at least 2"
+        error "settle_band: $inside samples in the window $start .. $stop, need at least 2"
     }
     lappend window_times $stop
     lappend window_values $final
@@ -290,6 +302,70 @@ proc measure::settle_time {times values start stop tolerance} {
     }
     set leave [expr {$t0 + ($t1 - $t0) * ($v0 - $edge) / ($v0 - $v1)}]
     return [expr {$leave - $start}]
+}
+
+# samples from one time to another, both ends interpolated
+proc measure::window {times values from to} {
+    lassign [series $times $values window] times values
+    set from [number $from "window from"]
+    set to [number $to "window to"]
+    if {$to <= $from} {
+        error "window: $from .. $to is empty"
+    }
+    set window_times [list $from]
+    set window_values [list [interpolate $times $values $from "window from"]]
+    foreach t $times v $values {
+        if {$t > $from && $t < $to} {
+            lappend window_times $t
+            lappend window_values $v
+        }
+    }
+    lappend window_times $to
+    lappend window_values [interpolate $times $values $to "window to"]
+    return [list $window_times $window_values]
+}
+
+proc measure::count_rises {times values level from to} {
+    set level [number $level "count_rises level"]
+    lassign [window $times $values $from $to] times values
+    set count 0
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i-1] < $level && [lindex $values $i] >= $level} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc measure::peak {times values from to how} {
+    if {$how ni {max min}} {
+        error "peak: how must be max or min, got \"$how\""
+    }
+    lassign [window $times $values $from $to] times values
+    return [tcl::mathfunc::$how {*}$values]
+}
+
+# response to a step that starts at start and has settled by stop: the overshoot
+# past the final value in percent of the step, and the time until the response
+# stays within tolerance of the step around its final value
+proc measure::step_response {times values start stop tolerance} {
+    set tolerance [number $tolerance "step_response tolerance"]
+    if {$tolerance <= 0} {
+        error "step_response: tolerance must be positive, got $tolerance"
+    }
+    lassign [window $times $values $start $stop] window_times window_values
+    set initial [lindex $window_values 0]
+    set final [lindex $window_values end]
+    set step [expr {$final - $initial}]
+    if {$step == 0.0} {
+        error "step_response: no step between $start and $stop"
+    }
+    set beyond 0.0
+    foreach v $window_values {
+        set beyond [expr {max($beyond, ($v - $final) / $step)}]
+    }
+    set settle [settle_band $times $values $start $stop [expr {$tolerance * abs($step)}]]
+    return [list [expr {$beyond * 100}] $settle]
 }
 
 proc measure::count_pulses {times values level} {
