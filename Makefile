@@ -6,10 +6,66 @@ SEED := 1
 SAMPLES := 30
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim mc unit signoff test
+CROSSINGS := bench/crossings.toml
+CROSSING :=
+CROSSING_BENCHES := main idle startup loop trim sinks linereg dip
+startup_at := --at ramp=1u
+dip_at := --at depth=0.4 --at rise=1m
 
+# signoff sim prints each run of a bench as "BENCH WHERE: name=value, ...", or as
+# "BENCH WHERE: message" when the deck failed, its post failed or it printed no figure;
+# $(call printed,BENCH,LOG) holds when the log has runs of BENCH and each of them printed figures
+figure_list := [A-Za-z_][A-Za-z0-9_]*=[^ ,]+(, [A-Za-z_][A-Za-z0-9_]*=[^ ,]+)*
+printed = grep -Eq "^$(1) [^:]*: " $(2) && ! grep -E "^$(1) [^:]*: " $(2) | grep -Evq "^$(1) [^:]*: $(figure_list)$$"
+
+# table of the crossing logs, one figure a row and one crossing a column
+crossing_table := \
+  FNR == 1 { \
+    count = split(FILENAME, part, "/"); corner = part[count - 1]; bench = part[count]; sub(/\.log$$/, "", bench) \
+  } \
+  index($$0, bench " ") == 1 && index($$0, ": ") { \
+    body = substr($$0, index($$0, ": ") + 2); \
+    if (body !~ /^[A-Za-z_][A-Za-z0-9_]*=/) { \
+      failed[bench, corner] = 1; if (!(bench in broken)) { broken[bench] = 1; benches[++dead] = bench }; next \
+    } \
+    count = split(body, pairs, ", "); \
+    for (i = 1; i <= count; i++) { \
+      name = bench "." substr(pairs[i], 1, index(pairs[i], "=") - 1); figured[bench] = 1; \
+      if (!(name in known)) { known[name] = 1; names[++rows] = name } \
+      value[name, corner] = substr(pairs[i], index(pairs[i], "=") + 1) \
+    } \
+  } \
+  END { \
+    columns = split(order, corners, " "); \
+    printf "%-34s", "figure"; for (c = 1; c <= columns; c++) printf " %15s", corners[c]; printf "\n"; \
+    for (r = 1; r <= rows; r++) { \
+      printf "%-34s", names[r]; bench = names[r]; sub(/\..*/, "", bench); \
+      for (c = 1; c <= columns; c++) { \
+        cell = "-"; \
+        if ((names[r], corners[c]) in value) cell = value[names[r], corners[c]]; \
+        else if ((bench, corners[c]) in failed) cell = "failed"; \
+        printf " %15s", cell \
+      } \
+      printf "\n" \
+    } \
+    for (b = 1; b <= dead; b++) { \
+      if (benches[b] in figured) continue; \
+      printf "%-34s", benches[b]; \
+      for (c = 1; c <= columns; c++) printf " %15s", ((benches[b], corners[c]) in failed) ? "failed" : "-"; \
+      printf "\n" \
+    } \
+  }
+
+.PHONY: sim mc unit signoff test crossings
+
+# signoff sim judges every row of the bench at the corner it is given, rows that hold
+# at tt alone too, so its exit status is not used; make sim fails only when the bench
+# did not run or printed no figures
 sim:
-	signoff sim $(CONFIG) main --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+	@mkdir -p build
+	@signoff sim $(CONFIG) main --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) | tee build/sim.log; \
+	  if $(call printed,main,build/sim.log); then exit 0; fi; \
+	  echo "make sim: the main bench did not run or printed no figures (build/sim.log)"; exit 1
 
 mc:
 	signoff sim $(CONFIG) mismatch --corner tt --samples $(SAMPLES) --seed $(SEED)
@@ -27,3 +83,26 @@ signoff:
 test: unit
 	@mkdir -p build
 	$(MAKE) signoff
+
+# each bench once at each crossing of bench/crossings.toml (or at CROSSING alone), at the
+# crossing's supply and temperature, then a table of the figures; not part of make test
+crossings:
+	@mkdir -p build/crossings
+	@status=0; logs=""; \
+	corners=$$(awk -F'"' '/^\[\[corner\]\]/ {block = 1} block && /^name *=/ {print $$2; block = 0}' $(CROSSINGS)); \
+	for corner in $${CROSSING:-$$corners}; do \
+	  supply=$$(awk -v corner=$$corner -F'= *' '/^name *=/ {here = ($$2 == "\"" corner "\"")} here && /^vdd *=/ {print $$2}' $(CROSSINGS)); \
+	  temperature=$$(awk -v corner=$$corner -F'= *' '/^name *=/ {here = ($$2 == "\"" corner "\"")} here && /^temp *=/ {print $$2}' $(CROSSINGS)); \
+	  if [ -z "$$supply" ] || [ -z "$$temperature" ]; then echo "no crossing $$corner in $(CROSSINGS)"; exit 1; fi; \
+	  mkdir -p build/crossings/$$corner; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    case $$bench in startup) extra="$(startup_at)";; dip) extra="$(dip_at)";; *) extra="";; esac; \
+	    log=build/crossings/$$corner/$$bench.log; logs="$$logs $$log"; \
+	    echo "$$bench at $$corner, $$supply V, $$temperature C"; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --at vdd=$$supply --at temp=$$temperature $$extra \
+	      -j 2 --out build/crossings/$$corner/$$bench > $$log 2>&1; \
+	    if ! { $(call printed,$$bench,$$log); }; then echo "  did not run or printed no figures, see $$log"; status=1; fi; \
+	  done; \
+	done; \
+	awk -v order="$${CROSSING:-$$corners}" '$(crossing_table)' $$logs; \
+	exit $$status

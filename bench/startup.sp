@@ -2,10 +2,10 @@
 .include spice/coab.spice
 .include bench/pins.spice
 .param ramp=1u
-.param t1={ramp+600u}
-.param t2={t1+601u}
-.param t3={t2+1.6m}
-.param tend={t3+600u}
+.param t1={ramp+1m}
+.param t2={t1+1m+1u}
+.param t3={t2+2m}
+.param tend={t3+1m}
 
 Vsup sup 0 pwl(0 0 {ramp} {vdd})
 Rsup sup vdd 10

@@ -4,8 +4,11 @@ source [file join [file dirname [info script]] measure.tcl]
 lassign [measure::drop_repeats [measure::read_table [file join $env(SIGNOFF_DIR) dip.dat] 8]] \
     time vref - vdd - armed - sink
 set core [lmap value $sink {expr {abs($value)}}]
-set t_fall [measure::crossing $time $vdd 2.0 fall]
-set t_back [measure::crossing $time $vdd 2.0 rise $t_fall]
+
+# behind the 10 ohm the supply of a 2.0 V run never reaches 2.0 V
+set supply_level [expr {min(2.0, $env(SIGNOFF_VDD) - 0.01)}]
+set t_fall [measure::crossing $time $vdd $supply_level fall]
+set t_back [measure::crossing $time $vdd $supply_level rise $t_fall]
 set t_end [lindex $time end]
 
 # core current before the sag

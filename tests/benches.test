@@ -254,6 +254,16 @@ test dip_run-1.7 {pulses below 1.0 V of supply do not count} -setup {
         survivor_injections survivor_dev_pct}
 } -match printed -result {0 1 0.01 0 0 0}
 
+test dip_run-1.8 {a 2.0 V supply that stops short of 2.0 V} -setup {
+    set run [run_folder dip]
+    write_table [file join $run dip.dat] 600000 1000 [list $dead_vref \
+        {0 0.0 1000 1.995 100000 1.995 101000 0.4 200000 0.4 201000 1.995 600000 1.995} \
+        $dead_armed $dead_core] {1 1 1 -1e-9}
+} -body {
+    figures [run_script dip $run 2.0] {settle_dip_us core_min_pct}
+} -match printed -result [list [expr {(213000 + (1.045 - 1.03525) / 0.02 * 10000
+    - 200000 - 1.59 / 1.595 * 1000) * 1e-3}] 0.5]
+
 test dip_run-2.1 {vref stuck low after the dip} -setup {
     set run [run_folder dip]
     dip_table $run 0.4 1000 {0 0.0 1000 1.025 100000 1.025 101000 0.3 600000 0.3} $dead_armed $dead_core

@@ -81,16 +81,31 @@ make sim CORNER=ss VDD=2.0 TEMP=0 # the same at another corner
 make mc SEED=7                    # mismatch bench, 30 samples from seed 7
 make unit                         # tests of the measurement scripts
 make test                         # unit tests, then signoff run on every configuration, then the pending list
+make crossings                    # the shortest bench of each block at every crossing, then a table of the figures
+make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at one crossing
 ```
 
 `make test` is what CI runs (`.ci/run`). It took 35 minutes on 8 cores on 2026-12-25.
+
+`make sim` prints the figures of the main bench and fails only when the bench did not run (a crashed deck, a failed post or no figure line). It ignores the exit status of `signoff sim`, which at a corner other than tt counts the misses of the rows that hold at tt alone. The verdicts of the rows are still printed, and the log is build/sim.log.
+
+`make crossings` is not part of CI. It runs the benches main, idle, startup (1 us ramp), loop, trim, sinks, linereg and dip (sag to 0.4 V, 1 ms return) at each corner of bench/crossings.toml, at that corner's supply and temperature. The configuration includes signoff/coab.toml and adds the crossings below. Each run's log is in build/crossings/CROSSING/, and the table marks a bench that did not run as failed.
+
+| Crossing | MOS | Temperature | Supply | rhigh, cap_cmim, npn13G2 |
+|---|---|---|---|---|
+| ss_0c_2v0_bcs | ss | 0 C | 2.0 V | bcs |
+| ff_70c_2v0_wcs | ff | 70 C | 2.0 V | wcs |
+| ff_70c_3v6_wcs | ff | 70 C | 3.6 V | wcs |
+| ss_0c_3v6_bcs | ss | 0 C | 3.6 V | bcs |
+| tt_0c | tt | 0 C | 3.3 V | typical |
+| tt_70c | tt | 70 C | 3.3 V | typical |
 
 ## Contents
 
 | Path | Content |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level `coab` |
-| bench/ | ngspice decks, one a bench |
+| bench/ | ngspice decks, one a bench, and the crossings configuration |
 | scripts/ | Tcl measurements, the two-pass runner and the tempco bench |
 | tests/ | tcltest tests, their inputs in tests/cases/, the planted fault in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
