@@ -18,7 +18,7 @@ Rs200 s200 ibn200 100
 Xdut vdd 0 en pd trim0 trim1 trim2 trim3 trim4 trim5 vref ibn100 ibn200 coab
 
 * the step is driven from a 1 V marker, which the table carries for the post to find the edges
-* 0.25 nA at the amplifier output acts as about 0.5 mV at its input and moves vref by 4 to 6 mV
+* 0.25 nA into the amplifier output moves vref by 3 to 6 mV over the corners, which keeps the loop linear
 Vmark mark 0 pwl(0 0 {tup} 0 {tup+100n} 1 {tdown} 1 {tdown+100n} 0)
 Gstep 0 xdut.vgp mark 0 {istep}
 .tran 1u {tend} 0 1u
