@@ -26,13 +26,26 @@ XR3 n2 n3 vss coab_core_r4 ; unit, as above
 XR4 n3 b vss coab_core_r4 ; unit, as above
 .ends coab_core_r16
 
+.subckt coab_core_rt a b vss
+* trim unit rt: nine 1 um pieces, three in series by three in parallel, so it has nine times the area of ru
+* and a third of its mismatch sigma, which keeps the 31 to 32 carry (63 units swapped) below 0.3%;
+* 1 um wide like ru, so the width bias that the kit's corners leave out moves both alike
+XR1 a n1 vss rhigh w=1u l=18.14u ; 0.9354 ru at tt, ss and ff, so the step is 0.264% and both spans keep above 8.1%
+XR2 n1 n2 vss rhigh w=1u l=18.14u ; piece, as above
+XR3 n2 b vss rhigh w=1u l=18.14u ; piece, as above
+XR4 a n3 vss rhigh w=1u l=18.14u ; piece, as above
+XR5 n3 n4 vss rhigh w=1u l=18.14u ; piece, as above
+XR6 n4 b vss rhigh w=1u l=18.14u ; piece, as above
+XR7 a n5 vss rhigh w=1u l=18.14u ; piece, as above
+XR8 n5 n6 vss rhigh w=1u l=18.14u ; piece, as above
+XR9 n6 b vss rhigh w=1u l=18.14u ; piece, as above
+.ends coab_core_rt
+
 .subckt coab_core_rt4 a b vss
-* trim unit rt: nine times the area of ru, a third of its mismatch sigma, so that the 31 to 32 carry, which swaps 63 units,
-* stays below 0.3% (largest step 0.279% in 30 mismatch samples, sign-off run of 2026-12-25)
-XR1 a n1 vss rhigh w=3u l=57.8u ; 0.935 ru, so the step is 0.264% and both spans keep above 8.1% at every corner
-XR2 n1 n2 vss rhigh w=3u l=57.8u ; unit, as above
-XR3 n2 n3 vss rhigh w=3u l=57.8u ; unit, as above
-XR4 n3 b vss rhigh w=3u l=57.8u ; unit, as above
+XR1 a n1 vss coab_core_rt ; unit, as above
+XR2 n1 n2 vss coab_core_rt ; unit, as above
+XR3 n2 n3 vss coab_core_rt ; unit, as above
+XR4 n3 b vss coab_core_rt ; unit, as above
 .ends coab_core_rt4
 
 .subckt coab_core_rt16 a b vss
@@ -89,9 +102,9 @@ XS4 t5 t4 vss coab_core_rt16 ; segment 4, 16 units
 XS3a t4 s3 vss coab_core_rt4 ; segment 3, 8 units
 XS3b s3 t3 vss coab_core_rt4 ; unit, as above
 XS2 t3 t2 vss coab_core_rt4 ; segment 2, 4 units
-XS1a t2 s1 vss rhigh w=3u l=57.8u ; segment 1, 2 units
-XS1b s1 t1 vss rhigh w=3u l=57.8u ; unit, as above
-XS0 t1 t0 vss rhigh w=3u l=57.8u ; segment 0, 1 unit, lowest where its switch has the most gate drive
+XS1a t2 s1 vss coab_core_rt ; segment 1, 2 units
+XS1b s1 t1 vss coab_core_rt ; unit, as above
+XS0 t1 t0 vss coab_core_rt ; segment 0, 1 unit, lowest where its switch has the most gate drive
 
 * mirror, one unit is 25 nA
 XMa1 pa vgp vdd vdd sg13_hv_pmos w=1u l=16u ; 0.15 V of overdrive at 25 nA keeps the legs matched, leg a has four units
