@@ -128,3 +128,117 @@ Three cases from a second reading of the plan. All three held for the plan. D1 a
      - The amplifier's offset sigma is 0.37 mV (input pair 40u/20u, sinks and loads sized for it), from a design-time run of the amplifier alone whose deck is not in the project. The tempco bench now runs under mismatch as well: it trims each sample at 27 C on settled values and sweeps it from 0 to 70 C; the project's own rows tempco_mismatch and vref_trimmed_mismatch hold each of 30 samples to the limits of tempco and vref_trimmed.
      - tempco, 30 mismatch samples at tt
      - Coefficient 1.5 to 56 ppm/C after each sample's own trim, trimmed VREF within 0.123% of the target.
+
+Start-up that reads the core's state
+------------------------------------
+
+A later review of the first circuit, run at tt, ss and ff with crossings, found the cases F1 to F9. F1 to F4 changed the start-up, so its new plan was reviewed once more, by a reviewer who had only the specification and that plan, and who simulated the proposed netlists (S1 to S6).
+
+The supply-step kick is gone. In its place an alive monitor holds the node rr on 1 pF: a PMOS copy of the mirror (two units' worth, gate vgp) lifts it to vdd while the core carries current, and during a sag the compensation capacitor holds vgp a gate drive below vdd, so the copy conducts backwards and rr follows the supply down. After the sag rr keeps the level of the sag's bottom until the core lifts it again. A reader switches once rr is a PMOS threshold below vdd, and after a delay of tens of microseconds (six long PMOS in series charging 0.94 pF) the signal dead resets the latch and empties the detector, alongside on_b. A core that ran through the sag lifts rr before the delay ends. In power-down rr is parked at vdd. The sense device is split into two halves, one on each amplifier input, so it follows the tail current whatever the pair's balance, and a 0.3/100 um PMOS feeds inb while the start-up injects, so that the amplifier is biased when the latch releases.
+
+"Now" in this section gives what ``signoff sim`` printed on the schematic on 2026-12-25, in runs of single benches at tt, ss and ff, not a whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 14 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Now
+   * - F1
+     - A 10 ms sag to 0.4 V returning over 100 us to 10 ms left the core off in 7 of 9 runs; at ff a sag to 0 V with a 10 ms return too.
+     - Blocks restart
+     - The alive monitor in place of the kick.
+     - restart_after_dip, restart_after_slow_dip (sags to 0, 0.4, 1.0 and 1.5 V, returns over 1 us to 10 ms)
+     - All 48 runs restart; VREF within 1% at most 321 us after the supply passes 2.0 V (ss, 0 V, 1 ms return).
+   * - F2
+     - The kick reset the latch of a core that ran through a sag to 1.5 V (ff), and the injector held VREF at 0.79 V for 400 us.
+     - Blocks
+     - No kick; the monitor sees the core's own current.
+     - survivor_injection, survivor_vref
+     - No injection in any sag that left the core at least half its current; VREF within 0.75% after the return (ff, 1.5 V, 1 us return).
+   * - F3
+     - A power-up to 2.0 V settled in 606 to 705 us. The amplifier's bias chain (inb with about 7 pF of gates on 50 nA, then vpc and ncas) came up about 100 us after the core, which ran unregulated meanwhile, and the folding branch had no headroom at 2.0 V (F5).
+     - Blocks settling at 2.0 V
+     - The bias boost while armed, and the fix of F5.
+     - settle_low_supply
+     - 369 us worst (ss, 1 us ramp).
+   * - F4
+     - VREF overshot by 28% after a 1 us ramp (tt), the same chain as F3.
+     - Degrades
+     - The bias boost; the sense on both inputs, which releases the injector once the tail conducts.
+     - startup_overshoot (from the supply passing 2.0 V, over the power-up and each enable)
+     - At most 2.5% (ff, 2.0 V, 1 ms ramp).
+   * - F5
+     - The amplifier's NMOS cascodes sat in deep triode at 2.0 V, because the upper ones took their gate from vpc, a diode below vdd.
+     - Degrades gain and headroom
+     - A ground-referenced replica column (XMC6 to XMC8) biases the upper cascodes; XMC2 and its copies are shorter and XMC5 narrower. It adds 20 nA of supply current.
+     - loop prints the saturation margin of every cascode, sink and load (headroom_mv)
+     - At least 98 mV at tt, ss and ff, and at least 96 mV over 40 points of MOS and passive corners, 2.0 and 3.6 V, 0 and 70 C (loop deck alone).
+   * - F6
+     - Start-up NMOS bulks on vss_su, which extraction merges with the substrate.
+     - Blocks LVS
+     - Every NMOS bulk on vss; only sources on vss_su.
+     - The drawn core's LVS, not built yet
+     - Netlist changed.
+   * - F7
+     - The 3 um trim unit and the 1 um core unit drift apart with width bias, which the kit's corners leave out.
+     - Risk to trim_span_high
+     - The trim unit is nine 1 um pieces of 18.14 um, three in series by three in parallel, 0.9354 of the core unit at tt, ss and ff.
+     - trim at every corner; recorded runs with every rhigh 0.05 um narrower and wider
+     - Spans 8.16 to 8.45%, largest step 0.2643% at tt, ss and ff; with every rhigh 0.05 um narrower, spans 8.19 to 8.46% (tt, ff), 0.05 um wider 8.16 to 8.44%. Largest step over 10 mismatch samples 0.2797%.
+   * - F8
+     - XMk1 and XMk2 named both bank mirror units and kick devices.
+     - Risk for LVS
+     - The kick is gone; the monitor's resets are XMx1 and XMx2.
+     - Netlist
+     - Names unique.
+   * - F9
+     - make sim at a corner other than tt ended in a make error.
+     - Usability
+     - make sim passes when every run of the bench printed its figures.
+     - make sim CORNER=ss VDD=2.0 TEMP=0
+     - Exits 0 with the bench's figures.
+   * - S1
+     - ss, 2.0 V: the supply falls over 10 ms to 0.4 V, holds 10 ms and returns over 10 ms. The creeping core lifted rr with the supply and the latch stayed set; VREF was 57% low 500 us after the supply passed 2.0 V.
+     - Blocks restart
+     - With the amplifier of F5 the case restarts. A later run found the same at ff and 3.6 V with a copy of four units' worth (recovery 2.5 ms late), so the copy is two units' worth.
+     - Recorded runs (sags falling over 10 ms to 0.4 V, 10 ms return, tt, ss and ff at 2.0, 3.3 and 3.6 V); not a row
+     - One injection and VREF within 1% 500 us after the supply passes 2.0 V in each run.
+   * - S2
+     - A 10 ms power-up at ss and 2.0 V: VREF peaks 21.7% high at a supply of 1.65 V, where the amplifier has no headroom.
+     - Degrades
+     - None below 2.0 V, outside the supply range; overshoot is counted from the supply passing 2.0 V, as the settling time is.
+     - startup_overshoot
+     - See F4.
+   * - S3
+     - A 1.5 V sag with a 1 us return that the core runs through: VREF 5.9 to 6.5% high for 33 to 62 us. The amplifier's folding nodes sat at 80 mV during the sag and the amplifier woke on the edge. The first circuit did the same without its kick.
+     - Blocks survivor_vref
+     - The fix of F5 keeps the folding branch working at 1.5 V.
+     - survivor_vref
+     - See F2.
+   * - S4
+     - The monitor's resets named like the bank's XMk1 and XMk2.
+     - Cosmetic
+     - Renamed XMx1 and XMx2.
+     - Netlist
+     - Names unique.
+   * - S5
+     - Sag benches stopped with 'timestep too small' on Q1a at some grids.
+     - A check that cannot run fails
+     - The transient benches run through scripts/transient.tcl, which repeats a stalled run on a finer grid.
+     - Every transient bench
+     - Stalls met in the runs above were rerun and finished.
+   * - S6
+     - rr dipped to -0.38 V when on_b fell, through the gate of the NMOS that emptied it.
+     - Cosmetic
+     - rr is now parked at vdd by a PMOS on `on`.
+     - startup (enable toggles)
+     - One injection per enable, settling within 198 us.
+
+A sag that leaves the core at least half its current can still take VREF down: at a sag to 1.0 V the core keeps 73% of its current at tt and 79% at ff, but VREF cannot stay at 1.025 V with the supply at 1.0 V, and after the return it comes back at the rate of R2 and its 5 pF load (11% low, 49 to 161 us to settle). The row survivor_vref therefore holds VREF to 2% after the return only where VREF was also within 2% at the end of the sag; survivor_injection keeps the criterion of half the core current alone, and the restart rows hold the 1.0 V sags.
+
+Not checked by the reviewer or here: repeated sags, where the filter's inner nodes (about 2 fF each against 0.94 pF) start from the previous event; mismatch of the monitor at ss and ff; pd pulses of middle length.

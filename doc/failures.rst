@@ -76,4 +76,51 @@ After the trim units changed, 2 of the 30 mismatch samples (mismatch bench, seed
 Latch held through a slow supply return
 ---------------------------------------
 
-The supply-step kick resets the latch only when the supply comes back fast. With the same 10 ms sag to 0.4 V and the supply back at 3.3 V over 100 us or 1 ms, VREF still sat at 0.29 to 0.43 V 1 ms after the return in 5 of the 6 runs; only ss with a 100 us return restarted, in 271 us (dip bench, tt, ss and ff, in the CI run of 2026-12-25). The latch keeps its set state at 0.4 V and the kick is too small on a slow edge. Not fixed yet: the project's own row restart_after_slow_dip holds the case and stands on the pending list. The second review's suggestion, a latch that the sense current holds and a leaker that stays on, is one way.
+The supply-step kick resets the latch only when the supply comes back fast. With the same 10 ms sag to 0.4 V and the supply back at 3.3 V over 100 us or 1 ms, VREF still sat at 0.29 to 0.43 V 1 ms after the return in 5 of the 6 runs; only ss with a 100 us return restarted, in 271 us (dip bench, tt, ss and ff, in the CI run of 2026-12-25). The latch keeps its set state at 0.4 V and the kick is too small on a slow edge. The same kick reset the latch on a fast return from a 1.5 V sag that the core had run through, so the injector then held VREF at 0.79 V for 400 us (ff). The kick is gone. The alive monitor described under the start-up in the design review replaces it, and the rows restart_after_slow_dip and survivor_injection hold both cases.
+
+The failures below were met while the monitor was designed. All are schematic runs of the whole circuit with the benches' pin drive, in scratch decks built from the netlists of the time, at the corner named.
+
+Leaker held from the amplifier bias
+-----------------------------------
+
+A leaker on the detector, biased from inb and cut off from it when the core died, was meant to empty the detector after a sag. During a 10 ms sag to 0.4 V inb fell from 0.80 to 0.50 V within 25 us and to 0.38 V by the end, so the leaker lost three decades and the detector stayed high (tt, 1 ms return). A held copy of a bias current does not hold through a sag, so the monitor reads the mirror current itself.
+
+Monitor read against a fixed threshold
+--------------------------------------
+
+A first reader compared rr with about one NMOS threshold. During a sag to 0.4 V rr followed the supply to 0.40 V, and on a 1 ms return a core creeping back at 0.1 nA lifted rr with the supply (0.97 V at a supply of 2.24 V), so the reader never switched and the latch stayed set (tt and ff). The reader now compares rr with vdd, so it switches once the supply is a PMOS threshold above the level that rr kept from the sag.
+
+Release stalled with the sense on one input
+-------------------------------------------
+
+With the sense device moved to the non-inverting input, the release took longer than the run at ss and 3.6 V: the injector held the core at twice its current, so the pair leaned to the inverting side, the sense carried almost nothing and VREF sat at 1.51 V after 700 us. The sense is now split into two halves, one on each input, so it follows the tail current whatever the pair's balance.
+
+Amplifier bias late after the injection
+---------------------------------------
+
+After a 1 us ramp at tt the injector released the core at 141% of its current, and VREF peaked at 1.306 V, 27% above its final value. inb carries about 7 pF of gates on 50 nA, so it reached 0.8 V only after 93 us, and vpc and ncas came later still, while vgp stayed where the injector had left it. A 0.3/100 um PMOS now feeds inb from the armed node while the start-up injects. The same slow chain held the core at 30 to 41 nA for about 450 us after a power-up to 2.0 V, together with the crushed folding branch of the amplifier (see the design review).
+
+Memory of the monitor lost on a slow return
+-------------------------------------------
+
+With 0.25 pF on rr, a core creeping back after a 10 ms sag to 0.4 V lifted rr as fast as a 10 ms return lifted the supply, and VREF was 59% low 500 us after the supply passed 2.0 V (ss). With 1 pF and four unit copies it restarted. After the second review a sag that also falls over 10 ms (ff, 3.6 V) left the core creeping with its 100 nA sink at 0.1 to 0.5 nA, still enough for a copy of four units' worth to keep rr within 0.33 V of vdd; it recovered by itself 2.5 ms after the supply passed 2.0 V. The copy is now a single 1/8 um device, two units' worth, and that case restarts with one injection.
+
+Reset of a core that ran through a sag
+--------------------------------------
+
+With one 0.3/200 um device charging 0.6 pF, the delay on dead was about 4 us at 3.3 V, shorter than the time a running core takes to lift rr after a 1 us return from a 1.5 V sag, and the latch was reset at ss (armed reached 3.3 V). Six such devices in series now charge 0.94 pF.
+
+Injection held by the monitor after power-down
+----------------------------------------------
+
+With rr emptied in power-down, dead held the latch after every enable until the copy had lifted rr, some 40 us at ss and 3.6 V, while the injector held the core at twice its current; VREF overshot by 15% after a 1 ms enable-low time. rr is now parked at vdd in power-down, so an enable starts the usual sequence and dead is left to the sags.
+
+Solver stalls in the transient benches
+--------------------------------------
+
+Transient benches of the new circuit stopped now and then with 'timestep too small' on Q1a, at a time that moved with the time grid: 2 of 48 sag runs with a 20 us largest step, three 1 ms power-ups at 1 us, and one sag that falls over 10 ms at 20 us. Each ran through on a finer grid. The transient benches now run through ``scripts/transient.tcl``, which runs a stalled deck again with its largest step divided by 4 and then by 10, and fails if none finishes.
+
+Trim units of nine pieces
+-------------------------
+
+The trim unit of nine 1 um pieces adds 504 resistor instances. The trim deck then took 2 min 50 s at tt in place of 1 min 44 s on one core, and the tempco bench about 10 min a corner in place of about 6.

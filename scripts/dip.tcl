@@ -38,13 +38,20 @@ set high [measure::peak $time $vref $t_back $t_end max]
 set low_after_pct [expr {max(0.0, ($final - $low) / $final * 100)}]
 set deviation_pct [expr {max(abs($low / $final - 1), abs($high / $final - 1)) * 100}]
 
-# a core that kept at least half its current needs no start-up
+# a core that kept at least half its current needs no start-up; vref is held after the
+# return only where the reference kept working through the sag, because at a sag below
+# about 1.3 V vref cannot stay at its value and comes back at the rate of R2 and its load
 set survived [expr {$core_min_pct >= 50}]
+set sag_end [measure::last_near_floor $time $vdd $t_fall $t_back 0.01]
+set sag_vref [measure::interpolate $time $vref $sag_end "vref"]
+set sag_vref_pct [expr {abs($sag_vref / $final - 1) * 100}]
+set held [expr {$survived && $sag_vref_pct <= 2}]
 
 dict set figures settle_dip_us [expr {[measure::settle_time $time $vref $t_back $t_end 0.01] * 1e6}]
 dict set figures injections $injections
 dict set figures core_min_pct $core_min_pct
 dict set figures low_after_pct $low_after_pct
+dict set figures sag_vref_pct $sag_vref_pct
 dict set figures survivor_injections [expr {$survived ? $injections : 0}]
-dict set figures survivor_dev_pct [expr {$survived ? $deviation_pct : 0.0}]
+dict set figures survivor_dev_pct [expr {$held ? $deviation_pct : 0.0}]
 measure::print_figures $figures

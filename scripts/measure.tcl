@@ -5,7 +5,7 @@ namespace eval measure {
         count_pulses worst nearest_code trim_figures span_use run_ngspice \
         print_figures phase_margin read_raw_final drop_repeats read_codes \
         refine_code require_core read_trim_run settle_band window count_rises \
-        peak step_response
+        peak step_response last_near_floor
 
     variable real_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable integer_pattern {^[+-]?[0-9]+$}
@@ -335,6 +335,23 @@ proc measure::count_rises {times values level from to} {
         }
     }
     return $count
+}
+
+# the last time from one time to another at which values lie within band of their least
+proc measure::last_near_floor {times values from to band} {
+    set band [number $band "last_near_floor band"]
+    if {$band < 0} {
+        error "last_near_floor: band must not be negative"
+    }
+    lassign [window $times $values $from $to] times values
+    set floor [tcl::mathfunc::min {*}$values]
+    set last ""
+    foreach t $times v $values {
+        if {$v <= $floor + $band} {
+            set last $t
+        }
+    }
+    return $last
 }
 
 proc measure::peak {times values from to how} {

@@ -40,12 +40,12 @@ proc twophase::write_deck {run name body} {
 
 # power-up transient, then one nodeset line for each node of the circuit
 # the kit's npn13G2 can stall the solver early in the supply ramp, at a step that
-# depends on the time grid, so a failed pass is tried again on a coarser grid
+# depends on the time grid, so a failed pass is tried again on a finer grid
 proc twophase::settle {circuit run {prelude ""}} {
     set here [pwd]
     cd $run
     try {
-        foreach step {0.5u 1u 2u} {
+        foreach step {2u 1u 0.5u} {
             set control ".control\n$prelude\nsave all\ntran $step 2m 1.9m $step\nset filetype=ascii\nwrite settle.raw\nlet settled = 1\necho \"settled = \$&settled\"\n.endc\n.end"
             file delete settle.raw
             if {![catch {measure::run_ngspice [write_deck $run settle "$circuit\n$control"] settle.log} problem]} {

@@ -165,47 +165,70 @@ XMdn1 va on_b vss vss sg13_hv_nmos w=0.3u l=2u ; narrow, leaks picoamps into the
 XMdn2 vb on_b vss vss sg13_hv_nmos w=0.3u l=2u ; matched to XMdn1
 
 * start-up detector
-XCdet isense vss_su cap_cmim w=12u l=12u ; 0.2 pF holds the detector below the set threshold through a 1 us ramp
-XMdr isense on_b vss_su vss_su sg13_hv_nmos w=0.5u l=1u ; empties the detector on every power-down
-XMlk isense ninj vss_su vss_su sg13_hv_nmos w=0.3u l=10u ; leaker, about 1/300 of the reference current
+* the sense devices share the amplifier tail, so the detector rises only once the input pair conducts
+XMdr isense on_b vss_su vss sg13_hv_nmos w=0.5u l=1u ; empties the detector on every power-down
+XMlk isense ninj vss_su vss sg13_hv_nmos w=0.3u l=10u ; leaker, about 1/300 of the reference current
 
-* latch, set from the detector, reset by on_b
-XMs1 qb isense vss_su vss_su sg13_hv_nmos w=2u l=0.5u ; strong, so the set threshold sits just above the nmos threshold
-XMs2 qb q vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
+* latch, set from the detector, reset by on_b or by the alive monitor
+XMs1 qb isense vss_su vss sg13_hv_nmos w=2u l=0.5u ; strong, so the set threshold sits just above the nmos threshold
+XMs2 qb q vss_su vss sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
 XMs3 qs isense vdd vdd sg13_hv_pmos w=0.3u l=4u ; weak pull-up against XMs1
 XMs4 qb q qs vdd sg13_hv_pmos w=0.3u l=4u ; weak pull-up against XMs1
-XMr1 q on_b vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
-XMr2 q qb vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
+XMr1 q on_b vss_su vss sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
+XMr2 q qb vss_su vss sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
 XMr3 qr on_b vdd vdd sg13_hv_pmos w=0.3u l=4u ; weak, so q rises late at power-up
 XMr4 q qb qr vdd sg13_hv_pmos w=0.3u l=4u ; weak, so q rises late at power-up
 XCq q vss_su cap_cmim w=5u l=5u ; 38 fF holds q low while the supply ramps, so the latch powers up reset
 XCqb qb vdd cap_cmim w=5u l=5u ; 38 fF lifts qb with the supply
 
 * arming gate, high while on and the latch is reset
-XMg1 armed q vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
-XMg2 armed on_b vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
+XMg1 armed q vss_su vss sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
+XMg2 armed on_b vss_su vss sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
 XMg3 ga q vdd vdd sg13_hv_pmos w=2u l=0.5u ; wide, it sources the injector reference
 XMg4 armed on_b ga vdd sg13_hv_pmos w=2u l=0.5u ; wide, it sources the injector reference
 
 * injector and its reference
 XMrf ninj vss_su armed vdd sg13_hv_pmos w=0.3u l=100u ; long channel limits the reference to 0.1 to 0.45 uA over 2.0 to 3.6 V
-XMrd ninj ninj vss_su vss_su sg13_hv_nmos w=10u l=1u ; wide diode, weak inversion
-XMin vgp ninj vss_su vss_su sg13_hv_nmos w=10u l=1u ; copies the reference onto vgp
+XMrd ninj ninj vss_su vss sg13_hv_nmos w=10u l=1u ; wide diode, weak inversion
+XMin vgp ninj vss_su vss sg13_hv_nmos w=10u l=1u ; copies the reference onto vgp
 
-* supply-step reset
-* a fast return of the supply after a sag kicks the latch and the detector back to reset,
-* because a latch that held its state at 0.4 V would leave the dead core unstarted;
-* a return over 100 us or 1 ms kicks too little, and the core stayed off in 5 of 6 dip runs; that case is still open
-XCk vdd kick cap_cmim w=10u l=10u ; 150 fF gives 0.44 uA of kick on a 2.9 V return in 1 us, and 0.5 nA on a 1 ms ramp, which its diode takes
-XMkd kick kick vss_su vss_su sg13_hv_nmos w=0.3u l=4u ; diode that drains the kick within microseconds
-XMk1 isense kick vss_su vss_su sg13_hv_nmos w=0.5u l=1u ; empties the detector
-XMk2 q kick vss_su vss_su sg13_hv_nmos w=0.5u l=0.5u ; resets the latch against its weak pull-up
+* amplifier bias boost while armed
+* inb carries about 7 pF of gates on 50 nA; without the boost the amplifier woke some 100 us after the
+* injected core, which ran unregulated meanwhile and overshot by 28% at tt
+XMbf inb q armed vdd sg13_hv_pmos w=0.3u l=100u ; as long as XMrf; its gate on q blocks it both ways once the latch is set
+
+* alive monitor
+* during a sag the compensation cap holds vgp a gate drive below vdd, so XMac conducts backwards and rr
+* follows vdd down; only a core that carries current lifts rr again, so a core left dead by a sag is seen
+* on the return however slowly the supply comes back
+XMac rr vgp vdd vdd sg13_hv_pmos w=1u l=8u ; two units of current; a running core lifts rr within tens of us, a core creeping back from a slow sag cannot keep up with vdd
+XCr rr vss_su cap_cmim w=26u l=26u ; 1 pF
+XMrp rr on vdd vdd sg13_hv_pmos w=0.5u l=1u ; parks rr at vdd in power-down, where the reader must not sit mid-rail
+XMd1p d1 rr vdd vdd sg13_hv_pmos w=1u l=1u ; d1 rises once rr is a pmos threshold below vdd
+XMd1n d1 rr vss_su vss sg13_hv_nmos w=0.3u l=10u ; weak, so the pmos sets the threshold
+XMd2p d2 d1 vdd vdd sg13_hv_pmos w=0.5u l=1u ; minimum logic device
+XMd2n d2 d1 vss_su vss sg13_hv_nmos w=0.5u l=1u ; minimum logic device
+
+* delay on dead
+* a core that survives a sag closes the lag of rr within tens of us after a fast return, so dead must
+* take longer than that to reach a threshold; six long devices in series charge XCd
+XMf1 f1 d2 vdd vdd sg13_hv_pmos w=0.3u l=200u ; charges XCd with tens of nA
+XMf2 f2 d2 f1 vdd sg13_hv_pmos w=0.3u l=200u ; as above
+XMf3 f3 d2 f2 vdd sg13_hv_pmos w=0.3u l=200u ; as above
+XMf4 f4 d2 f3 vdd sg13_hv_pmos w=0.3u l=200u ; as above
+XMf5 f5 d2 f4 vdd sg13_hv_pmos w=0.3u l=200u ; as above
+XMf6 dead d2 f5 vdd sg13_hv_pmos w=0.3u l=200u ; as above
+XMfn dead d2 vss_su vss sg13_hv_nmos w=1u l=0.5u ; empties XCd at once
+XCd dead vss_su cap_cmim w=25u l=25u ; 0.94 pF
+
+* resets from the monitor
+XMx1 isense dead vss_su vss sg13_hv_nmos w=0.5u l=1u ; empties the detector while the core is dead
+XMx2 q dead vss_su vss sg13_hv_nmos w=0.5u l=0.5u ; resets the latch against its weak pull-up
 
 * start-up diode on vgp, switched out by the latch
 * without it the injector drives vgp to ground and the amplifier, biased from the overdriven legs, cannot pull it back
 XMsd vgp vgp sd vdd sg13_hv_pmos w=16u l=16u ; sixteen units, so a four-unit leg takes a quarter of the injector current
 XMsw sd q vdd vdd sg13_hv_pmos w=2u l=0.5u ; switch, 0.1 V drop at 0.5 uA
-
 
 * estimated wire loads
 Cwvgp vgp vdd 30f ; estimated wire load

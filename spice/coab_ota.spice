@@ -3,7 +3,8 @@
 * input pair
 XMI1 fa inp itail itail sg13_hv_pmos w=40u l=20u  ; weak inversion for 0.55 uS at 24 nA, area keeps its offset share near 0.2 mV
 XMI2 fb inn itail itail sg13_hv_pmos w=40u l=20u  ; matched to XMI1
-XMSEN isense inn itail itail sg13_hv_pmos w=5u l=20u  ; one eighth of a pair device for about 3 nA
+XMSEN isense inp itail itail sg13_hv_pmos w=2.5u l=20u  ; sense half on each input, so the two carry a sixteenth of the tail whatever the pair's balance
+XMSEN2 isense inn itail itail sg13_hv_pmos w=2.5u l=20u  ; as above
 
 * reference for the sinks
 XMR1 inb inb vss vss sg13_hv_nmos w=1u l=200u  ; unit of the sink mirror, long so the sinks match to 0.25 mV input share

@@ -193,7 +193,7 @@ test dip_run-1.2 {six figures and nothing else} -setup {
     dip_table $run 0.4 1000 $dead_vref $dead_armed $dead_core
 } -body {
     lsort [dict keys [run_script dip $run]]
-} -result {core_min_pct injections low_after_pct settle_dip_us survivor_dev_pct survivor_injections}
+} -result {core_min_pct injections low_after_pct sag_vref_pct settle_dip_us survivor_dev_pct survivor_injections}
 
 # survivor at 1.5 V, slow return: an injection during the sag at 1.5 V, below half the
 # nominal supply, and one after the return; a dip of the core current after the return
@@ -238,6 +238,24 @@ test dip_run-1.6 {below half the core current the survivor figures are zero} -se
 } -body {
     figures [run_script dip $run] {core_min_pct injections survivor_injections survivor_dev_pct}
 } -match printed -result {40 2 0 0}
+
+# survivor at 1.0 V: the core keeps 70% of its current, vref falls to 0.7 V during the sag,
+# since it cannot stay above the supply, and comes back after the return
+test dip_run-1.9 {vref that fell in the sag is not held to the survivor limit} -setup {
+    set run [run_folder dip]
+    dip_table $run 1.0 1000 {0 0.0 1000 1.025 100000 1.025 101000 0.7 200000 0.7 240000 1.025 600000 1.025} \
+        $dead_armed [survivor_core 70]
+} -body {
+    figures [run_script dip $run] {core_min_pct sag_vref_pct survivor_injections survivor_dev_pct low_after_pct}
+} -match printed -result [list 70 [expr {0.325 / 1.025 * 100}] 1 0 [expr {(1.025 - (0.7 + 0.325 * ([dip_back 1.0 1000] - 200000) / 40000)) / 1.025 * 100}]]
+
+test dip_run-1.10 {vref held through the sag keeps the survivor limit} -setup {
+    set run [run_folder dip]
+    dip_table $run 1.5 1000 {0 0.0 1000 1.025 100000 1.025 101000 1.02 200000 1.02 210000 1.06 220000 1.025 600000 1.025} \
+        $dead_armed [survivor_core 70]
+} -body {
+    figures [run_script dip $run] {sag_vref_pct survivor_dev_pct}
+} -match printed -result [list [expr {0.005 / 1.025 * 100}] [expr {0.035 / 1.025 * 100}]]
 
 # sag to 0 V, slow return: armed chatters below 1.0 V of supply, then follows the
 # supply through 1.0 V and falls once the core runs

@@ -106,6 +106,25 @@ test peak-2.2 {window before the data} -body {
     measure::peak {0 1 2} {0 1 2} -1 2 max
 } -returnCodes error -match glob -result {*outside*}
 
+# last_near_floor
+
+test last_near_floor-1.1 {last sample at the least value} -body {
+    measure::last_near_floor {0 1 2 3 4 5} {3 1 0.4 0.4 2 3} 0 5 0.01
+} -match approx -result 3
+
+test last_near_floor-1.2 {a wider band reaches a later sample} -body {
+    list [measure::last_near_floor {0 1 2 3 4 5} {3 0.4 0.6 0.5 2 3} 0 5 0.01] \
+        [measure::last_near_floor {0 1 2 3 4 5} {3 0.4 0.6 0.5 2 3} 0 5 0.15]
+} -match approx -result {1 3}
+
+test last_near_floor-2.1 {negative band} -body {
+    measure::last_near_floor {0 1 2} {1 0 1} 0 2 -0.1
+} -returnCodes error -match glob -result {*negative*}
+
+test last_near_floor-2.2 {garbled band} -body {
+    measure::last_near_floor {0 1 2} {1 0 1} 0 2 wide
+} -returnCodes error -match glob -result {*not a number*}
+
 # settle_band
 
 test settle_band-1.1 {absolute band around the value at stop} -body {

@@ -1,6 +1,6 @@
 # Coab
 
-Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.65 uA (idle bench at tt, schematic). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
+Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.67 uA (idle bench at tt, schematic). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
 
 ```
                                    vdd
@@ -11,7 +11,7 @@ Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It give
       │  cascoded pmos mirror on vgp/vcp: legs a, b, out, itail,    │
       │  inb, ibank, ibcas                                           │
       │   a: Q1 (4 units)   b: R1 + Q2 (32 units)   out: R2 + Q3 (32)│──► vref
-      │  start-up: detector, latch, injector, start-up diode (vss_su)│
+      │  start-up: detector, latch, injector, alive monitor (vss_su) │
       └───┬──────┬──────────┬─────────────┬──────────────────┬──────┘
           va     vb      itail, inb     t0..t6          ibank, ibcas
           │      │        isense          │                   │
@@ -21,42 +21,49 @@ Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It give
       └─────────────────────────┘
 ```
 
-The amplifier holds node A (Q1) at node B (R1 over Q2, one eighth of Q1's current density), so R1 carries delta-VBE/R1 and VREF = VBE3 + (R2/R1) delta-VBE. R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 trim units rt next to Q3. rt is 0.935 ru, which sets the step near 0.26%, and nine times its area, so that the 31 to 32 carry, which swaps 63 units, stays below 0.3% under resistor mismatch. A high trim bit leaves its segment in, so VREF rises with the code, and code 32 is the untrimmed mid code. The sinks mirror the core current, so they are PTAT over rhigh.
+The amplifier holds node A (Q1) at node B (R1 over Q2, one eighth of Q1's current density), so R1 carries delta-VBE/R1 and VREF = VBE3 + (R2/R1) delta-VBE. R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 trim units rt next to Q3. rt is nine 1 um pieces, three in series by three in parallel, 0.935 ru in all, which sets the step near 0.26%. It has nine times the area of ru, so that the 31 to 32 carry, which swaps 63 units, stays below 0.3% under resistor mismatch, and the same width, so that width bias moves both alike. A high trim bit leaves its segment in, so VREF rises with the code, and code 32 is the untrimmed mid code. The sinks mirror the core current, so they are PTAT over rhigh.
+
+The start-up holds the core's zero-current state off. At power-up, at every enable and after a sag that stops the core, the latch is reset, an injector pulls vgp down while a diode of 16 mirror units is switched onto it, and a 0.3/100 um PMOS feeds the amplifier's bias node inb. The latch sets, and the injection ends, once the detector sees the amplifier's tail conduct through two sense devices, one on each input. The alive monitor holds rr on 1 pF: a PMOS copy of the mirror keeps it at vdd while the core carries current, and during a sag it follows the supply down, because the compensation capacitor holds vgp a gate drive below vdd. When the supply comes back and rr is still a PMOS threshold below it, dead asserts after a delay of tens of microseconds and resets the latch and the detector; a core that ran through the sag lifts rr before that.
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, 30 mismatch samples, as `signoff run signoff/coab.toml` printed it on 2026-12-25 (its spec table, build/signoff/coab/spec/table.md). Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The run ended in SIGNOFF OPEN: every row is met but model_agreement, whose model is not built yet. A later row, restart_after_slow_dip, is not in this table: in the CI run of the same day the core did not restart in 5 of 6 runs (tt, ss and ff) after a sag whose supply returns over 100 us or 1 ms, and the row is on the pending list (see doc/failures.rst). The stretch rows are goals beyond the limits; the noise stretch goal is missed, 289 uVrms against 100.
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as `signoff sim` printed them on 2026-12-25 in runs of single benches (``signoff sim signoff/coab.toml BENCH --corner tt,ss,ff``). The whole sign-off (`signoff run`) has not been run on this circuit yet; CI runs it. Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The stretch rows are goals beyond the limits; the noise stretch goal is missed, 291 uVrms against 100.
 
 | Row | What | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|---|
-| vref_typical | VREF, mid trim code, typical | at least 0.98, at most 1.1 V | 1.0254 V | tt | met | signoff run, schematic |
-| sink100_typical | 100 nA sink at 0.8 V, typical | at least 90, at most 110 nA | 100.48 nA | tt | met | signoff run, schematic |
-| sink200_typical | 200 nA sink at 0.8 V, typical | at least 180, at most 220 nA | 200.97 nA | tt | met | signoff run, schematic |
-| vref_corners | VREF, mid trim code, every corner | at least 0.95, at most 1.13 V | 1.0254 V | tt | met | signoff run, schematic |
-| sink100_corners | 100 nA sink at 0.8 V, every corner | at least 55, at most 200 nA | 68.55 nA | ss | met | signoff run, schematic |
-| sink200_corners | 200 nA sink at 0.8 V, every corner | at least 110, at most 400 nA | 137.1 nA | ss | met | signoff run, schematic |
-| vref_trimmed | VREF after the 27 C trim, distance from its target | at most 0.15 % | 0.096766 % | ff | met | signoff run, schematic |
-| supply_current | supply current, enabled, delivered bias excluded | at most 3 uA | 0.64912 uA | tt | met | signoff run, schematic |
-| startup_leakage | settled start-up branch current | at most 2 nA | 0.12616 nA | ff | met | signoff run, schematic |
-| settle_after_ramp | VREF within 1% of final, from VDD passing 2.0 V | at most 500 us | 447 us | ss ramp=1m vdd=3.3 | met | signoff run, schematic |
-| settle_after_enable | VREF within 1% of final, from the enable edge | at most 500 us | 348.39 us | ff ramp=1u vdd=3.3 | met | signoff run, schematic |
-| second_pulse | start-up pulses after the first, per power-up or enable | at most 0 | 0 | tt ramp=1u vdd=3.3 | met | signoff run, schematic |
-| loop_stability | phase margin of the core loop | at least 45 deg | 88.423 deg | ss | met | signoff run, schematic |
-| tempco | box-method coefficient, 0 to 70 C, after a 27 C trim | at most 80 ppm/C | 3.4362 ppm/C | ss | met | signoff run, schematic |
-| tempco_stretch | box-method coefficient, stretch | at most 40 ppm/C | 3.4362 ppm/C | ss | met (stretch) | signoff run, schematic |
-| trim_span_low | trim span below the mid code | at least 8 % | 8.4271 % | ff temp=27 | met | signoff run, schematic |
-| trim_span_high | trim span above the mid code | at least 8 % | 8.1642 % | ff temp=27 | met | signoff run, schematic |
-| trim_step | largest trim step | at most 0.3 % | 0.2641 % | tt temp=27 | met | signoff run, schematic |
-| trim_covers_mismatch | untrimmed VREF error as a share of the trim span on its side, mean and 3 sigma | at least -100, at most 100 % | 50.118 % | tt temp=27, 3sigma of 30 samples | met | signoff run, schematic |
-| line_regulation | VREF change over 2.0 to 3.6 V | at most 0.3 %/V | 0.007666 %/V | ff | met | signoff run, schematic |
-| sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.055438 % | ss vdd=2.0 | met | signoff run, schematic |
-| sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.055432 % | ss vdd=2.0 | met | signoff run, schematic |
-| noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 288.56 uVrms | tt | missed (stretch, not a limit) | signoff run, schematic |
+| vref_typical | VREF, mid trim code, typical | at least 0.98, at most 1.1 V | 1.0254 V | tt | met | signoff sim main, schematic |
+| sink100_typical | 100 nA sink at 0.8 V, typical | at least 90, at most 110 nA | 100.48 nA | tt | met | signoff sim main, schematic |
+| sink200_typical | 200 nA sink at 0.8 V, typical | at least 180, at most 220 nA | 200.97 nA | tt | met | signoff sim main, schematic |
+| vref_corners | VREF, mid trim code, every corner | at least 0.95, at most 1.13 V | 1.0254 V | tt | met | signoff sim main, schematic |
+| sink100_corners | 100 nA sink at 0.8 V, every corner | at least 55, at most 200 nA | 68.55 nA | ss | met | signoff sim main, schematic |
+| sink200_corners | 200 nA sink at 0.8 V, every corner | at least 110, at most 400 nA | 137.1 nA | ss | met | signoff sim main, schematic |
+| vref_trimmed | VREF after the 27 C trim, distance from its target | at most 0.15 % | 0.1012 % | ff | met at tt and ff; ss not run | signoff sim tempco, schematic |
+| supply_current | supply current, enabled, delivered bias excluded | at most 3 uA | 0.66922 uA | tt | met | signoff sim idle, schematic |
+| startup_leakage | settled start-up branch current | at most 2 nA | 0.04536 nA | ff | met | signoff sim idle, schematic |
+| settle_after_ramp | VREF within 1% of final, from VDD passing 2.0 V | at most 500 us | 230.6 us | ss ramp=1m vdd=3.3 | met | signoff sim startup, schematic |
+| settle_after_enable | VREF within 1% of final, from the enable edge | at most 500 us | 197.6 us | ss ramp=1u vdd=3.3 | met | signoff sim startup, schematic |
+| second_pulse | start-up pulses after the first, per power-up or enable | at most 0 | 0 | tt, ss, ff | met | signoff sim startup, schematic |
+| loop_stability | phase margin of the core loop | at least 45 deg | 89.64 deg | ss | met | signoff sim loop, schematic |
+| tempco | box-method coefficient, 0 to 70 C, after a 27 C trim | at most 80 ppm/C | 2.263 ppm/C | tt | met at tt and ff; ss not run | signoff sim tempco, schematic |
+| trim_span_low | trim span below the mid code | at least 8 % | 8.428 % | ss temp=27 | met | signoff sim trim, schematic |
+| trim_span_high | trim span above the mid code | at least 8 % | 8.164 % | ss temp=27 | met | signoff sim trim, schematic |
+| trim_step | largest trim step | at most 0.3 % | 0.2643 % | tt temp=27 | met | signoff sim trim, schematic |
+| line_regulation | VREF change over 2.0 to 3.6 V | at most 0.3 %/V | 0.01357 %/V | ff | met | signoff sim linereg, schematic |
+| sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05543 % | ss vdd=2.0 | met | signoff sim sinks, schematic |
+| sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05539 % | ss vdd=2.0 | met | signoff sim sinks, schematic |
+| noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 290.9 uVrms | ff | missed (stretch, not a limit) | signoff sim noise, schematic |
 | model_agreement | model VREF against the transistors at 0, 27 and 70 C | at most 1.5 mV | none | none | pending: the model is not built yet | none |
-| restart_after_dip | VREF within 1% of final after a 10 ms supply sag, from VDD passing 2.0 V on its return | at most 500 us | 448.82 us | ff depth=1.5 vdd=3.3 | met | signoff run, schematic |
-| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.27933 % | tt temp=27 sample 14 | met | signoff run, schematic |
-| tempco_mismatch | box-method coefficient of each mismatch sample, 0 to 70 C, after that sample's own 27 C trim | at most 80 ppm/C | 56.29 ppm/C | tt sample 14 | met | signoff run, schematic |
-| vref_trimmed_mismatch | VREF of each mismatch sample after its 27 C trim, distance from the target | at most 0.15 % | 0.12337 % | tt sample 22 | met | signoff run, schematic |
+| restart_after_dip | VREF within 1% of final after a 10 ms sag to 0 to 1.5 V with a 1 us return, from VDD passing 2.0 V | at most 500 us | 276.7 us | ss depth=0.4 | met | signoff sim dip, schematic |
+| restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 321.1 us | ss depth=0 rise=1m | met | signoff sim dip, schematic |
+| survivor_injection | start-up injections after a sag that left the core at least half its current | at most 0 | 0 | tt, ss, ff | met | signoff sim dip, schematic |
+| survivor_vref | VREF deviation after the return of such a sag, where VREF also held through it | at most 2 % | 0.748 % | ff depth=1.5 rise=1u | met | dip post of the same runs, schematic |
+| settle_low_supply | VREF within 1% of final after a power-up to 2.0 V | at most 500 us | 369.3 us | ss ramp=1u | met | signoff sim startup, schematic |
+| startup_overshoot | VREF peak above final after a power-up or an enable | at most 10 % | 2.505 % | ff vdd=2.0 ramp=1m | met | signoff sim startup, schematic |
+| short_enable | VREF within 1% of final after en is low for 50 ns | at most 500 us | 160.1 us | ss ramp=1m | met | signoff sim startup, schematic |
+| loop_step | core current overshoot after a small step into vgp | at most 23 % | 7.239 % | ff | met | signoff sim loopstep, schematic |
+| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.2797 % | tt, 10 samples | met on 10 samples; 30 see below | signoff sim mismatch, schematic |
+
+The mismatch rows (trim_covers_mismatch, trim_step_mismatch, tempco_mismatch, vref_trimmed_mismatch, 30 samples each) are run by CI; a run of 30 samples on this circuit was started on 2026-12-25, and its figures are not in this table.
 
 ## Pins
 
@@ -85,7 +92,7 @@ make crossings                    # the shortest bench of each block at every cr
 make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at one crossing
 ```
 
-`make test` is what CI runs (`.ci/run`). It took 35 minutes on 8 cores on 2026-12-25.
+`make test` is what CI runs (`.ci/run`). It took 35 minutes on 8 cores on 2026-12-25 on the first circuit; the trim unit of nine pieces and the longer sag bench make it longer, near an hour by the runs of single benches.
 
 `make sim` prints the figures of the main bench and fails only when the bench did not run (a crashed deck, a failed post or no figure line). It ignores the exit status of `signoff sim`, which at a corner other than tt counts the misses of the rows that hold at tt alone. The verdicts of the rows are still printed, and the log is build/sim.log.
 
@@ -106,7 +113,7 @@ make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at 
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level `coab` |
 | bench/ | ngspice decks, one a bench, and the crossings configuration |
-| scripts/ | Tcl measurements, the two-pass runner and the tempco bench |
-| tests/ | tcltest tests, their inputs in tests/cases/, the planted fault in tests/faults/ |
+| scripts/ | Tcl measurements, the two-pass runner, the transient runner (repeats a stalled run on a finer grid) and the tempco bench |
+| tests/ | tcltest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review and design failures |
