@@ -189,7 +189,7 @@ The supply-step kick is gone. In its place an alive monitor holds the node rr on
      - Risk to trim_span_high
      - The trim unit is nine 1 um pieces of 18.14 um, three in series by three in parallel, 0.9354 of the core unit at tt, ss and ff.
      - trim at every corner; recorded runs with every rhigh 0.05 um narrower and wider
-     - Spans 8.16 to 8.45%, largest step 0.2643% at tt, ss and ff; with every rhigh 0.05 um narrower, spans 8.19 to 8.46% (tt, ff), 0.05 um wider 8.16 to 8.44%. Largest step over 10 mismatch samples 0.2797%.
+     - Spans 8.16 to 8.45%, largest step 0.2643% at tt, ss and ff; with every rhigh 0.05 um narrower, spans 8.19 to 8.46% (tt, ff), 0.05 um wider 8.16 to 8.44%. Largest step over 30 mismatch samples 0.2817%.
    * - F8
      - XMk1 and XMk2 named both bank mirror units and kick devices.
      - Risk for LVS
@@ -206,8 +206,8 @@ The supply-step kick is gone. In its place an alive monitor holds the node rr on
      - ss, 2.0 V: the supply falls over 10 ms to 0.4 V, holds 10 ms and returns over 10 ms. The creeping core lifted rr with the supply and the latch stayed set; VREF was 57% low 500 us after the supply passed 2.0 V.
      - Blocks restart
      - With the amplifier of F5 the case restarts. A later run found the same at ff and 3.6 V with a copy of four units' worth (recovery 2.5 ms late), so the copy is two units' worth.
-     - Recorded runs (sags falling over 10 ms to 0.4 V, 10 ms return, tt, ss and ff at 2.0, 3.3 and 3.6 V); not a row
-     - One injection and VREF within 1% 500 us after the supply passes 2.0 V in each run.
+     - Recorded runs, not a row: sags falling over 10 ms to 0.4 V, holding 10 ms, returning over 10 ms, in scratch decks of the final netlists (tt at 2.0 and 3.3 V, ss at 2.0, 3.3 and 3.6 V, ff at 2.0 and 3.6 V, 2 us largest step)
+     - VREF within 1% by the time the supply passes 2.0 V in each run, with one injection in all but ff at 2.0 V, where the core came back by itself in time.
    * - S2
      - A 10 ms power-up at ss and 2.0 V: VREF peaks 21.7% high at a supply of 1.65 V, where the amplifier has no headroom.
      - Degrades
@@ -242,3 +242,52 @@ The supply-step kick is gone. In its place an alive monitor holds the node rr on
 A sag that leaves the core at least half its current can still take VREF down: at a sag to 1.0 V the core keeps 73% of its current at tt and 79% at ff, but VREF cannot stay at 1.025 V with the supply at 1.0 V, and after the return it comes back at the rate of R2 and its 5 pF load (11% low, 49 to 161 us to settle). The row survivor_vref therefore holds VREF to 2% after the return only where VREF was also within 2% at the end of the sag; survivor_injection keeps the criterion of half the core current alone, and the restart rows hold the 1.0 V sags.
 
 Not checked by the reviewer or here: repeated sags, where the filter's inner nodes (about 2 fF each against 0.94 pF) start from the previous event; mismatch of the monitor at ss and ff; pd pulses of middle length.
+
+Crossings
+---------
+
+``make crossings`` ran on 2026-12-25 at two crossings in full and at ff_70c_3v6_wcs for main and idle, before it was stopped for time; the other crossings have not run (the item corner_crossings stays on the pending list). The trim bench there runs at the crossing's temperature, not at the 27 C of the trim rows, so its spans follow the PTAT step (smaller at 0 C, larger at 70 C) and are not the rows' figures. Schematic, ``signoff sim bench/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss MOS, 0 C, 2.0 V, bcs passives
+     - ff MOS, 70 C, 2.0 V, wcs passives
+     - ff MOS, 70 C, 3.6 V, wcs passives
+   * - main.vref
+     - 1.0267 V
+     - 1.0281 V
+     - 1.0279 V
+   * - idle.idd_ua, idle.startup_na
+     - 0.758 uA, 0.0029 nA
+     - 0.681 uA, 0.020 nA
+     - 0.682 uA, 0.045 nA
+   * - startup.settle_ramp_us, settle_enable_us
+     - 284 us, 194 us
+     - 341 us, 294 us
+     - not run
+   * - startup.overshoot_pct, extra_pulses
+     - 0.44%, 0
+     - 0.016%, 0
+     - not run
+   * - loop.pm_deg, headroom_mv
+     - 91.0 deg, 127 mV
+     - 89.3 deg, 116 mV
+     - not run
+   * - linereg.pct_per_v
+     - 0.0085 %/V
+     - 0.0151 %/V
+     - not run
+   * - sinks.dev100_pct
+     - 0.046%
+     - 0.047%
+     - not run
+   * - dip.settle_dip_us (0.4 V, 1 ms return), injections
+     - 89 us, 1
+     - 168 us, 1
+     - not run
+   * - trim.span_low_pct, span_high_pct, step_max_pct (at the crossing's temperature)
+     - 7.64%, 7.40%, 0.239%
+     - 9.70%, 9.40%, 0.303%
+     - not run

@@ -61,9 +61,10 @@ Worst figure of each row over the corners (tt, ss, ff), the conditions of its be
 | startup_overshoot | VREF peak above final after a power-up or an enable | at most 10 % | 2.505 % | ff vdd=2.0 ramp=1m | met | signoff sim startup, schematic |
 | short_enable | VREF within 1% of final after en is low for 50 ns | at most 500 us | 160.1 us | ss ramp=1m | met | signoff sim startup, schematic |
 | loop_step | core current overshoot after a small step into vgp | at most 23 % | 7.239 % | ff | met | signoff sim loopstep, schematic |
-| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.2797 % | tt, 10 samples | met on 10 samples; 30 see below | signoff sim mismatch, schematic |
+| trim_covers_mismatch | untrimmed VREF error as a share of the trim span on its side, mean and 3 sigma | at least -100, at most 100 % | 46.28 % | tt temp=27, mean plus 3 sigma of 30 samples | met | signoff sim mismatch, schematic |
+| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.2817 % | tt temp=27, 30 samples | met | signoff sim mismatch, schematic |
 
-The mismatch rows (trim_covers_mismatch, trim_step_mismatch, tempco_mismatch, vref_trimmed_mismatch, 30 samples each) are run by CI; a run of 30 samples on this circuit was started on 2026-12-25, and its figures are not in this table.
+The 30-sample figures come from one run of the mismatch bench (seed 1) on the final circuit; each sample's figures were read from its run folder, since the run was still working on the tempco samples when this table was written. The rows tempco_mismatch and vref_trimmed_mismatch (30 samples each) are run by CI and have no figure here.
 
 ## Pins
 
