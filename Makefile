@@ -4,6 +4,7 @@ VDD := 3.3
 TEMP := 27
 SEED := 1
 SAMPLES := 30
+JOBS := 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := bench/crossings.toml
@@ -68,7 +69,8 @@ sim:
 	  echo "make sim: the main bench did not run or printed no figures (build/sim.log)"; exit 1
 
 mc:
-	signoff sim $(CONFIG) mismatch --corner tt --samples $(SAMPLES) --seed $(SEED)
+	signoff sim $(CONFIG) mismatch --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) \
+	  --out build/mc/seed$(SEED)_$(SAMPLES)
 
 unit:
 	tclsh tests/all.tcl

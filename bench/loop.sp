@@ -82,6 +82,11 @@ ac dec 20 1m 100meg
 let iload = -i(Vinj)
 let ti = -(iload - 1)/iload
 
+* closed-loop response of the core current to the current injected at vgp, the
+* injection that the loopstep bench steps in time
+let core_cl = mag(i(Vs100))
+wrdata loopcl.dat core_cl
+
 * middlebrook's combination of the two return ratios
 let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let loop_db = db(loop)

@@ -243,6 +243,43 @@ A sag that leaves the core at least half its current can still take VREF down: a
 
 Not checked by the reviewer or here: repeated sags, where the filter's inner nodes (about 2 fF each against 0.94 pF) start from the previous event; mismatch of the monitor at ss and ff; pd pulses of middle length.
 
+Loop step and phase margin
+--------------------------
+
+The loop bench gives 89.6 to 90.8 degrees of phase margin, yet a 0.25 nA step into vgp makes the core current overshoot by 7%, where a loop of two poles with that margin would not overshoot at all. The loop gain is not a loop of two poles: its phase dips to -95.3 degrees at 5 kHz and comes back to -87.4 degrees at 20 kHz, below and above the 12.4 kHz crossover (tt). The dip is the mirror side of the folded cascode: the signal through fa, the cascodes and node da lags 54 degrees at 5 kHz and 95 degrees at 10 kHz, while the other side reaches the output directly, so the amplifier has a pole and a zero close together, a doublet. Inside the loop the doublet turns into a peak of the closed-loop response from vgp to the core current, and a step excites its slow part.
+
+To check that the two benches describe one circuit, the closed-loop response of the core current to a current at vgp (the loop bench's own current injection, 200 points a decade from 1 Hz to 10 MHz) was turned into a step response by the sine integral of its real part, in a scratch script on the runs of ``signoff sim signoff/coab.toml loop --corner tt,ss,ff``, and set beside the transient of ``signoff sim signoff/coab.toml loopstep --corner tt,ss,ff``, both on the schematic, 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin
+     - Closed-loop peak (loop.cl_peak_pct)
+     - Overshoot from the AC response
+     - Overshoot, transient (loopstep.overshoot_pct)
+     - Settling to 2%, AC / transient
+   * - tt
+     - 90.2 deg
+     - 5.60% at 5.0 kHz
+     - 7.03%
+     - 7.19%
+     - 85 / 86 us
+   * - ss
+     - 89.6 deg
+     - 5.26% at 4.0 kHz
+     - 6.85%
+     - 6.99%
+     - 103 / 105 us
+   * - ff
+     - 90.8 deg
+     - 5.75% at 6.3 kHz
+     - 7.16%
+     - 7.24%
+     - 67 / 68 us
+
+The step and the margin agree once the doublet is counted: the overshoot is the doublet's, not a lack of margin. The loop bench now prints the closed-loop peak (cl_peak_pct, cl_peak_khz) beside the margin, so that a change which moves one without the other shows. VREF itself barely overshoots (0.03 to 1.0%), since the step reaches it through the core's own filtering. The doublet could be moved above the crossover by more current in the mirror side, at a cost in supply current; with the overshoot at a third of the loop_step limit it is left as it is.
+
 Crossings
 ---------
 

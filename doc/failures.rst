@@ -124,3 +124,8 @@ Trim units of nine pieces
 -------------------------
 
 The trim unit of nine 1 um pieces adds 504 resistor instances. The trim deck then took 2 min 50 s at tt in place of 1 min 44 s on one core, and the tempco bench about 10 min a corner in place of about 6.
+
+Monitor fault not counted by the sign-off
+-----------------------------------------
+
+With the monitor's reset gates tied to the start-up ground (the planted fault monitor_reset_tied), the core stayed off after a 0.4 V sag with a 1 us return at tt, ss and ff, and the dip bench stopped with an error at that point. The sign-off counts a fault as caught only when a row's figure goes from pass to fail, and a run that gives no value is not a fail, so the whole CI run of 2026-12-25 failed on it. The dip bench now prints, for a core that has not restarted by the end of the run, the run's length after the return as settle_dip_us: a lower bound, at least 1 ms against the 500 us limit, with a note on stderr.

@@ -18,9 +18,14 @@ if {$before < 10e-9} {
     error "core current is [format %.3g [expr {$before * 1e9}]] nA before the sag, the core was not running"
 }
 
+# a core that has not restarted by the end of the run has no settling time; the figure is then
+# the run's length after the return, a lower bound, and the other figures take the value
+# before the sag as final
 set final [measure::interpolate $time $vref $t_end "vref"]
-if {$final < 0.9} {
-    error "vref is [format %.3f $final] V at the end, the core did not restart after the dip"
+set restarted [expr {$final >= 0.9}]
+if {!$restarted} {
+    puts stderr "vref is [format %.3f $final] V at the end, the core did not restart after the dip; settle_dip_us is the run's length after the return"
+    set final [measure::interpolate $time $vref [expr {$t_fall - 50e-6}] "vref"]
 }
 
 # sag
@@ -47,7 +52,11 @@ set sag_vref [measure::interpolate $time $vref $sag_end "vref"]
 set sag_vref_pct [expr {abs($sag_vref / $final - 1) * 100}]
 set held [expr {$survived && $sag_vref_pct <= 2}]
 
-dict set figures settle_dip_us [expr {[measure::settle_time $time $vref $t_back $t_end 0.01] * 1e6}]
+if {$restarted} {
+    dict set figures settle_dip_us [expr {[measure::settle_time $time $vref $t_back $t_end 0.01] * 1e6}]
+} else {
+    dict set figures settle_dip_us [expr {($t_end - $t_back) * 1e6}]
+}
 dict set figures injections $injections
 dict set figures core_min_pct $core_min_pct
 dict set figures low_after_pct $low_after_pct

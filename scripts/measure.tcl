@@ -5,7 +5,7 @@ namespace eval measure {
         count_pulses worst nearest_code trim_figures span_use run_ngspice \
         print_figures phase_margin read_raw_final drop_repeats read_codes \
         refine_code require_core read_trim_run settle_band window count_rises \
-        peak step_response last_near_floor
+        peak step_response last_near_floor peaking
 
     variable real_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable integer_pattern {^[+-]?[0-9]+$}
@@ -507,6 +507,24 @@ proc measure::phase_margin {freqs gains_db phases_deg} {
         }
     }
     error "phase_margin: loop gain never falls through 0 dB"
+}
+
+# peaking of a closed-loop magnitude: the largest magnitude over the one at the first,
+# lowest frequency, less one, in percent, and the frequency where it falls; a response
+# that never rises above its low-frequency value gives 0 at the first frequency
+proc measure::peaking {freqs magnitudes} {
+    lassign [series $freqs $magnitudes peaking] freqs magnitudes
+    set low [lindex $magnitudes 0]
+    if {$low <= 0} {
+        error "peaking: magnitude is $low at the first frequency"
+    }
+    set best 0
+    for {set i 1} {$i < [llength $magnitudes]} {incr i} {
+        if {[lindex $magnitudes $i] > [lindex $magnitudes $best]} {
+            set best $i
+        }
+    }
+    list [expr {([lindex $magnitudes $best] / $low - 1) * 100}] [lindex $freqs $best]
 }
 
 # final point of an ascii rawfile, as a dict of vector name and value

@@ -45,8 +45,15 @@ proc run_script {name run {vdd 3.3}} {
     }
     set start [pwd]
     cd $::root
+    # stderr goes to a file: notes there are not figures, and a failure's message is read back
+    set notes [file join $run stderr.txt]
     try {
-        set output [exec [info nameofexecutable] [file join scripts $name.tcl]]
+        if {[catch {exec [info nameofexecutable] [file join scripts $name.tcl] 2> $notes} output options]} {
+            set channel [open $notes r]
+            set message [string trim [read $channel]]
+            close $channel
+            return -code error -errorcode [dict get $options -errorcode] $message
+        }
     } finally {
         cd $start
         foreach key {SIGNOFF_DIR SIGNOFF_VDD} {
@@ -282,12 +289,15 @@ test dip_run-1.8 {a 2.0 V supply that stops short of 2.0 V} -setup {
 } -match printed -result [list [expr {(213000 + (1.045 - 1.03525) / 0.02 * 10000
     - 200000 - 1.59 / 1.595 * 1000) * 1e-3}] 0.5]
 
+# a core that never restarts: the settling figure is the run's length after the return,
+# which fails the limit, and the dip after the return is taken from the value before the sag
 test dip_run-2.1 {vref stuck low after the dip} -setup {
     set run [run_folder dip]
     dip_table $run 0.4 1000 {0 0.0 1000 1.025 100000 1.025 101000 0.3 600000 0.3} $dead_armed $dead_core
 } -body {
-    failure dip $run
-} -result {exit 1: vref is 0.300 V at the end, the core did not restart after the dip}
+    figures [run_script dip $run] {settle_dip_us low_after_pct survivor_dev_pct}
+} -match printed -result [list [expr {(600000 - [dip_back 0.4 1000]) * 1e-3}] \
+    [expr {0.725 / 1.025 * 100}] 0]
 
 test dip_run-2.2 {core not running before the sag} -setup {
     set run [run_folder dip]

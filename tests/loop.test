@@ -111,6 +111,20 @@ proc write_loop_table {run} {
         puts $channel [format "%.9e %.9e %.9e %.9e" $f [expr {20 * log10($magnitude)}] $f $phase]
     }
     close $channel
+    write_closed_loop $run 0.5
+}
+
+# closed-loop magnitude of a second-order low pass, natural frequency 10 kHz, as wrdata
+# writes one vector; damping 0.5 peaks by 15.47% near 7.07 kHz
+proc write_closed_loop {run zeta} {
+    set channel [open [file join $run loopcl.dat] w]
+    for {set step 0} {$step <= 700} {incr step} {
+        set f [expr {pow(10, $step / 100.0)}]
+        set x [expr {$f / 1e4}]
+        set magnitude [expr {3.0 / sqrt(pow(1 - $x * $x, 2) + pow(2 * $zeta * $x, 2))}]
+        puts $channel [format "%.9e %.9e" $f $magnitude]
+    }
+    close $channel
 }
 
 proc write_loop_log {run text} {
@@ -203,7 +217,17 @@ test loop_headroom-1.2 {one margin a device and the headroom, no raw vds or vdss
     lsort [dict keys [run_post $run]]
 } -result [lsort {core_na pm_deg crossover_khz dc_gain_db margin_xmna1_mv margin_xmnb1_mv
     margin_xmna2_mv margin_xmnb2_mv margin_xmfa1_mv margin_xmfb1_mv margin_xmpa_mv
-    margin_xmpb_mv margin_xmla_mv margin_xmlb_mv headroom_mv}]
+    margin_xmpb_mv margin_xmla_mv margin_xmlb_mv headroom_mv cl_peak_pct cl_peak_khz}]
+
+test loop_headroom-1.4 {closed-loop peaking of the core current} -setup {
+    set run [loop_folder post_peak]
+    write_loop_table $run
+    write_loop_log $run [bench_log $bench_rows]
+} -body {
+    set figures [run_post $run]
+    list [near 15.47 [dict get $figures cl_peak_pct] 3e-3] \
+        [near 7.07 [dict get $figures cl_peak_khz] 0.03]
+} -result {1 1}
 
 test loop_headroom-1.3 {the least margin is found on the last device} -setup {
     set run [loop_folder post_last]
@@ -255,6 +279,15 @@ test loop_headroom-2.5 {a missing loop table fails} -setup {
 } -body {
     post_failure $run
 } -match glob -result {exit 1: *no such file*loop.dat}
+
+test loop_headroom-2.6 {a missing closed-loop table fails} -setup {
+    set run [loop_folder post_nocl]
+    write_loop_table $run
+    file delete [file join $run loopcl.dat]
+    write_loop_log $run [bench_log $bench_rows]
+} -body {
+    post_failure $run
+} -match glob -result {exit 1: *no such file*loopcl.dat}
 
 file delete -force {*}[lsort -unique $folders]
 cleanupTests

@@ -712,6 +712,50 @@ test phase_margin-1.5 {garbled gain is refused} -body {
     measure::phase_margin {1 10 100} {20 nan -20} {0 -45 -90}
 } -returnCodes error -match glob -result {*}
 
+# closed-loop peaking
+
+# magnitude of a second-order low pass with damping zeta and natural frequency 1 kHz
+proc second_order {zeta} {
+    set freqs {}
+    set magnitudes {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set f [expr {pow(10, $step / 100.0)}]
+        set x [expr {$f / 1e3}]
+        lappend freqs $f
+        lappend magnitudes [expr {1 / sqrt(pow(1 - $x * $x, 2) + pow(2 * $zeta * $x, 2))}]
+    }
+    list $freqs $magnitudes
+}
+
+test peaking-1.1 {damping 0.5 peaks by 15.47% near 707 Hz} -body {
+    lassign [measure::peaking {*}[second_order 0.5]] peak at
+    list [expr {abs($peak - 15.47) < 0.05}] [expr {abs($at / 707.1 - 1) < 0.03}]
+} -result {1 1}
+
+test peaking-1.2 {damping 0.8 does not peak} -body {
+    measure::peaking {*}[second_order 0.8]
+} -result {0.0 1.0}
+
+test peaking-1.3 {the larger of two peaks, first one larger} -body {
+    measure::peaking {1 10 100 1000 10000} {2.0 2.4 2.0 2.2 1.0}
+} -result {19.999999999999996 10.0}
+
+test peaking-1.4 {the larger of two peaks, second one larger} -body {
+    measure::peaking {1 10 100 1000 10000} {2.0 2.2 2.0 2.4 1.0}
+} -result {19.999999999999996 1000.0}
+
+test peaking-2.1 {garbled magnitude fails} -body {
+    measure::peaking {1 10 100} {1.0 nan 0.5}
+} -returnCodes error -match glob -result {peaking values: *}
+
+test peaking-2.2 {zero low-frequency magnitude fails} -body {
+    measure::peaking {1 10 100} {0.0 1.0 0.5}
+} -returnCodes error -result {peaking: magnitude is 0.0 at the first frequency}
+
+test peaking-2.3 {missing magnitudes fail} -body {
+    measure::peaking {1 10 100} {}
+} -returnCodes error -match glob -result {peaking values: *}
+
 # rawfile
 
 # an ascii rawfile of two points of time, v(vref) and v(xdut.vgp), written by the test

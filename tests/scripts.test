@@ -604,6 +604,13 @@ proc loop_table {path dc_gain pole1 pole2 {phase_offset 0}} {
         lappend rows [list $f [expr {20 * log10($magnitude)}] $f $phase]
     }
     write_rows $path $rows
+
+    # the closed-loop table beside it, flat at the loop's low-frequency value: no peaking
+    set flat {}
+    for {set k -400} {$k <= 1400} {incr k} {
+        lappend flat [list [expr {pow(10, $k / 200.0)}] [expr {$dc_gain / (1.0 + $dc_gain)}]]
+    }
+    write_rows [file join [file dirname $path] loopcl.dat] $flat
 }
 
 proc loop_expected {dc_gain pole1 pole2} {
@@ -613,7 +620,8 @@ proc loop_expected {dc_gain pole1 pole2} {
     set crossover [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
     set margin [expr {180 - (atan($crossover / $pole1) + atan($crossover / $pole2)) * 180 / acos(-1)}]
     list pm_deg $margin crossover_khz [expr {$crossover / 1e3}] \
-        dc_gain_db [expr {20 * log10($dc_gain / sqrt((1 + pow(0.01 / $pole1, 2)) * (1 + pow(0.01 / $pole2, 2))))}]
+        dc_gain_db [expr {20 * log10($dc_gain / sqrt((1 + pow(0.01 / $pole1, 2)) * (1 + pow(0.01 / $pole2, 2))))}] \
+        cl_peak_pct 0.0 cl_peak_khz 1e-5
 }
 
 test loop-1.1 {second pole near the crossover} -setup {

@@ -86,7 +86,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, tclsh 8.6 an
 ```
 make sim                          # the whole circuit at typical, main bench
 make sim CORNER=ss VDD=2.0 TEMP=0 # the same at another corner
-make mc SEED=7                    # mismatch bench, 30 samples from seed 7
+make mc SEED=7 JOBS=4             # mismatch bench, 30 samples from seed 7 on 4 cores
 make unit                         # tests of the measurement scripts
 make test                         # unit tests, then signoff run on every configuration, then the pending list
 make crossings                    # the shortest bench of each block at every crossing, then a table of the figures
