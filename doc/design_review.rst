@@ -241,7 +241,13 @@ The supply-step kick is gone. In its place an alive monitor holds the node rr on
 
 A sag that leaves the core at least half its current can still take VREF down: at a sag to 1.0 V the core keeps 73% of its current at tt and 79% at ff, but VREF cannot stay at 1.025 V with the supply at 1.0 V, and after the return it comes back at the rate of R2 and its 5 pF load (11% low, 49 to 161 us to settle). The row survivor_vref therefore holds VREF to 2% after the return only where VREF was also within 2% at the end of the sag; survivor_injection keeps the criterion of half the core current alone, and the restart rows hold the 1.0 V sags.
 
-Not checked by the reviewer or here: repeated sags, where the filter's inner nodes (about 2 fF each against 0.94 pF) start from the previous event; mismatch of the monitor at ss and ff; pd pulses of middle length.
+Three cases that neither the reviewer nor the rows cover were run afterwards as recorded runs, on the schematic, in scratch decks made from the dip bench on the final netlists and run through ``scripts/transient.tcl``, at 3.3 V, 2026-12-25:
+
+- Mismatch of the monitor at ss and ff: five mismatch samples each (seeds 101 to 105; the kit's mismatch sections of the MOS, rhigh, cap_cmim and npn models at the ss and ff corners of the specification) of a sag to 0.4 V with a 1 ms return, and of a sag to 1.5 V with a 1 us return. Every dead core restarted with one injection, VREF within 1% 299 to 317 us (ss) and 192 to 256 us (ff) after the supply passed 2.0 V; no surviving core saw an injection, and VREF stayed within 0.72 to 0.74% (ss) and 0.81 to 0.85% (ff) after the return.
+- Repeated sags: two 10 ms sags to 0.4 V with 1 us edges, the second 50 us, 300 us or 2 ms after the first return, at tt, ss and ff. Each run ended with VREF within 1% of final 124 to 277 us after the second return; with a 50 us gap the second sag fell while the core was still coming back (VREF 0.24 to 0.41 V) and the one injection carried on through it.
+- pd pulses of 1, 10 and 100 us on a settled circuit, at tt, ss and ff: one injection each, VREF within 1% 97 to 190 us after pd fell, overshoot at most 0.015%.
+
+Not run: sags that fall or return over more than 10 ms; mismatch of the monitor together with slow falls.
 
 Loop step and phase margin
 --------------------------
@@ -283,7 +289,9 @@ The step and the margin agree once the doublet is counted: the overshoot is the 
 Crossings
 ---------
 
-``make crossings`` ran on 2026-12-25 at two crossings in full and at ff_70c_3v6_wcs for main and idle, before it was stopped for time; the other crossings have not run (the item corner_crossings stays on the pending list). The trim bench there runs at the crossing's temperature, not at the 27 C of the trim rows, so its spans follow the PTAT step (smaller at 0 C, larger at 70 C) and are not the rows' figures. Schematic, ``signoff sim bench/crossings.toml``.
+``make crossings`` ran every block's shortest bench once at each of the six crossings of bench/crossings.toml, on the schematic, on 2026-12-25: ss_0c_2v0_bcs and ff_70c_2v0_wcs in one run, ss_0c_3v6_bcs, tt_0c, tt_70c and ff_70c_3v6_wcs in two later runs on the same circuit, and the loop bench at tt_70c once more, because its first run read the loop deck while it was being edited and gave no figure. The figures below are copied from the logs of those runs (``build/crossings/CROSSING/BENCH.log``). The two first crossings ran before the loop bench printed its closed-loop peak. Every bench ran and printed its figures at every crossing. Each figure that a row of the specification holds meets that row's limit, except the trim figures, which the rows hold at 27 C alone (below).
+
+The trim bench runs at the crossing's temperature, not at the 27 C of the trim rows, so its spans and step follow the PTAT step: at 0 C the spans are 7.4 to 7.7%, at 70 C the largest step is 0.303 to 0.304%. The trim is set once, at 27 C, where the rows hold it (spans at least 8.16%, step at most 0.2643%); the span and step at another temperature do not enter the trimmed reference, whose drift the tempco rows hold.
 
 .. list-table::
    :header-rows: 1
@@ -291,40 +299,84 @@ Crossings
    * - Figure
      - ss MOS, 0 C, 2.0 V, bcs passives
      - ff MOS, 70 C, 2.0 V, wcs passives
+     - ss MOS, 0 C, 3.6 V, bcs passives
      - ff MOS, 70 C, 3.6 V, wcs passives
+     - tt, 0 C, 3.3 V
+     - tt, 70 C, 3.3 V
    * - main.vref
      - 1.0267 V
      - 1.0281 V
+     - 1.0265 V
      - 1.0279 V
+     - 1.0252 V
+     - 1.0257 V
+   * - main.core_na
+     - 113.9 nA
+     - 102.4 nA
+     - 113.9 nA
+     - 102.4 nA
+     - 85.6 nA
+     - 127.8 nA
    * - idle.idd_ua, idle.startup_na
      - 0.758 uA, 0.0029 nA
-     - 0.681 uA, 0.020 nA
-     - 0.682 uA, 0.045 nA
-   * - startup.settle_ramp_us, settle_enable_us
-     - 284 us, 194 us
-     - 341 us, 294 us
-     - not run
+     - 0.681 uA, 0.0205 nA
+     - 0.759 uA, 0.0029 nA
+     - 0.682 uA, 0.0454 nA
+     - 0.570 uA, 0.0031 nA
+     - 0.851 uA, 0.0095 nA
+   * - startup.settle_ramp_us, settle_enable_us, settle_short_enable_us (1 us ramp)
+     - 284, 194, 140 us
+     - 341, 294, 190 us
+     - 135, 117, 99 us
+     - 192, 182, 150 us
+     - 173, 154, 129 us
+     - 170, 156, 124 us
    * - startup.overshoot_pct, extra_pulses
-     - 0.44%, 0
+     - 0.440%, 0
      - 0.016%, 0
-     - not run
+     - 0.022%, 0
+     - 0.019%, 0
+     - 0.018%, 0
+     - 0.022%, 0
    * - loop.pm_deg, headroom_mv
      - 91.0 deg, 127 mV
      - 89.3 deg, 116 mV
-     - not run
+     - 91.1 deg, 128 mV
+     - 89.4 deg, 115 mV
+     - 90.4 deg, 109 mV
+     - 90.0 deg, 152 mV
+   * - loop.cl_peak_pct
+     - not printed (run before the figure was added)
+     - not printed (run before the figure was added)
+     - 5.52%
+     - 5.51%
+     - 5.69%
+     - 5.44%
    * - linereg.pct_per_v
      - 0.0085 %/V
      - 0.0151 %/V
-     - not run
-   * - sinks.dev100_pct
-     - 0.046%
-     - 0.047%
-     - not run
-   * - dip.settle_dip_us (0.4 V, 1 ms return), injections
+     - 0.0085 %/V
+     - 0.0151 %/V
+     - 0.0079 %/V
+     - 0.0126 %/V
+   * - sinks.dev100_pct, dev200_pct
+     - 0.046%, 0.046%
+     - 0.047%, 0.047%
+     - 0.046%, 0.046%
+     - 0.047%, 0.047%
+     - 0.051%, 0.051%
+     - 0.040%, 0.040%
+   * - dip.settle_dip_us, injections (sag to 0.4 V, 1 ms return)
      - 89 us, 1
      - 168 us, 1
-     - not run
+     - 207 us, 1
+     - 287 us, 1
+     - 208 us, 1
+     - 270 us, 1
    * - trim.span_low_pct, span_high_pct, step_max_pct (at the crossing's temperature)
      - 7.64%, 7.40%, 0.239%
      - 9.70%, 9.40%, 0.303%
-     - not run
+     - 7.65%, 7.41%, 0.239%
+     - 9.70%, 9.40%, 0.303%
+     - 7.66%, 7.42%, 0.240%
+     - 9.73%, 9.42%, 0.304%
