@@ -202,6 +202,18 @@ The supply-step kick is gone. In its place an alive monitor holds the node rr on
      - make sim passes when every run of the bench printed its figures.
      - make sim CORNER=ss VDD=2.0 TEMP=0
      - Exits 0 with the bench's figures.
+   * - F10
+     - A short en or pd pulse (50 ns to 10 us) at ff took 304 to 365 us to settle, against 158 us at tt, because the detector charged from zero at about 2 mV/us before the latch set.
+     - Degrades
+     - No change aimed at this case alone; the detector still starts from zero. With the bias boost of F3 and the sense on both inputs of F4 the tail conducts sooner after the injection starts.
+     - short_enable (en low for 50 ns, 1 us and 1 ms ramps); recorded pd pulses of 1 to 100 us (below)
+     - At most 160 us (ss) on the row; 99 to 190 us at the six crossings; 97 to 190 us after pd pulses of 1 to 100 us.
+   * - F11
+     - loop_step printed 7% overshoot of the core current with 90 degrees of phase margin, which a loop of two poles would not give.
+     - Consistency of two benches
+     - None needed: a pole-zero pair of the amplifier's mirror side near the crossover; the closed-loop AC response predicts the step within 0.2 points (section below).
+     - loop prints cl_peak_pct beside pm_deg; loop_step
+     - 7.0 to 7.2% transient, 6.9 to 7.2% from the AC response.
    * - S1
      - ss, 2.0 V: the supply falls over 10 ms to 0.4 V, holds 10 ms and returns over 10 ms. The creeping core lifted rr with the supply and the latch stayed set; VREF was 57% low 500 us after the supply passed 2.0 V.
      - Blocks restart
