@@ -298,6 +298,15 @@ To check that the two benches describe one circuit, the closed-loop response of 
 
 The step and the margin agree once the doublet is counted: the overshoot is the doublet's, not a lack of margin. The loop bench now prints the closed-loop peak (cl_peak_pct, cl_peak_khz) beside the margin, so that a change which moves one without the other shows. VREF itself barely overshoots (0.03 to 1.0%), since the step reaches it through the core's own filtering. The doublet could be moved above the crossover by more current in the mirror side, at a cost in supply current; with the overshoot at a third of the loop_step limit it is left as it is.
 
+Mismatch, 100 samples
+---------------------
+
+``make mc SEED=7 SAMPLES=100 JOBS=3`` (``signoff sim signoff/coab.toml mismatch --corner tt --samples 100 --seed 7``) ran on the schematic on 2026-12-25 and 26, on the circuit of the final sign-off, outside CI. It draws the kit's mismatch of every MOS, rhigh, cap_cmim and npn at tt, 27 C, and reads all 64 trim codes of each sample.
+
+- trim_covers_mismatch: the untrimmed VREF error uses between -42.8 and 55.3% of the trim span on its side over the 100 samples, sigma 19.6%; mean plus and minus 3 sigma are 60.2 and -57.3%, within the row's 100%. The 30 samples of seed 1 gave sigma 14.2% and 46.3% at mean plus 3 sigma: with 100 samples the spread is larger, and still leaves 40% of the span.
+- trim_step_mismatch: the largest step of each sample lies between 0.2564 and 0.2833% (sample 70069), all 100 within 0.3%.
+- The core current spreads from 85.9 to 111.6 nA, sigma 5.9 nA.
+
 Crossings
 ---------
 
