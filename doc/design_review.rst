@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading it against the specification and its limits, by reviewers who took no part in it. Each finding below was then traced into the circuit and a bench. "Now" gives what the sign-off run of 2026-12-25 (``signoff run signoff/coab.toml``) printed on the schematic at the sign-off corners (tt, ss, ff), or says that the case is not built yet.
+The plan was reviewed by reading it against the specification and its limits, by reviewers who took no part in it. Each finding below was then traced into the circuit and a bench. "Now" gives what the whole sign-off (``signoff run signoff/coab.toml`` under ``.ci/run`` on a clean clone, 2026-12-26) printed on the schematic at the sign-off corners (tt, ss, ff), or names the recorded run it comes from, or says that the case is not built yet.
 
 Findings on the plan
 --------------------
@@ -159,7 +159,7 @@ The supply-step kick is gone. In its place an alive monitor holds the node rr on
      - Blocks
      - No kick; the monitor sees the core's own current.
      - survivor_injection, survivor_vref
-     - No injection in any sag that left the core at least half its current; VREF within 0.75% after the return (ff, 1.5 V, 1 us return).
+     - No injection in any sag that left the core at least half its current; VREF within 0.83% after the return (ff, 1.5 V, 1 us return).
    * - F3
      - A power-up to 2.0 V settled in 606 to 705 us. The amplifier's bias chain (inb with about 7 pF of gates on 50 nA, then vpc and ncas) came up about 100 us after the core, which ran unregulated meanwhile, and the folding branch had no headroom at 2.0 V (F5).
      - Blocks settling at 2.0 V

@@ -27,44 +27,47 @@ The start-up holds the core's zero-current state off. At power-up, at every enab
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as `signoff sim` printed them on 2026-12-25 in runs of single benches (``signoff sim signoff/coab.toml BENCH --corner tt,ss,ff``). The whole sign-off (`signoff run`) has not been run on this circuit yet; CI runs it. Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The stretch rows are goals beyond the limits; the noise stretch goal is missed, 291 uVrms against 100.
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole sign-off printed them: `signoff run signoff/coab.toml` under `.ci/run` on a clean clone, 2026-12-26, on the circuit of this commit (its last line SIGNOFF OPEN, with model_agreement the one open row). Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The stretch rows are goals beyond the limits; the noise stretch goal is missed, 288 uVrms against 100.
 
 | Row | What | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|---|
-| vref_typical | VREF, mid trim code, typical | at least 0.98, at most 1.1 V | 1.0254 V | tt | met | signoff sim main, schematic |
-| sink100_typical | 100 nA sink at 0.8 V, typical | at least 90, at most 110 nA | 100.48 nA | tt | met | signoff sim main, schematic |
-| sink200_typical | 200 nA sink at 0.8 V, typical | at least 180, at most 220 nA | 200.97 nA | tt | met | signoff sim main, schematic |
-| vref_corners | VREF, mid trim code, every corner | at least 0.95, at most 1.13 V | 1.0254 V | tt | met | signoff sim main, schematic |
-| sink100_corners | 100 nA sink at 0.8 V, every corner | at least 55, at most 200 nA | 68.55 nA | ss | met | signoff sim main, schematic |
-| sink200_corners | 200 nA sink at 0.8 V, every corner | at least 110, at most 400 nA | 137.1 nA | ss | met | signoff sim main, schematic |
-| vref_trimmed | VREF after the 27 C trim, distance from its target | at most 0.15 % | 0.1012 % | ff | met at tt and ff; ss not run | signoff sim tempco, schematic |
-| supply_current | supply current, enabled, delivered bias excluded | at most 3 uA | 0.66922 uA | tt | met | signoff sim idle, schematic |
-| startup_leakage | settled start-up branch current | at most 2 nA | 0.04536 nA | ff | met | signoff sim idle, schematic |
-| settle_after_ramp | VREF within 1% of final, from VDD passing 2.0 V | at most 500 us | 230.6 us | ss ramp=1m vdd=3.3 | met | signoff sim startup, schematic |
-| settle_after_enable | VREF within 1% of final, from the enable edge | at most 500 us | 197.6 us | ss ramp=1u vdd=3.3 | met | signoff sim startup, schematic |
-| second_pulse | start-up pulses after the first, per power-up or enable | at most 0 | 0 | tt, ss, ff | met | signoff sim startup, schematic |
-| loop_stability | phase margin of the core loop | at least 45 deg | 89.64 deg | ss | met | signoff sim loop, schematic |
-| tempco | box-method coefficient, 0 to 70 C, after a 27 C trim | at most 80 ppm/C | 2.263 ppm/C | tt | met at tt and ff; ss not run | signoff sim tempco, schematic |
-| trim_span_low | trim span below the mid code | at least 8 % | 8.428 % | ss temp=27 | met | signoff sim trim, schematic |
-| trim_span_high | trim span above the mid code | at least 8 % | 8.164 % | ss temp=27 | met | signoff sim trim, schematic |
-| trim_step | largest trim step | at most 0.3 % | 0.2643 % | tt temp=27 | met | signoff sim trim, schematic |
-| line_regulation | VREF change over 2.0 to 3.6 V | at most 0.3 %/V | 0.01357 %/V | ff | met | signoff sim linereg, schematic |
-| sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05543 % | ss vdd=2.0 | met | signoff sim sinks, schematic |
-| sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05539 % | ss vdd=2.0 | met | signoff sim sinks, schematic |
-| noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 290.9 uVrms | ff | missed (stretch, not a limit) | signoff sim noise, schematic |
-| model_agreement | model VREF against the transistors at 0, 27 and 70 C | at most 1.5 mV | none | none | pending: the model is not built yet | none |
-| restart_after_dip | VREF within 1% of final after a 10 ms sag to 0 to 1.5 V with a 1 us return, from VDD passing 2.0 V | at most 500 us | 276.7 us | ss depth=0.4 | met | signoff sim dip, schematic |
-| restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 321.1 us | ss depth=0 rise=1m | met | signoff sim dip, schematic |
-| survivor_injection | start-up injections after a sag that left the core at least half its current | at most 0 | 0 | tt, ss, ff | met | signoff sim dip, schematic |
-| survivor_vref | VREF deviation after the return of such a sag, where VREF also held through it | at most 2 % | 0.748 % | ff depth=1.5 rise=1u | met | dip post of the same runs, schematic |
-| settle_low_supply | VREF within 1% of final after a power-up to 2.0 V | at most 500 us | 369.3 us | ss ramp=1u | met | signoff sim startup, schematic |
-| startup_overshoot | VREF peak above final after a power-up or an enable | at most 10 % | 2.505 % | ff vdd=2.0 ramp=1m | met | signoff sim startup, schematic |
-| short_enable | VREF within 1% of final after en is low for 50 ns | at most 500 us | 160.1 us | ss ramp=1m | met | signoff sim startup, schematic |
-| loop_step | core current overshoot after a small step into vgp | at most 23 % | 7.239 % | ff | met | signoff sim loopstep, schematic |
-| trim_covers_mismatch | untrimmed VREF error as a share of the trim span on its side, mean and 3 sigma | at least -100, at most 100 % | 46.28 % | tt temp=27, mean plus 3 sigma of 30 samples | met | signoff sim mismatch, schematic |
-| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.2817 % | tt temp=27, 30 samples | met | signoff sim mismatch, schematic |
+| vref_typical | VREF, mid trim code, typical | at least 0.98, at most 1.1 V | 1.0254 V | tt | met | signoff run, schematic |
+| sink100_typical | 100 nA sink at 0.8 V, typical | at least 90, at most 110 nA | 100.48 nA | tt | met | signoff run, schematic |
+| sink200_typical | 200 nA sink at 0.8 V, typical | at least 180, at most 220 nA | 200.97 nA | tt | met | signoff run, schematic |
+| vref_corners | VREF, mid trim code, every corner | at least 0.95, at most 1.13 V | 1.0254 V | tt | met | signoff run, schematic |
+| sink100_corners | 100 nA sink at 0.8 V, every corner | at least 55, at most 200 nA | 68.55 nA | ss | met | signoff run, schematic |
+| sink200_corners | 200 nA sink at 0.8 V, every corner | at least 110, at most 400 nA | 137.1 nA | ss | met | signoff run, schematic |
+| vref_trimmed | VREF after the 27 C trim, distance from its target | at most 0.15 % | 0.1012 % | ff | met | signoff run, schematic |
+| supply_current | supply current, enabled, delivered bias excluded | at most 3 uA | 0.66922 uA | tt | met | signoff run, schematic |
+| startup_leakage | settled start-up branch current | at most 2 nA | 0.04536 nA | ff | met | signoff run, schematic |
+| settle_after_ramp | VREF within 1% of final, from VDD passing 2.0 V | at most 500 us | 230.6 us | ss ramp=1m vdd=3.3 | met | signoff run, schematic |
+| settle_after_enable | VREF within 1% of final, from the enable edge | at most 500 us | 197.6 us | ss ramp=1u vdd=3.3 | met | signoff run, schematic |
+| second_pulse | start-up pulses after the first, per power-up or enable | at most 0 | 0 | tt, ss, ff | met | signoff run, schematic |
+| loop_stability | phase margin of the core loop | at least 45 deg | 89.64 deg | ss | met | signoff run, schematic |
+| tempco | box-method coefficient, 0 to 70 C, after a 27 C trim | at most 80 ppm/C | 3.566 ppm/C | ss | met | signoff run, schematic |
+| trim_span_low | trim span below the mid code | at least 8 % | 8.428 % | ss temp=27 | met | signoff run, schematic |
+| trim_span_high | trim span above the mid code | at least 8 % | 8.164 % | ss temp=27 | met | signoff run, schematic |
+| trim_step | largest trim step | at most 0.3 % | 0.2643 % | tt temp=27 | met | signoff run, schematic |
+| line_regulation | VREF change over 2.0 to 3.6 V | at most 0.3 %/V | 0.01357 %/V | ff | met | signoff run, schematic |
+| sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05543 % | ss vdd=2.0 | met | signoff run, schematic |
+| sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05540 % | ss vdd=2.0 | met | signoff run, schematic |
+| noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 288.4 uVrms | tt | missed (stretch, not a limit) | signoff run, schematic |
+| model_agreement | model VREF against the transistors at 0, 27 and 70 C | at most 1.5 mV | none | none | pending: the model is not built yet | signoff run: no bench named model yet |
+| restart_after_dip | VREF within 1% of final after a 10 ms sag to 0 to 1.5 V with a 1 us return, from VDD passing 2.0 V | at most 500 us | 276.7 us | ss depth=0.4 | met | signoff run, schematic |
+| restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 321.1 us | ss depth=0 rise=1m | met | signoff run, schematic |
+| survivor_injection | start-up injections after a sag that left the core at least half its current | at most 0 | 0 | tt, ss, ff | met | signoff run, schematic |
+| survivor_vref | VREF deviation after the return of such a sag, where VREF also held through it | at most 2 % | 0.8265 % | ff depth=1.5 rise=1u | met | signoff run, schematic |
+| settle_low_supply | VREF within 1% of final after a power-up to 2.0 V | at most 500 us | 369.3 us | ss ramp=1u | met | signoff run, schematic |
+| startup_overshoot | VREF peak above final after a power-up or an enable | at most 10 % | 2.505 % | ff vdd=2.0 ramp=1m | met | signoff run, schematic |
+| short_enable | VREF within 1% of final after en is low for 50 ns | at most 500 us | 160.1 us | ss ramp=1m | met | signoff run, schematic |
+| loop_step | core current overshoot after a small step into vgp | at most 23 % | 7.239 % | ff | met | signoff run, schematic |
+| trim_covers_mismatch | untrimmed VREF error as a share of the trim span on its side, mean and 3 sigma | at least -100, at most 100 % | 46.28 % | tt temp=27, mean plus 3 sigma of 30 samples | met | signoff run, schematic |
+| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.2817 % | tt temp=27, sample 19 of 30 | met | signoff run, schematic |
+| tempco_stretch | box-method coefficient, stretch | at most 40 ppm/C | 3.566 ppm/C | ss | met (stretch) | signoff run, schematic |
+| tempco_mismatch | box-method coefficient of each mismatch sample after its own 27 C trim | at most 80 ppm/C | 54.80 ppm/C | tt, sample 14 of 30 | met | signoff run, schematic |
+| vref_trimmed_mismatch | VREF of each mismatch sample after its 27 C trim, distance from the target | at most 0.15 % | 0.1231 % | tt, sample 21 of 30 | met | signoff run, schematic |
 
-The 30-sample figures come from one run of the mismatch bench (seed 1) on the final circuit; each sample's figures were read from its run folder, since the run was still working on the tempco samples when this table was written. The rows tempco_mismatch and vref_trimmed_mismatch (30 samples each) are run by CI and have no figure here.
+The mismatch rows run 30 samples (seed 1). Outside CI, `make mc SEED=7 SAMPLES=100` on the same circuit gave 60.2% for trim_covers_mismatch (mean plus 3 sigma of 100 samples) and 0.2833% for trim_step_mismatch; the design review has the run.
 
 ## Pins
 
