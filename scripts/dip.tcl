@@ -11,6 +11,12 @@ set t_fall [measure::crossing $time $vdd $supply_level fall]
 set t_back [measure::crossing $time $vdd $supply_level rise $t_fall]
 set t_end [lindex $time end]
 
+# the deck runs 1 ms past the end of the return; a table that stops short of that is a
+# truncated run, whose settling figures would read short
+if {$t_end - $t_back < 0.9e-3} {
+    error "the table ends [format %.0f [expr {($t_end - $t_back) * 1e6}]] us after the supply passed $supply_level V on its return, short of the deck's 1 ms, so the run was cut"
+}
+
 # core current before the sag
 # read 50 us ahead of the falling supply, because the edge couples into the mirror gates
 set before [measure::interpolate $time $core [expr {$t_fall - 50e-6}] "core current"]
@@ -63,4 +69,6 @@ dict set figures low_after_pct $low_after_pct
 dict set figures sag_vref_pct $sag_vref_pct
 dict set figures survivor_injections [expr {$survived ? $injections : 0}]
 dict set figures survivor_dev_pct [expr {$held ? $deviation_pct : 0.0}]
+# the same over every sag that left the core half its current, whether or not vref held
+dict set figures survivor_all_dev_pct [expr {$survived ? $deviation_pct : 0.0}]
 measure::print_figures $figures

@@ -3,7 +3,7 @@
 * input pair
 XMI1 fa inp itail itail sg13_hv_pmos w=40u l=20u  ; weak inversion for 0.55 uS at 24 nA, area keeps its offset share near 0.2 mV
 XMI2 fb inn itail itail sg13_hv_pmos w=40u l=20u  ; matched to XMI1
-XMSEN isense inp itail itail sg13_hv_pmos w=2.5u l=20u  ; sense half on each input, so the two carry a sixteenth of the tail whatever the pair's balance
+XMSEN isense inp itail itail sg13_hv_pmos w=2.5u l=20u  ; sense half on each input, so the two carry 5 of the 85 um at the tail, about a seventeenth of it, whatever the pair's balance
 XMSEN2 isense inn itail itail sg13_hv_pmos w=2.5u l=20u  ; as above
 
 * reference for the sinks
@@ -53,7 +53,7 @@ XMPA da vpc pa vdd sg13_hv_pmos w=10u l=4u  ; weak inversion keeps the output wi
 XMPB out vpc pb vdd sg13_hv_pmos w=10u l=4u  ; matched to XMPA
 
 * compensation
-XC1 out vdd cap_cmim w=36.5u l=36.5u  ; 2 pF with the 3 pF gate load sets unity gain near 16 kHz
+XC1 out vdd cap_cmim w=36.5u l=36.5u  ; 2 pF with the 3 pF gate load puts the loop crossover at 10 to 16 kHz over tt, ss and ff (loop bench)
 
 * estimated wire loads
 Cwinp inp vss 10f ; estimated wire load

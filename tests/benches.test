@@ -166,8 +166,9 @@ proc dip_supply {depth rise} {
     list 0 0.0 1000 3.3 100000 3.3 101000 $depth 200000 $depth [expr {200000 + $rise}] 3.3 600000 3.3
 }
 
-proc dip_table {run depth rise vref armed core} {
-    write_table [file join $run dip.dat] 600000 1000 \
+# the table runs 1.1 ms past the return at 200 us, as the deck runs 1 ms past the end of its return
+proc dip_table {run depth rise vref armed core {end 1300000}} {
+    write_table [file join $run dip.dat] $end 1000 \
         [list $vref [dip_supply $depth $rise] $armed $core] {1 1 1 -1e-9}
 }
 
@@ -195,12 +196,12 @@ test dip_run-1.1 {dead core restarted by one injection} -setup {
 } -match printed -result [list [expr {(213000 + (1.045 - 1.03525) / 0.02 * 10000 - [dip_back 0.4 1000]) * 1e-3}] \
     1 0.5 [expr {0.725 / 1.025 * 100}] 0 0]
 
-test dip_run-1.2 {six figures and nothing else} -setup {
+test dip_run-1.2 {the figures and nothing else} -setup {
     set run [run_folder dip]
     dip_table $run 0.4 1000 $dead_vref $dead_armed $dead_core
 } -body {
     lsort [dict keys [run_script dip $run]]
-} -result {core_min_pct injections low_after_pct sag_vref_pct settle_dip_us survivor_dev_pct survivor_injections}
+} -result {core_min_pct injections low_after_pct sag_vref_pct settle_dip_us survivor_all_dev_pct survivor_dev_pct survivor_injections}
 
 # survivor at 1.5 V, slow return: an injection during the sag at 1.5 V, below half the
 # nominal supply, and one after the return; a dip of the core current after the return
@@ -264,6 +265,30 @@ test dip_run-1.10 {vref held through the sag keeps the survivor limit} -setup {
     figures [run_script dip $run] {sag_vref_pct survivor_dev_pct}
 } -match printed -result [list [expr {0.005 / 1.025 * 100}] [expr {0.035 / 1.025 * 100}]]
 
+# every survivor's deviation, whether or not vref held through the sag
+test dip_run-1.11 {a survivor whose vref fell in the sag counts in the figure over all survivors} -setup {
+    set run [run_folder dip]
+    dip_table $run 1.0 1000 {0 0.0 1000 1.025 100000 1.025 101000 0.7 200000 0.7 240000 1.025 600000 1.025} \
+        $dead_armed [survivor_core 70]
+} -body {
+    figures [run_script dip $run] {survivor_dev_pct survivor_all_dev_pct}
+} -match printed -result [list 0 [expr {(1.025 - (0.7 + 0.325 * ([dip_back 1.0 1000] - 200000) / 40000)) / 1.025 * 100}]]
+
+test dip_run-1.12 {a survivor that held vref gives the same figure both ways} -setup {
+    set run [run_folder dip]
+    dip_table $run 1.5 1000 {0 0.0 1000 1.025 100000 1.025 101000 1.02 200000 1.02 210000 1.06 220000 1.025 600000 1.025} \
+        $dead_armed [survivor_core 70]
+} -body {
+    figures [run_script dip $run] {survivor_dev_pct survivor_all_dev_pct}
+} -match printed -result [list [expr {0.035 / 1.025 * 100}] [expr {0.035 / 1.025 * 100}]]
+
+test dip_run-1.13 {a core below half its current is no survivor either way} -setup {
+    set run [run_folder dip]
+    dip_table $run 1.5 100000 [survivor_vref 0.02 0.01] $survivor_armed [survivor_core 40]
+} -body {
+    figures [run_script dip $run] {survivor_dev_pct survivor_all_dev_pct}
+} -match printed -result {0 0}
+
 # sag to 0 V, slow return: armed chatters below 1.0 V of supply, then follows the
 # supply through 1.0 V and falls once the core runs
 set chatter_armed [concat $powerup_pulse {210000 0.0 210020 0.33 211000 0.33 211020 0.0
@@ -281,7 +306,7 @@ test dip_run-1.7 {pulses below 1.0 V of supply do not count} -setup {
 
 test dip_run-1.8 {a 2.0 V supply that stops short of 2.0 V} -setup {
     set run [run_folder dip]
-    write_table [file join $run dip.dat] 600000 1000 [list $dead_vref \
+    write_table [file join $run dip.dat] 1300000 1000 [list $dead_vref \
         {0 0.0 1000 1.995 100000 1.995 101000 0.4 200000 0.4 201000 1.995 600000 1.995} \
         $dead_armed $dead_core] {1 1 1 -1e-9}
 } -body {
@@ -296,7 +321,7 @@ test dip_run-2.1 {vref stuck low after the dip} -setup {
     dip_table $run 0.4 1000 {0 0.0 1000 1.025 100000 1.025 101000 0.3 600000 0.3} $dead_armed $dead_core
 } -body {
     figures [run_script dip $run] {settle_dip_us low_after_pct survivor_dev_pct}
-} -match printed -result [list [expr {(600000 - [dip_back 0.4 1000]) * 1e-3}] \
+} -match printed -result [list [expr {(1300000 - [dip_back 0.4 1000]) * 1e-3}] \
     [expr {0.725 / 1.025 * 100}] 0]
 
 test dip_run-2.2 {core not running before the sag} -setup {
@@ -313,6 +338,13 @@ test dip_run-2.3 {supply never comes back} -setup {
 } -body {
     failure dip $run
 } -match glob -result {exit 1: *no rise through 2.0*}
+
+test dip_run-2.5 {a table cut 400 us after the return fails} -setup {
+    set run [run_folder dip]
+    dip_table $run 0.4 1000 $dead_vref $dead_armed $dead_core 600000
+} -body {
+    failure dip $run
+} -match glob -result {exit 1: the table ends 399 us after the supply passed 2.0 V on its return*}
 
 test dip_run-2.4 {missing table} -body {
     failure dip [run_folder dip_empty]

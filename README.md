@@ -1,6 +1,6 @@
 # Coab
 
-Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.67 uA (idle bench at tt, schematic). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
+Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.67 uA (idle bench at tt, schematic, in the sign-off run of 2026-12-26). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
 
 ```
                                    vdd
@@ -27,7 +27,7 @@ The start-up holds the core's zero-current state off. At power-up, at every enab
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole sign-off printed them: `signoff run signoff/coab.toml` under `.ci/run` on a clean clone, 2026-12-26, on the circuit of this commit (its last line SIGNOFF OPEN, with model_agreement the one open row). Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The stretch rows are goals beyond the limits; the noise stretch goal is missed, 288 uVrms against 100.
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole sign-off printed them: `signoff run signoff/coab.toml` under `.ci/run` on a clean clone, 2026-12-26, on the circuit of this commit (its last line SIGNOFF OPEN, with model_agreement the one open row). The row survivor_vref_all was added after that run; its figure comes from the run named in its line. Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The stretch rows are goals beyond the limits; the noise stretch goal is missed, 288 uVrms against 100.
 
 | Row | What | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|---|
@@ -57,6 +57,7 @@ Worst figure of each row over the corners (tt, ss, ff), the conditions of its be
 | restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 321.1 us | ss depth=0 rise=1m | met | signoff run, schematic |
 | survivor_injection | start-up injections after a sag that left the core at least half its current | at most 0 | 0 | tt, ss, ff | met | signoff run, schematic |
 | survivor_vref | VREF deviation after the return of such a sag, where VREF also held through it | at most 2 % | 0.8265 % | ff depth=1.5 rise=1u | met | signoff run, schematic |
+| survivor_vref_all | VREF deviation after the return of every sag that left the core at least half its current | at most 2 % | 13.09 % | ff depth=1.0 rise=1u | pending: VREF cannot stay above a 1.0 V supply | signoff sim dip at tt and ff, depth 1.0, 2026-12-26, schematic |
 | settle_low_supply | VREF within 1% of final after a power-up to 2.0 V | at most 500 us | 369.3 us | ss ramp=1u | met | signoff run, schematic |
 | startup_overshoot | VREF peak above final after a power-up or an enable | at most 10 % | 2.505 % | ff vdd=2.0 ramp=1m | met | signoff run, schematic |
 | short_enable | VREF within 1% of final after en is low for 50 ns | at most 500 us | 160.1 us | ss ramp=1m | met | signoff run, schematic |
