@@ -251,7 +251,7 @@ The supply-step kick is gone. In its place an alive monitor holds the node rr on
      - startup (enable toggles)
      - One injection per enable, settling within 198 us.
 
-A sag that leaves the core at least half its current can still take VREF down: at a sag to 1.0 V the core keeps 73% of its current at tt and 79% at ff, but VREF cannot stay at 1.025 V with the supply at 1.0 V, and after the return it comes back at the rate of R2 and its 5 pF load (11% low, 49 to 161 us to settle). The row survivor_vref therefore holds VREF to 2% after the return only where VREF was also within 2% at the end of the sag; survivor_injection keeps the criterion of half the core current alone, and the restart rows hold the 1.0 V sags. The requirement as the start-up issue words it, VREF within 2% after every sag that left the core half its current, stands as its own row, survivor_vref_all, and is missed at a 1.0 V sag with a 1 us return (11.4% at tt, 13.1% at ff; ``signoff sim signoff/coab.toml dip --corner tt,ff --at depth=1.0 --at rise=1u,10m``, 2026-12-26, schematic), while a 10 ms return keeps VREF within 0.015%. It is on the pending list.
+A sag that leaves the core at least half its current can still take VREF down: at a sag to 1.0 V the core keeps 73% of its current at tt and 79% at ff, but VREF cannot stay at 1.025 V with the supply at 1.0 V, and after the return it comes back at the rate of R2 and its 5 pF load (11% low, 49 to 161 us to settle). The row survivor_vref therefore holds VREF to 2% after the return only where VREF was also within 2% at the end of the sag; survivor_injection keeps the criterion of half the core current alone, and the restart rows hold the 1.0 V sags. The requirement as the start-up issue words it, VREF within 2% after every sag that left the core half its current, stands as its own row, survivor_vref_all, and is missed at a 1.0 V sag with a 1 us return (11.4% at tt, 13.1% at ff; ``signoff sim signoff/coab.toml dip --corner tt,ff --at depth=1.0 --at rise=1u,10m``, 2026-12-26, schematic), while a 10 ms return keeps VREF within 0.015%. The whole sign-off of 2026-12-26 on e2a141d found 3 of its 48 runs outside the limit, all at 1.0 V: tt and ff with a 1 us return and tt with a 100 us return (6.9%). It is on the pending list.
 
 Three cases that neither the reviewer nor the rows cover were run afterwards as recorded runs, on the schematic, in scratch decks made from the dip bench on the final netlists and run through ``scripts/transient.tcl``, at 3.3 V, 2026-12-25:
 

@@ -27,7 +27,7 @@ The start-up holds the core's zero-current state off. At power-up, at every enab
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole sign-off printed them: `signoff run signoff/coab.toml` under `.ci/run` on a clean clone, 2026-12-26, on the circuit of this commit (its last line SIGNOFF OPEN, with model_agreement the one open row). The row survivor_vref_all was added after that run; its figure comes from the run named in its line. Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The stretch rows are goals beyond the limits; the noise stretch goal is missed, 288 uVrms against 100.
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole sign-off printed them: `signoff run signoff/coab.toml` under `.ci/run` on a clean clone, 2026-12-26, on the circuit of this commit (its last line SIGNOFF OPEN, with model_agreement the one open row). The row survivor_vref_all was added after that run; its figure comes from the later whole run named in its line, which gave the same figures for every other row. Every figure comes from the schematic: the five blocks simulated from their SPICE netlists with estimated wire loads, no layout drawn or extracted. The stretch rows are goals beyond the limits; the noise stretch goal is missed, 288 uVrms against 100.
 
 | Row | What | Limit | Worst | Where | Status | Run |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Worst figure of each row over the corners (tt, ss, ff), the conditions of its be
 | restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 321.1 us | ss depth=0 rise=1m | met | signoff run, schematic |
 | survivor_injection | start-up injections after a sag that left the core at least half its current | at most 0 | 0 | tt, ss, ff | met | signoff run, schematic |
 | survivor_vref | VREF deviation after the return of such a sag, where VREF also held through it | at most 2 % | 0.8265 % | ff depth=1.5 rise=1u | met | signoff run, schematic |
-| survivor_vref_all | VREF deviation after the return of every sag that left the core at least half its current | at most 2 % | 13.09 % | ff depth=1.0 rise=1u | pending: VREF cannot stay above a 1.0 V supply | signoff sim dip at tt and ff, depth 1.0, 2026-12-26, schematic |
+| survivor_vref_all | VREF deviation after the return of every sag that left the core at least half its current | at most 2 % | 13.09 % | ff depth=1.0 rise=1u | pending: VREF cannot stay above a 1.0 V supply | signoff run under .ci/run on a clean clone of e2a141d, 2026-12-26, schematic |
 | settle_low_supply | VREF within 1% of final after a power-up to 2.0 V | at most 500 us | 369.3 us | ss ramp=1u | met | signoff run, schematic |
 | startup_overshoot | VREF peak above final after a power-up or an enable | at most 10 % | 2.505 % | ff vdd=2.0 ramp=1m | met | signoff run, schematic |
 | short_enable | VREF within 1% of final after en is low for 50 ns | at most 500 us | 160.1 us | ss ramp=1m | met | signoff run, schematic |
