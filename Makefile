@@ -5,6 +5,7 @@ TEMP := 27
 SEED := 1
 SAMPLES := 30
 JOBS := 2
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := bench/crossings.toml
@@ -57,25 +58,41 @@ crossing_table := \
     } \
   }
 
-.PHONY: sim mc unit signoff test crossings
+.PHONY: sim pex-sim layout extract mc unit signoff test crossings
 
 # signoff sim judges every row of the bench at the corner it is given, rows that hold
 # at tt alone too, so its exit status is not used; make sim fails only when the bench
 # did not run or printed no figures
 sim:
 	@mkdir -p build
-	@signoff sim $(CONFIG) main --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) | tee build/sim.log; \
+	@signoff sim $(CONFIG) main --schematic --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) | tee build/sim.log; \
 	  if $(call printed,main,build/sim.log); then exit 0; fi; \
 	  echo "make sim: the main bench did not run or printed no figures (build/sim.log)"; exit 1
 
-mc:
+# the same with coab_core extracted from its layout
+pex-sim: extract
+	@signoff sim $(CONFIG) main --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) | tee build/pex-sim.log; \
+	  if $(call printed,main,build/pex-sim.log); then exit 0; fi; \
+	  echo "make pex-sim: the main bench did not run or printed no figures (build/pex-sim.log)"; exit 1
+
+layout:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/coab_core.py build/gds/coab_core.gds
+	$(PYTHON_EXE) layout/picture.py build/gds/coab_core.gds doc/coab_core_layout.png
+
+# magic's netlist of the drawn core, then the netlist that the benches simulate
+extract: layout
+	signoff extract layout/magic.toml coab_core
+	tclsh scripts/bodies.tcl build/extracted/coab_core.spice build/pex/coab_core.spice
+
+mc: extract
 	signoff sim $(CONFIG) mismatch --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) \
 	  --out build/mc/seed$(SEED)_$(SAMPLES)
 
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: extract
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
@@ -88,7 +105,7 @@ test: unit
 
 # each bench once at each crossing of bench/crossings.toml (or at CROSSING alone), at the
 # crossing's supply and temperature, then a table of the figures; not part of make test
-crossings:
+crossings: extract
 	@mkdir -p build/crossings
 	@status=0; logs=""; \
 	corners=$$(awk -F'"' '/^\[\[corner\]\]/ {block = 1} block && /^name *=/ {print $$2; block = 0}' $(CROSSINGS)); \

@@ -129,3 +129,33 @@ Monitor fault not counted by the sign-off
 -----------------------------------------
 
 With the monitor's reset gates tied to the start-up ground (the planted fault monitor_reset_tied), the core stayed off after a 0.4 V sag with a 1 us return at tt, ss and ff, and the dip bench stopped with an error at that point. The sign-off counts a fault as caught only when a row's figure goes from pass to fail, and a run that gives no value is not a fail, so the whole CI run of 2026-12-25 failed on it. The dip bench now prints, for a core that has not restarted by the end of the run, the run's length after the return as settle_dip_us: a lower bound, at least 1 ms against the 500 us limit, with a note on stderr.
+
+Two npn units too many in the layout
+------------------------------------
+
+The first LVS run of the drawn core counted 34 npn units on a net where the schematic has 32. The checkerboard that shares the array between Q2 and Q3 also ran through the middle column, which holds Q1. Column 4 now holds Q1 in rows 2 to 5 and dummies in rows 0, 1, 6 and 7, and the checkerboard is folded about it, so Q2 and Q3 keep 32 units each with their centroids on Q1's.
+
+Via off its metal in the mirror rows
+------------------------------------
+
+A Via2 in the mirror rows landed off its Metal2, because the routing took a device slot as 2.6 um wide where the placement used 2.62 um. Both now take the slot width from one function of the device width.
+
+Rule fixes after the first DRC runs
+-----------------------------------
+
+The first DRC runs of the kit's deck reported NW.e1 (N-well enclosure of an n-well tie), Cnt.f (contact on active to gate poly), Gat.d (gate poly to active), M1.d and M2.d (least metal area, at the patches of stacked vias), pSD.b (p+ implant space or notch) and EXTB.b (EXTBlock space or notch, between rhigh units). Each was mended in the layout script where it draws that shape, and the deck now reports no error.
+
+N-well tie joined only through the well
+---------------------------------------
+
+LVS refused the long PMOS devices of the start-up, whose n-well tie strip at the top reached vdd only through the well. A source or bulk fed only through a well counts as open in the sign-off's LVS. Each strip now has its own Metal1 stub to the vdd rail.
+
+Extracted core too slow to simulate
+-----------------------------------
+
+Magic gives every rhigh body a node that no device terminal reaches, with the body's capacitance on it and 1e15 ohm to ground, 751 nodes in the drawn core. The main bench at tt on that netlist had not finished after 25 minutes, where the schematic takes 25 s. Dropping the body nodes with their capacitance made it run in 73 s, but then the netlist held less than half of Magic's capacitance, which the sign-off refuses for a netlist of the project's own. ``scripts/bodies.tcl`` now joins each body node to the net that it couples to most apart from vss, a resistor terminal in every case, and the main bench runs in 56 s at tt.
+
+Start-up slowed by the wiring of the drawn core
+-----------------------------------------------
+
+In the first extraction the start-up nets ran on trunks at the left edge of the core, so their Metal2 tracks crossed the whole core. q carried 165 fF, isense 83 fF, armed and q shared 32 fF, and isense and qb 18 fF. At ss with a 1 us ramp the latch set during the ramp, the monitor reset it 78 us later and a second injection followed (second_pulse 1), and every injection lasted three to five times as long as on the schematic, so VREF overshot by 19.6% against the limit of 10%. Falling, qb pulled isense down through their coupling and held the set back. The start-up nets now have their trunks right of the n-channel logic, and isense, q and qb have a free track on each side in every channel and between the trunks. isense then carries 31 fF, q 76 fF and qb 44 fF, with 7.6 fF between isense and qb, and the same run gave one injection and 6.3% overshoot (``signoff sim signoff/coab.toml startup --corner ss --at vdd=3.3 --at ramp=1u``, extracted).

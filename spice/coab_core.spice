@@ -230,10 +230,4 @@ XMx2 q dead vss_su vss sg13_hv_nmos w=0.5u l=0.5u ; resets the latch against its
 XMsd vgp vgp sd vdd sg13_hv_pmos w=16u l=16u ; sixteen units, so a four-unit leg takes a quarter of the injector current
 XMsw sd q vdd vdd sg13_hv_pmos w=2u l=0.5u ; switch, 0.1 V drop at 0.5 uA
 
-* estimated wire loads
-Cwvgp vgp vdd 30f ; estimated wire load
-Cwvref vref vss 20f ; estimated wire load
-Cwva va vss 10f ; estimated wire load
-Cwvb vb vss 10f ; estimated wire load
-
 .ends coab_core

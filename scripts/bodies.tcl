@@ -1,0 +1,139 @@
+# extracted core with the floating rhigh body nodes joined to the resistor strings:
+# tclsh scripts/bodies.tcl MAGIC_NETLIST OUT
+#
+# magic gives every rhigh body a node of its own that no device terminal reaches, with the
+# body's capacitance on it and 1e15 ohm to ground. such nodes slow the transient benches some
+# fifty times, so each body is joined to the net that it couples to most, other than vss,
+# which must be a resistor terminal; a body with no such coupling is joined to vss
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval bodies {}
+
+proc bodies::lookup {table key default} {
+    if {[dict exists $table $key]} {
+        return [dict get $table $key]
+    }
+    return $default
+}
+
+proc bodies::fold {text} {
+    set lines [split [string map [list "\n+" " "] $text] \n]
+
+    # floating nodes and resistor terminals
+    set floating [dict create]
+    set terminals [dict create]
+    set resistors 0
+    foreach line $lines {
+        if {[regexp -nocase {^Rfloat\S*\s+(\S+)\s+0\s+(\S+)\s*$} $line -> node value]} {
+            dict set floating $node 1
+        } elseif {[regexp -nocase {^Rfloat} $line]} {
+            error "bodies: unreadable floating-node line: $line"
+        } elseif {[regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+\S+\s+rhigh(\s|$)} $line -> first second]} {
+            incr resistors
+            dict set terminals $first 1
+            dict set terminals $second 1
+        }
+    }
+    if {$resistors == 0} {
+        error "bodies: no rhigh resistor in the netlist"
+    }
+    if {[dict size $floating] != $resistors} {
+        error "bodies: [dict size $floating] floating nodes for $resistors rhigh resistors, so some are not bodies"
+    }
+
+    # coupling of each body to circuit nets
+    set capacitors {}
+    set coupling [dict create]
+    foreach line $lines {
+        if {[regexp -nocase {^C} $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != 4} {
+                error "bodies: capacitor line is not NAME A B VALUE: $line"
+            }
+            lassign $fields name first second token
+            set value [measure::number $token "bodies: capacitor $name"]
+            lappend capacitors [list $name $first $second $token $value]
+            foreach {body net} [list $first $second $second $first] {
+                if {[dict exists $floating $body] && ![dict exists $floating $net] && $net ne "vss"} {
+                    dict set coupling $body $net [expr {[lookup [lookup $coupling $body {}] $net 0.0] + $value}]
+                }
+            }
+        } elseif {![regexp -nocase {^Rfloat} $line]} {
+            foreach field [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                if {[dict exists $floating $field]} {
+                    error "bodies: floating node $field is used by: $line"
+                }
+            }
+        }
+    }
+
+    # anchors
+    set anchor [dict create]
+    foreach body [dict keys $floating] {
+        set best vss
+        set most 0.0
+        if {[dict exists $coupling $body]} {
+            dict for {net value} [dict get $coupling $body] {
+                if {$value > $most} {
+                    set best $net
+                    set most $value
+                }
+            }
+        }
+        if {$best ne "vss" && ![dict exists $terminals $best]} {
+            error "bodies: body $body couples most to $best, which no resistor reaches"
+        }
+        dict set anchor $body $best
+    }
+
+    # netlist with the bodies joined
+    set joined {}
+    foreach capacitor $capacitors {
+        lassign $capacitor name first second token value
+        set first [lookup $anchor $first $first]
+        set second [lookup $anchor $second $second]
+        if {$first eq $second} {
+            continue
+        }
+        dict set joined $name "$name $first $second $token"
+    }
+    set kept {}
+    set total 0.0
+    foreach line $lines {
+        if {[regexp -nocase {^Rfloat} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^(C\S*)} $line -> name]} {
+            if {![dict exists $joined $name]} {
+                continue
+            }
+            set line [dict get $joined $name]
+        }
+        lappend kept $line
+    }
+    set on_vss [llength [lsearch -all -exact [dict values $anchor] vss]]
+    set shorted 0.0
+    foreach capacitor $capacitors {
+        lassign $capacitor name first second token value
+        if {![dict exists $joined $name]} {
+            set shorted [expr {$shorted + $value}]
+        }
+    }
+    return [list [join $kept \n] [dict size $floating] $on_vss $shorted]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh scripts/bodies.tcl MAGIC_NETLIST OUT"
+        exit 2
+    }
+    lassign $argv source target
+    lassign [bodies::fold [measure::read_lines_text $source]] text bodies on_vss shorted
+    file mkdir [file dirname $target]
+    set channel [open $target w]
+    puts $channel "* written by scripts/bodies.tcl from $source"
+    puts -nonewline $channel $text
+    close $channel
+    puts [format "bodies: %d body nodes joined to resistor terminals, %d of them to vss, %.1f fF shorted by the joins" \
+        $bodies $on_vss [expr {$shorted * 1e15}]]
+}

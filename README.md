@@ -21,6 +21,10 @@ Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It give
       └─────────────────────────┘
 ```
 
+![Layout of coab_core](doc/coab_core_layout.png)
+
+The drawn core, coab_core, is 355.3 by 322.8 um (0.115 mm²). From the bottom: the npn array, R1 with the fixed part of R2, and the trim units; the mirror row with its cascode row above it; the start-up logic to the right of the mirror; the long start-up devices and the four MIM capacitors at the top. The picture is written by `make layout`.
+
 The amplifier holds node A (Q1) at node B (R1 over Q2, one eighth of Q1's current density), so R1 carries delta-VBE/R1 and VREF = VBE3 + (R2/R1) delta-VBE. R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 trim units rt next to Q3. rt is nine 1 um pieces, three in series by three in parallel, 0.935 ru in all, which sets the step near 0.26%. It has nine times the area of ru, so that the 31 to 32 carry, which swaps 63 units, stays below 0.3% under resistor mismatch, and the same width, so that width bias moves both alike. A high trim bit leaves its segment in, so VREF rises with the code, and code 32 is the untrimmed mid code. The sinks mirror the core current, so they are PTAT over rhigh.
 
 The start-up holds the core's zero-current state off. At power-up, at every enable and after a sag that stops the core, the latch is reset, an injector pulls vgp down while a diode of 16 mirror units is switched onto it, and a 0.3/100 um PMOS feeds the amplifier's bias node inb. The latch sets, and the injection ends, once the detector sees the amplifier's tail conduct through two sense devices, one on each input. The alive monitor holds rr on 1 pF: a PMOS copy of the mirror keeps it at vdd while the core carries current, and during a sag it follows the supply down, because the compensation capacitor holds vgp a gate drive below vdd. When the supply comes back and rr is still a PMOS threshold below it, dead asserts after a delay of tens of microseconds and resets the latch and the detector; a core that ran through the sag lifts rr before that.
@@ -83,13 +87,32 @@ The mismatch rows run 30 samples (seed 1). Outside CI, `make mc SEED=7 SAMPLES=1
 
 Logic gates (control, trim inverters, start-up latch) see the full supply, up to 3.6 V, above the 3.3 V rating of the sg13_hv devices in the kit's process specification. Analog gates stay below 3.3 V.
 
+## Layout
+
+Only coab_core is drawn; the amplifier, trim switches, bias bank and control are simulated from their schematics. `layout/coab_core.py` draws it in Python on KLayout's `klayout` module, because KLayout has no Tcl, placing the kit's PCells of the library SG13_dev one at a time (rhigh, the MOS devices, the ties, cap_cmim and the via stacks) and the kit's npn13G2 cell from sg13g2_pr.gds. Nets run on one Metal2 track each in four horizontal channels between the device tiers, with Metal3 stubs from the terminals and Metal3 trunks at the left edge for nets that cross tiers. There is no general router.
+
+| Part | Arrangement |
+|---|---|
+| npn array | 9 by 8 units in a ring of dummies, every dummy terminal on vss. Q1 holds rows 2 to 5 of the centre column, with dummies above and below it. Q2 and Q3 (32 units each) share the other columns as checkerboards mirrored about the centre column, so the three centroids fall on the array's centre. A ptap ring surrounds the array. |
+| R1 and R2 | Two rows of 83 units of 1 by 19.4 um (166: R1 19, the fixed part of R2 147), one serpentine with the R1 units spread evenly along it. R1 links use the inner track on each side and R2 links the outer one, and every pad is wired out to the outer track, so that both see the same contacts and metal. One dummy at each end of every row. |
+| Trim units | Seven rows of nine units (63, the segments of 1 to 32 units), each unit nine pieces 1 um wide in three strings of three, a dummy at each end of every row, unit ends on Metal2 buses. |
+| Mirror | One row of 1/16 um units: a dummy, a unit each of the amplifier's tail (itail), its bias (inb) and the bank's cascode bias (ibcas), then legs a, b, out and the bank reference k interdigitated as abokkobaabokkoba, then the cascode bias unit (np), a second inb and itail unit, and a dummy. The cascode row above follows the same order, with a gap where a leg has no cascode. |
+| Start-up | Its MOS devices to the right of the mirror and cascode rows; the six 0.3/200 um delay devices, the bias devices and the MIM capacitors (latch, monitor, detector) in the top tier, about 100 um from the npn array. |
+
+`make layout` writes build/gds/coab_core.gds and the picture above. `make extract` runs Magic's extraction through `signoff extract` (configuration layout/magic.toml), then `scripts/bodies.tcl`. Magic gives every rhigh body a node that no device terminal reaches, with the body's capacitance on it and 1e15 ohm to ground, 751 such nodes in all. With them the main bench at tt had not finished after 25 minutes, against 25 s on the schematic. The script joins each body node to the net that it couples to most apart from vss, which must be a terminal of a resistor, and a body with no such coupling to vss. Capacitors that a join shorts are dropped. Both configurations simulate that netlist, build/pex/coab_core.spice, through the key `extracted` of their [[cell]] entry, and the sign-off's pex check matches it to the schematic and to Magic's capacitance. The kit's rhigh model also carries each body's area and perimeter capacitance, so the bodies' capacitance to the substrate is counted twice. This departure from Magic's own netlist stands on the pending list as a tool row.
+
+DRC is the kit's KLayout deck as `signoff run` runs it, in three passes: the front-end and back-end passes of ihp-sg13g2.drc and the maximal deck sg13g2_maximal.drc. The two rules that the specification names are in it. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is in the front-end pass, and the wide-line spacing is M1.e and M1.f on Metal1, M2.e to M5.f on Metal2 to Metal5, and TM2.bR on TopMetal2, in the back-end pass.
+
 ## Use
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, tclsh 8.6 and the sign-off command `signoff`, which runs the benches at the corners and holds every figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
 
 ```
-make sim                          # the whole circuit at typical, main bench
+make sim                          # the whole circuit at typical, main bench, core from its schematic
 make sim CORNER=ss VDD=2.0 TEMP=0 # the same at another corner
+make layout                       # build/gds/coab_core.gds and doc/coab_core_layout.png
+make extract                      # build/pex/coab_core.spice, the extracted core that the sign-off simulates
+make pex-sim CORNER=ss VDD=2.0 TEMP=0   # the main bench with the extracted core
 make mc SEED=7 JOBS=4             # mismatch bench, 30 samples from seed 7 on 4 cores
 make unit                         # tests of the measurement scripts
 make test                         # unit tests, then signoff run on every configuration, then the pending list
@@ -119,6 +142,7 @@ make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at 
 | spice/ | one hand-written subcircuit a block, and the top level `coab` |
 | bench/ | ngspice decks, one a bench, and the crossings configuration |
 | scripts/ | Tcl measurements, the two-pass runner, the transient runner (repeats a stalled run on a finer grid) and the tempco bench |
+| layout/ | the layout script of coab_core, its picture script and the configuration that extracts it |
 | tests/ | tcltest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review and design failures |
