@@ -125,7 +125,7 @@ Three cases from a second reading of the plan. All three held for the plan. D1 a
    * - D3
      - Trimming out a constant amplifier offset with a PTAT trim leaves a slope, about 85 ppm/C for a 3 sigma part at 1 mV sigma.
      - Tempco under mismatch
-     - The amplifier's offset sigma is 0.37 mV (input pair 40u/20u, sinks and loads sized for it), from a design-time run of the amplifier alone whose deck is not in the project. The tempco bench now runs under mismatch as well: it trims each sample at 27 C on settled values and sweeps it from 0 to 70 C; the project's own rows tempco_mismatch and vref_trimmed_mismatch hold each of 30 samples to the limits of tempco and vref_trimmed.
+     - The amplifier's offset sigma is 0.37 mV (input pair 40u/20u, sinks and loads sized for it), from a design-time run of the amplifier alone whose deck is not in the project. The tempco bench now runs under mismatch as well: it trims each sample at 27 C and sweeps it from 0 to 70 C, on operating points seeded from one settled run; the project's own rows tempco_mismatch and vref_trimmed_mismatch hold each of 30 samples to the limits of tempco and vref_trimmed.
      - tempco, 30 mismatch samples at tt
      - Coefficient 1.5 to 56 ppm/C after each sample's own trim, trimmed VREF within 0.123% of the target.
 

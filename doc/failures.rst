@@ -129,3 +129,14 @@ Monitor fault not counted by the sign-off
 -----------------------------------------
 
 With the monitor's reset gates tied to the start-up ground (the planted fault monitor_reset_tied), the core stayed off after a 0.4 V sag with a 1 us return at tt, ss and ff, and the dip bench stopped with an error at that point. The sign-off counts a fault as caught only when a row's figure goes from pass to fail, and a run that gives no value is not a fail, so the whole CI run of 2026-12-25 failed on it. The dip bench now prints, for a core that has not restarted by the end of the run, the run's length after the return as settle_dip_us: a lower bound, at least 1 ms against the 500 us limit, with a note on stderr.
+
+Mismatch benches too slow for the sign-off
+------------------------------------------
+
+Under mismatch the tempco bench took about 500 s a sample on one core and the mismatch bench about 210 s (tt, seed 1, samples 1 to 4), about 250 and 105 CPU-minutes over the 30 samples of the sign-off. Every sample ran the 4 ms transient through all 64 codes, and the tempco bench then a 2 ms settling run for each code it tried at 27 C and for each temperature. Both benches now run through ``scripts/seeded.tcl``: one settling run at 27 C and mid code, then dc sweeps seeded from its nodes, over the 64 codes and, in the tempco bench, over 0 to 70 C in steps of 1 C at the trimmed code. A sample takes 44 to 48 s in the tempco bench and 32 to 37 s in the mismatch bench, about 23 and 18 CPU-minutes over 30 samples.
+
+A sweep fails when ngspice solved a point by source stepping or by its transient operating point, which start from a zero supply and leave the start-up latch where it lands, or when the core current of any point is under 10 nA. The settled run and the code table must agree within 0.005% at mid code, and the code table and the temperature sweep at the trimmed code and 27 C, or the runs did not simulate one sample. After the temperature sweep an operating point of its own at 70 C must agree with it within 0.005% too.
+
+The entries "Reference off by 4 mV in a temperature sweep" and "Operating point far from the settled state" no longer hold with ngspice 45 and the kit's models of this commit. A ``dc temp`` sweep at the trimmed code agrees with ``option temp`` operating points at 0 and 70 C within 0.1 uV at tt, ss and ff. Those operating points converged from the 27 C state in about 30 iterations each, without stepping, at all three corners. The code sweep steps one code from a solved neighbour and does not jump from code 32.
+
+The settled run reads VREF about 19 uV (0.0018%) above the operating point, because the injector reference ninj is still leaking down after 2 ms. A 20 ms power-up at tt put ninj at 0.103 V after 2 ms and 0.025 V after 20 ms, with VREF 18.8 uV and about 1.4 uV above the operating point. The old benches read that offset at every code and temperature. On samples 1 to 4 of seed 1 at tt and at nominal tt, ss and ff, the trimmed VREF of the new tempco bench is 14 to 21 uV lower, under 1% of the 2.7 mV step, with the same code each time. tc_ppm moves by 0.2 ppm/C at most. In the mismatch bench span_use_pct moves by 0.016 points at most and step_max_pct by 0.00003 points.

@@ -4,8 +4,8 @@ namespace eval measure {
     namespace export read_table read_figures box_tc crossing settle_time \
         count_pulses worst nearest_code trim_figures span_use run_ngspice \
         print_figures phase_margin read_raw_final drop_repeats read_codes \
-        refine_code require_core read_trim_run settle_band window count_rises \
-        peak step_response last_near_floor peaking
+        require_core read_trim_run settle_band window count_rises \
+        peak step_response last_near_floor peaking read_sweep require_dc_op
 
     variable real_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable integer_pattern {^[+-]?[0-9]+$}
@@ -439,44 +439,6 @@ proc measure::nearest_code {codes values target} {
     return $best_code
 }
 
-# trim search on measured values: from a first guess, step to the neighbouring code
-# while it lands nearer the target, at most moves steps; measure is a command prefix
-# that takes a code and returns the value there. Returns the code and its value.
-proc measure::refine_code {code measure target low high {moves 4}} {
-    set code [integer $code "refine_code code"]
-    set target [number $target "refine_code target"]
-    if {$code < $low || $code > $high} {
-        error "refine_code: first code $code outside $low to $high"
-    }
-    set seen [dict create]
-    set value_of {{code} {
-        upvar seen seen measure measure
-        if {![dict exists $seen $code]} {
-            dict set seen $code [measure::number [{*}$measure $code] "refine_code value at $code"]
-        }
-        return [dict get $seen $code]
-    }}
-    set best [apply $value_of $code]
-    for {set move 0} {$move < $moves} {incr move} {
-        set next ""
-        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
-            if {$neighbour < $low || $neighbour > $high} {
-                continue
-            }
-            set value [apply $value_of $neighbour]
-            if {abs($value - $target) < abs($best - $target)} {
-                set next $neighbour
-                set best $value
-            }
-        }
-        if {$next eq ""} {
-            break
-        }
-        set code $next
-    }
-    return [list $code $best]
-}
-
 # loop figures
 
 # the loop gain carries the feedback sign, so negative feedback starts between 0 and -90 degrees
@@ -627,6 +589,31 @@ proc measure::require_core {figures names least} {
 proc measure::read_trim_run {log table} {
     require_core [read_figures $log] {core_na core_least_na} 10
     return [read_codes $table]
+}
+
+# sweep table of keys and vref in microvolts above 1 V, keys in the order asked for
+proc measure::read_sweep {path keys} {
+    lassign [read_table $path 2] found offsets
+    if {[llength $found] != [llength $keys]} {
+        error "read_sweep: $path has [llength $found] rows, [llength $keys] expected"
+    }
+    foreach key $keys value $found {
+        if {[number $key "read_sweep key"] != $value} {
+            error "read_sweep: $path has key $value where $key was expected"
+        }
+    }
+    return [lmap offset $offsets {expr {1.0 + $offset * 1e-6}}]
+}
+
+# operating points solved from their seed, not by source stepping or the transient fallback
+proc measure::require_dc_op {log} {
+    set line_number 0
+    foreach line [read_lines $log require_dc_op] {
+        incr line_number
+        if {[regexp -nocase {source stepping|transient op} $line]} {
+            error "require_dc_op: $log line $line_number, an operating point did not come from its seed: [string trim $line]"
+        }
+    }
 }
 
 # trim figures

@@ -1,4 +1,4 @@
-# mismatch bench figures for one sample, from the code table that bench/trim.sp writes
+# mismatch bench figures for one sample, from the code table that scripts/seeded.tcl writes for bench/trim.sp
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] design.tcl]
 

@@ -448,40 +448,6 @@ test nearest_code-2.3 {nan value} -body {
     measure::nearest_code {0 1} {1.0 nan} 1.2
 } -returnCodes error -match glob -result {*not a number*}
 
-# refine_code
-
-proc rising_vref {code} {
-    return [expr {1.0 + 0.002 * $code}]
-}
-proc falling_vref {code} {
-    return [expr {1.2 - 0.002 * $code}]
-}
-proc garbled_vref {code} {
-    return "vref ="
-}
-
-test refine_code-1.1 {walks up and down to the nearest code, rising and falling} -body {
-    list [measure::refine_code 30 rising_vref 1.0671 0 63] \
-        [measure::refine_code 36 rising_vref 1.0671 0 63] \
-        [measure::refine_code 30 falling_vref 1.1329 0 63]
-} -match approx -result {{34 1.068} {34 1.068} {34 1.132}}
-
-test refine_code-1.2 {stops after its moves} -body {
-    measure::refine_code 20 rising_vref 1.0671 0 63 4
-} -match approx -result {24 1.048}
-
-test refine_code-1.3 {stops at the end of the range} -body {
-    measure::refine_code 61 rising_vref 1.5 0 63
-} -match approx -result {63 1.126}
-
-test refine_code-2.1 {garbled value} -body {
-    measure::refine_code 30 garbled_vref 1.0671 0 63
-} -returnCodes error -match glob -result {*not a number*}
-
-test refine_code-2.2 {first code outside the range} -body {
-    measure::refine_code 64 rising_vref 1.0671 0 63
-} -returnCodes error -match glob -result {*outside*}
-
 # trim_figures
 
 proc linear_trim {slope} {
@@ -845,6 +811,51 @@ test read_trim_run-2.1 {a log without the stepping figure fails} -body {
     set log [makeFile "core_na = 100.48\n" trim_old.log]
     measure::read_trim_run $log [trim_table_case]
 } -returnCodes error -match glob -result {*no figure core_least_na*}
+
+# sweep tables
+
+test read_sweep-1.1 {vref from microvolts above 1 V, below and above} -body {
+    measure::read_sweep [file join $cases sweep.dat] {0 1 2 3}
+} -match approx -result {0.9387139 0.9414218 1.0253686 1.1093106}
+
+test read_sweep-2.1 {a missing point fails} -body {
+    measure::read_sweep [file join $cases sweep_gap.dat] {0 1 2 3}
+} -returnCodes error -match glob -result {*sweep_gap.dat has 3 rows, 4 expected}
+
+test read_sweep-2.2 {points out of order fail} -body {
+    measure::read_sweep [file join $cases sweep_swapped.dat] {0 1 2 3}
+} -returnCodes error -match glob -result {*sweep_swapped.dat has key 3.0 where 2 was expected}
+
+test read_sweep-2.3 {the keys of another sweep fail} -body {
+    measure::read_sweep [file join $cases sweep.dat] {27 28 29 30}
+} -returnCodes error -match glob -result {*sweep.dat has key 0.0 where 27 was expected}
+
+test read_sweep-2.4 {a garbled value fails} -body {
+    measure::read_sweep [file join $cases sweep_nan.dat] {0 1 2 3}
+} -returnCodes error -match glob -result {*line 3*not a number: "nan"}
+
+test read_sweep-2.5 {a missing table fails} -body {
+    measure::read_sweep [file join $cases no_such_sweep.dat] {0 1 2 3}
+} -returnCodes error -match glob -result {*no such file*}
+
+# operating points
+
+test require_dc_op-1.1 {a sweep solved from its seed passes, gmin stepping too} -body {
+    list [measure::require_dc_op [file join $cases sweep_clean.log]] \
+        [measure::require_dc_op [file join $cases sweep_gmin_stepping.log]]
+} -result {{} {}}
+
+test require_dc_op-2.1 {source stepping fails at its first line} -body {
+    measure::require_dc_op [file join $cases sweep_source_stepping.log]
+} -returnCodes error -match glob -result {*sweep_source_stepping.log line 10, *: Note: Starting source stepping}
+
+test require_dc_op-2.2 {the transient fallback fails} -body {
+    measure::require_dc_op [file join $cases sweep_transient_op.log]
+} -returnCodes error -match glob -result {*sweep_transient_op.log line 10, *: Note: Transient op started}
+
+test require_dc_op-2.3 {a missing log fails} -body {
+    measure::require_dc_op [file join $cases no_such_sweep.log]
+} -returnCodes error -match glob -result {require_dc_op: no such file*}
 
 # repeated times
 

@@ -1,0 +1,202 @@
+# trim deck as one settled state and dc sweeps seeded from it:
+# tclsh scripts/seeded.tcl DECK POST
+source [file join [file dirname [info script]] twophase.tcl]
+
+namespace eval seeded {
+    variable mid_code 32
+    variable least_core_na 10
+
+    # the settled run ends while the injector reference still leaks down, about 20 uV off
+    # its operating point; another sample, or a temperature the models did not take, lands
+    # millivolts away
+    variable gap_limit_pct 0.005
+}
+
+# trim deck with the counter on one code source; ramp keeps the deck's power-up, dc holds vdd
+# ngspice draws mismatch device by device in netlist order and these sources draw nothing, so
+# every run of one sample simulates the same circuit
+proc seeded::steady {circuit supply} {
+    variable mid_code
+    if {$supply ni {ramp dc}} {
+        error "steady: supply must be ramp or dc, not \"$supply\""
+    }
+    set steady {}
+    set bits {}
+    set supplies 0
+    foreach line [split $circuit \n] {
+        if {[regexp -nocase {^Vt([0-5])\s+(td[0-5])\s+0\s+pulse} $line -> bit node]} {
+            set weight [expr {1 << $bit}]
+
+            # the code is read a quarter code high, so that floor never meets an integer
+            # that rounding has left just below itself
+            set line "Bt$bit $node 0 v = v(vdd)*(floor((v(code) + 0.25)/$weight) - 2*floor((v(code) + 0.25)/[expr {2 * $weight}]))"
+            lappend bits $bit
+        } elseif {[regexp -nocase {^Vsup\s+(\S+)\s+(\S+)\s+pwl\s*\(} $line -> plus minus]} {
+            if {$supply eq "dc"} {
+                set line "Vsup $plus $minus dc {vdd}"
+            }
+            incr supplies
+        } elseif {[regexp -nocase {^\.tran} $line]} {
+            continue
+        }
+        lappend steady $line
+    }
+    if {[lsort $bits] ne {0 1 2 3 4 5}} {
+        error "steady: six counter sources Vt0 to Vt5 expected, found bits [lsort $bits]"
+    }
+    if {$supplies != 1} {
+        error "steady: one supply Vsup with a pwl ramp expected, found $supplies"
+    }
+    lappend steady "Vcode code 0 dc $mid_code"
+    return [join $steady \n]
+}
+
+proc seeded::code_line {code} {
+    set code [measure::integer $code "code_line code"]
+    if {$code < 0 || $code > 63} {
+        error "code_line: code $code outside 0 to 63"
+    }
+    return "alter Vcode dc = $code"
+}
+
+# dc sweep in steps of one, then an operating point of its own at check
+# each point is written as its key and vref in microvolts above 1 V, as in the trim deck,
+# because echo keeps six digits, which would round a volt to 10 uV
+proc seeded::sweep_control {prelude source first last table {check ""}} {
+    set first [measure::integer $first "sweep_control first"]
+    set last [measure::integer $last "sweep_control last"]
+    if {$last <= $first} {
+        error "sweep_control: sweep from $first to $last is empty"
+    }
+    if {[string equal -nocase $source temp]} {
+        set scale temp-sweep
+        set setting "option temp="
+    } elseif {[regexp -nocase {^V[A-Za-z0-9_]+$} $source]} {
+        set scale v-sweep
+        set setting "alter $source dc = "
+    } else {
+        error "sweep_control: sweep of \"$source\", a voltage source or temp expected"
+    }
+    set lines [list .control "save v(vref) i(Vs100)"]
+    if {$prelude ne ""} {
+        lappend lines $prelude
+    }
+    lappend lines "dc $source $first $last 1" \
+        "let keys = \"$scale\"" \
+        "let core = mean(i(Vs100))" \
+        "let cores = abs(i(Vs100))*1e9" \
+        "let core_na = mean(cores)" \
+        "let core_least_na = vecmin(cores)" \
+        {echo "core = $&core"} \
+        {echo "core_na = $&core_na"} \
+        {echo "core_least_na = $&core_least_na"} \
+        "let index = 0" \
+        "while index < length(keys)" \
+        "  let key = keys\[index\]" \
+        "  let offset_uv = (v(vref)\[index\] - 1)*1e6" \
+        "  echo \"\$&key \$&offset_uv\" >> $table" \
+        "  let index = index + 1" \
+        end
+    if {$check ne ""} {
+        set check [measure::integer $check "sweep_control check"]
+        if {$check < $first || $check > $last} {
+            error "sweep_control: check at $check outside the sweep from $first to $last"
+        }
+        lappend lines "$setting$check" op \
+            "let check_uv = (v(vref) - 1)*1e6" \
+            "let check_core_na = abs(i(Vs100))*1e9" \
+            {echo "check_uv = $&check_uv"} \
+            {echo "check_core_na = $&check_core_na"}
+    }
+    lappend lines .endc .end
+    return [join $lines \n]
+}
+
+# settled vref from a power-up transient, which also writes the nodesets
+proc seeded::settle {circuit run prelude} {
+    variable least_core_na
+    twophase::settle $circuit $run $prelude
+    set final [measure::read_raw_final [file join $run settle.raw]]
+    foreach name {v(vref) i(vs100)} {
+        if {![dict exists $final $name]} {
+            error "settle: the settling run saved no $name"
+        }
+    }
+    set core [expr {abs([dict get $final i(vs100)]) * 1e9}]
+    if {$core < $least_core_na} {
+        error "settle: core current $core nA at the end of the settling run, the core has not started"
+    }
+    return [dict get $final v(vref)]
+}
+
+# source stepping and the transient fallback of ngspice start from a zero supply and leave
+# the start-up latch where it happens to land, so a sweep that used either fails
+proc seeded::sweep {circuit run name prelude source first last table {check ""}} {
+    variable least_core_na
+    set control [sweep_control $prelude $source $first $last $table $check]
+    file delete [file join $run $table]
+    set figures [twophase::run $circuit $control $run $name]
+    measure::require_dc_op [file join $run $name.log]
+    set cores {core_na core_least_na}
+    if {$check ne ""} {
+        lappend cores check_core_na
+    }
+    measure::require_core $figures $cores $least_core_na
+    set keys {}
+    for {set key $first} {$key <= $last} {incr key} {
+        lappend keys $key
+    }
+    set result [list $figures [measure::read_sweep [file join $run $table] $keys]]
+    if {$check ne ""} {
+        if {![dict exists $figures check_uv]} {
+            error "sweep: $name.log has no check_uv"
+        }
+        lappend result [expr {1.0 + [dict get $figures check_uv] * 1e-6}]
+    }
+    return $result
+}
+
+# distance in percent of the first
+proc seeded::gap_pct {reference value} {
+    set reference [measure::number $reference "gap_pct reference"]
+    set value [measure::number $value "gap_pct value"]
+    if {$reference == 0.0} {
+        error "gap_pct: reference is zero"
+    }
+    return [expr {abs($value - $reference) / abs($reference) * 100}]
+}
+
+proc seeded::agree {gap what reason} {
+    variable gap_limit_pct
+    set gap [measure::number $gap "agree gap"]
+    if {$gap > $gap_limit_pct} {
+        error "$what differ by $gap %, more than $gap_limit_pct %, so $reason"
+    }
+}
+
+# separate runs of one sample agree where they meet
+proc seeded::same_sample {gap what} {
+    agree $gap $what "they did not simulate one circuit"
+}
+
+# code table at the header's temperature, written as run.log and trim.dat, then the post
+proc seeded::run {deck post run} {
+    variable mid_code
+    set circuit [lindex [twophase::split_deck $deck] 0]
+    set settled [settle [steady $circuit ramp] $run ""]
+    lassign [sweep [steady $circuit dc] $run run "" Vcode 0 63 trim.dat] figures values
+
+    set gap [gap_pct $settled [lindex $values $mid_code]]
+    same_sample $gap "settled run and code table at code $mid_code"
+
+    dict set printed core [dict get $figures core]
+    dict set printed core_na [dict get $figures core_na]
+    dict set printed core_least_na [dict get $figures core_least_na]
+    dict set printed table_gap_pct $gap
+    measure::print_figures $printed
+    uplevel #0 [list source $post]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "seeded.tcl"} {
+    seeded::run [lindex $argv 0] [lindex $argv 1] $env(SIGNOFF_DIR)
+}

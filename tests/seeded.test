@@ -1,0 +1,220 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+source [file join $root scripts seeded.tcl]
+
+# temporary files stay outside the work tree
+close [file tempfile probe]
+file delete $probe
+set scratch [file join [file dirname $probe] seeded-test-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch {*}$argv
+
+proc close_to {expected actual tolerance} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {[string is double -strict $e] && [string is double -strict $a]} {
+            if {abs($a - $e) > $tolerance * max(abs($e), 1e-300)} {
+                return 0
+            }
+        } elseif {$e ne $a} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch approx {apply {{expected actual} {close_to $expected $actual 1e-9}}}
+
+proc deck_circuit {path} {
+    set start [pwd]
+    cd $::root
+    try {
+        return [lindex [twophase::split_deck $path] 0]
+    } finally {
+        cd $start
+    }
+}
+
+proc lines_like {circuit pattern} {
+    lsearch -all -inline -regexp [split $circuit \n] $pattern
+}
+
+# the value of a counter source's expression at one code, with vdd at 1
+proc bit_at {line code} {
+    regexp {v = (.*)$} $line -> expression
+    set expression [string map [list v(vdd) 1.0 v(code) double($code)] $expression]
+    expr $expression
+}
+
+# steady
+
+test steady-1.1 {each counter source gives its own bit of the code} -body {
+    set circuit [seeded::steady [deck_circuit bench/trim.sp] dc]
+    set wrong {}
+    foreach line [lines_like $circuit {^Bt[0-5] }] {
+        regexp {^Bt([0-5]) td([0-5]) } $line -> bit node
+        for {set code 0} {$code < 64} {incr code} {
+            if {$node != $bit || [bit_at $line $code] != (($code >> $bit) & 1)} {
+                lappend wrong "bit $bit at code $code"
+            }
+        }
+    }
+    list [llength [lines_like $circuit {^Bt[0-5] }]] $wrong
+} -result {6 {}}
+
+test steady-1.2 {code 37 sets bits 0, 2 and 5} -body {
+    set circuit [seeded::steady [deck_circuit bench/trim.sp] dc]
+    lmap line [lines_like $circuit {^Bt[0-5] }] {bit_at $line 37}
+} -match approx -result {1 0 1 0 0 1}
+
+test steady-1.3 {ramp keeps the power-up, dc holds the supply, neither keeps the transient} -body {
+    set circuit [deck_circuit bench/trim.sp]
+    set ramp [seeded::steady $circuit ramp]
+    set held [seeded::steady $circuit dc]
+    list [lines_like $ramp {^Vsup }] [lines_like $held {^Vsup }] \
+        [llength [lines_like $ramp {^\.tran}]] [llength [lines_like $held {^\.tran}]] \
+        [llength [lines_like $held {^Vt[0-5] }]]
+} -result {{{Vsup sup 0 pwl(0 0 10u {vdd})}} {{Vsup sup 0 dc {vdd}}} 0 0 0}
+
+test steady-1.4 {the code source starts at the mid code, and the devices keep their order} -body {
+    set circuit [deck_circuit bench/trim.sp]
+    set held [seeded::steady $circuit dc]
+    set devices {}
+    foreach text [list $circuit $held] {
+        lappend devices [lmap line [lines_like $text {^[XRCQM]}] {lindex $line 0}]
+    }
+    list [lines_like $held {^Vcode }] [expr {[lindex $devices 0] eq [lindex $devices 1]}]
+} -result {{{Vcode code 0 dc 32}} 1}
+
+test steady-2.1 {a missing counter source fails} -body {
+    seeded::steady [deck_circuit [file join $cases trim_missing_bit.sp]] dc
+} -returnCodes error -result {steady: six counter sources Vt0 to Vt5 expected, found bits 0 1 2 4 5}
+
+test steady-2.2 {a supply without its ramp fails} -body {
+    seeded::steady [deck_circuit [file join $cases trim_dc_supply.sp]] ramp
+} -returnCodes error -result {steady: one supply Vsup with a pwl ramp expected, found 0}
+
+test steady-2.3 {an unknown supply fails} -body {
+    seeded::steady [deck_circuit bench/trim.sp] pulse
+} -returnCodes error -result {steady: supply must be ramp or dc, not "pulse"}
+
+# code_line
+
+test code_line-1.1 {code in the alter line} -body {
+    list [seeded::code_line 0] [seeded::code_line 37] [seeded::code_line 63]
+} -result {{alter Vcode dc = 0} {alter Vcode dc = 37} {alter Vcode dc = 63}}
+
+test code_line-2.1 {codes outside 0 to 63 fail} -body {
+    list [catch {seeded::code_line 64} high] [catch {seeded::code_line -1} low] $high $low
+} -result {1 1 {code_line: code 64 outside 0 to 63} {code_line: code -1 outside 0 to 63}}
+
+test code_line-2.2 {a garbled code fails} -body {
+    seeded::code_line 3x
+} -returnCodes error -result {code_line code: not an integer: "3x"}
+
+# sweep_control
+
+test sweep_control-1.1 {temperature sweep reads the temperature scale} -body {
+    set lines [split [seeded::sweep_control "alter Vcode dc = 31" temp 0 70 temps.dat] \n]
+    list [lindex $lines 0] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] \
+        [lsearch -inline $lines {*>> temps.dat}] [lindex $lines end]
+} -result {.control {alter Vcode dc = 31} {dc temp 0 70 1} {let keys = "temp-sweep"} {  echo "$&key $&offset_uv" >> temps.dat} .end}
+
+test sweep_control-1.2 {code sweep reads the source scale, with no prelude} -body {
+    set lines [split [seeded::sweep_control "" Vcode 0 63 trim.dat] \n]
+    list [lindex $lines 2] [lindex $lines 3] [lsearch -inline $lines {*offset_uv = *}]
+} -result {{dc Vcode 0 63 1} {let keys = "v-sweep"} {  let offset_uv = (v(vref)[index] - 1)*1e6}}
+
+test sweep_control-1.3 {the core figures of the trim deck} -body {
+    set lines [split [seeded::sweep_control "" Vcode 0 63 trim.dat] \n]
+    list [lsearch -inline $lines {let core =*}] [lsearch -inline $lines {let core_na*}] \
+        [lsearch -inline $lines {let core_least_na*}] [llength [lsearch -all $lines {echo "core*}]]
+} -result {{let core = mean(i(Vs100))} {let core_na = mean(cores)} {let core_least_na = vecmin(cores)} 3}
+
+test sweep_control-1.4 {a check point after a temperature sweep} -body {
+    set lines [split [seeded::sweep_control "alter Vcode dc = 31" temp 0 70 temps.dat 70] \n]
+    set at [lsearch $lines end]
+    list [lrange $lines $at+1 $at+3] [lsearch -inline $lines {echo "check_uv*}] \
+        [lsearch -inline $lines {echo "check_core_na*}] [lindex $lines end]
+} -result {{{option temp=70} op {let check_uv = (v(vref) - 1)*1e6}} {echo "check_uv = $&check_uv"} {echo "check_core_na = $&check_core_na"} .end}
+
+test sweep_control-1.5 {a check point after a code sweep, none without one} -body {
+    set with [split [seeded::sweep_control "" Vcode 0 63 trim.dat 5] \n]
+    set without [split [seeded::sweep_control "" Vcode 0 63 trim.dat] \n]
+    list [lindex $with [expr {[lsearch $with end] + 1}]] [lsearch $without op] [lsearch $without *check*]
+} -result {{alter Vcode dc = 5} -1 -1}
+
+test sweep_control-2.5 {a check outside the sweep fails} -body {
+    seeded::sweep_control "" temp 0 70 temps.dat 71
+} -returnCodes error -result {sweep_control: check at 71 outside the sweep from 0 to 70}
+
+test sweep_control-2.6 {a garbled check fails} -body {
+    seeded::sweep_control "" temp 0 70 temps.dat 7O
+} -returnCodes error -result {sweep_control check: not an integer: "7O"}
+
+test sweep_control-2.1 {a sweep of one point fails} -body {
+    seeded::sweep_control "" temp 27 27 temps.dat
+} -returnCodes error -result {sweep_control: sweep from 27 to 27 is empty}
+
+test sweep_control-2.2 {a downward sweep fails} -body {
+    seeded::sweep_control "" Vcode 63 0 trim.dat
+} -returnCodes error -result {sweep_control: sweep from 63 to 0 is empty}
+
+test sweep_control-2.3 {a sweep of another element fails} -body {
+    seeded::sweep_control "" Rt0 0 63 trim.dat
+} -returnCodes error -result {sweep_control: sweep of "Rt0", a voltage source or temp expected}
+
+test sweep_control-2.4 {a garbled end fails} -body {
+    seeded::sweep_control "" temp 0 7O temps.dat
+} -returnCodes error -result {sweep_control last: not an integer: "7O"}
+
+# gap_pct
+
+test gap_pct-1.1 {distance in percent of the reference, above and below} -body {
+    list [seeded::gap_pct 1.025 1.02551] [seeded::gap_pct 1.025 1.02449]
+} -match approx -result {0.04975609756097 0.04975609756097}
+
+test gap_pct-1.2 {the first value is the reference, in either order} -body {
+    list [seeded::gap_pct 1.0 1.5] [seeded::gap_pct 1.5 1.0]
+} -match approx -result {50.0 33.333333333333}
+
+test gap_pct-2.1 {a garbled value fails} -body {
+    seeded::gap_pct 1.025 nan
+} -returnCodes error -result {gap_pct value: not a number: "nan"}
+
+test gap_pct-2.2 {a zero reference fails} -body {
+    seeded::gap_pct 0.0 1.025
+} -returnCodes error -result {gap_pct: reference is zero}
+
+# same_sample
+
+test same_sample-1.1 {half the limit passes, twice the limit fails} -body {
+    list [catch {seeded::same_sample 0.0025 "runs"}] [catch {seeded::same_sample 0.01 "runs"} message] $message
+} -result {0 1 {runs differ by 0.01 %, more than 0.005 %, so they did not simulate one circuit}}
+
+test same_sample-1.2 {the gap of one sample passes, that of another sample fails} -body {
+    list [catch {seeded::same_sample 0.0018 "runs"}] [catch {seeded::same_sample 0.1 "runs"}]
+} -result {0 1}
+
+test same_sample-2.1 {a garbled gap fails} -body {
+    seeded::same_sample -nan "runs"
+} -returnCodes error -result {agree gap: not a number: "-nan"}
+
+# agree
+
+test agree-1.1 {the reason follows the gap, half the limit passes} -body {
+    list [catch {seeded::agree 0.0025 "sweep and point" "the sweep is off"}] \
+        [catch {seeded::agree 0.39 "sweep and point" "the sweep is off"} message] $message
+} -result {0 1 {sweep and point differ by 0.39 %, more than 0.005 %, so the sweep is off}}
+
+test agree-2.1 {a missing gap fails} -body {
+    seeded::agree "" "sweep and point" "the sweep is off"
+} -returnCodes error -result {agree gap: not a number: ""}
+
+cleanupTests
+file delete -force $scratch

@@ -118,7 +118,7 @@ make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at 
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level `coab` |
 | bench/ | ngspice decks, one a bench, and the crossings configuration |
-| scripts/ | Tcl measurements, the two-pass runner, the transient runner (repeats a stalled run on a finer grid) and the tempco bench |
+| scripts/ | Tcl measurements, the two-pass runner, the transient runner (repeats a stalled run on a finer grid), the seeded runner (one settled run, then dc sweeps over the trim codes or temperature) and the tempco bench |
 | tests/ | tcltest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review and design failures |
