@@ -159,3 +159,14 @@ Start-up slowed by the wiring of the drawn core
 -----------------------------------------------
 
 In the first extraction the start-up nets ran on trunks at the left edge of the core, so their Metal2 tracks crossed the whole core. q carried 165 fF, isense 83 fF, armed and q shared 32 fF, and isense and qb 18 fF. At ss with a 1 us ramp the latch set during the ramp, the monitor reset it 78 us later and a second injection followed (second_pulse 1), and every injection lasted three to five times as long as on the schematic, so VREF overshot by 19.6% against the limit of 10%. Falling, qb pulled isense down through their coupling and held the set back. The start-up nets now have their trunks right of the n-channel logic, and isense, q and qb have a free track on each side in every channel and between the trunks. isense then carries 31 fF, q 76 fF and qb 44 fF, with 7.6 fF between isense and qb, and the same run gave one injection and 6.3% overshoot (``signoff sim signoff/coab.toml startup --corner ss --at vdd=3.3 --at ramp=1u``, extracted).
+
+Mismatch benches too slow for the sign-off
+------------------------------------------
+
+Under mismatch the tempco bench took about 500 s a sample on one core and the mismatch bench about 210 s (tt, seed 1, samples 1 to 4), about 250 and 105 CPU-minutes over the 30 samples of the sign-off. Every sample ran the 4 ms transient through all 64 codes, and the tempco bench then a 2 ms settling run for each code it tried at 27 C and for each temperature. Both benches now run through ``scripts/seeded.tcl``: one settling run at 27 C and mid code, then dc sweeps seeded from its nodes, over the 64 codes and, in the tempco bench, over 0 to 70 C in steps of 1 C at the trimmed code. A sample takes 44 to 48 s in the tempco bench and 32 to 37 s in the mismatch bench, about 23 and 18 CPU-minutes over 30 samples.
+
+A sweep fails when ngspice solved a point by source stepping or by its transient operating point, which start from a zero supply and leave the start-up latch where it lands, or when the core current of any point is under 10 nA. The settled run and the code table must agree within 0.005% at mid code, and the code table and the temperature sweep at the trimmed code and 27 C, or the runs did not simulate one sample. After the temperature sweep an operating point of its own at 70 C must agree with it within 0.005% too.
+
+The entries "Reference off by 4 mV in a temperature sweep" and "Operating point far from the settled state" no longer hold with ngspice 45 and the kit's models of this commit. A ``dc temp`` sweep at the trimmed code agrees with ``option temp`` operating points at 0 and 70 C within 0.1 uV at tt, ss and ff. Those operating points converged from the 27 C state in about 30 iterations each, without stepping, at all three corners. The code sweep steps one code from a solved neighbour and does not jump from code 32.
+
+The settled run reads VREF about 19 uV (0.0018%) above the operating point, because the injector reference ninj is still leaking down after 2 ms. A 20 ms power-up at tt put ninj at 0.103 V after 2 ms and 0.025 V after 20 ms, with VREF 18.8 uV and about 1.4 uV above the operating point. The old benches read that offset at every code and temperature. On samples 1 to 4 of seed 1 at tt and at nominal tt, ss and ff, the trimmed VREF of the new tempco bench is 14 to 21 uV lower, under 1% of the 2.7 mV step, with the same code each time. tc_ppm moves by 0.2 ppm/C at most. In the mismatch bench span_use_pct moves by 0.016 points at most and step_max_pct by 0.00003 points.
