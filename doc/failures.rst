@@ -160,6 +160,11 @@ Start-up slowed by the wiring of the drawn core
 
 In the first extraction the start-up nets ran on trunks at the left edge of the core, so their Metal2 tracks crossed the whole core. q carried 165 fF, isense 83 fF, armed and q shared 32 fF, and isense and qb 18 fF. At ss with a 1 us ramp the latch set during the ramp, the monitor reset it 78 us later and a second injection followed (second_pulse 1), and every injection lasted three to five times as long as on the schematic, so VREF overshot by 19.6% against the limit of 10%. Falling, qb pulled isense down through their coupling and held the set back. The start-up nets now have their trunks right of the n-channel logic, and isense, q and qb have a free track on each side in every channel and between the trunks. isense then carries 31 fF, q 76 fF and qb 44 fF, with 7.6 fF between isense and qb, and the same run gave one injection and 6.3% overshoot (``signoff sim signoff/coab.toml startup --corner ss --at vdd=3.3 --at ramp=1u``, extracted).
 
+Sparse solver stalls on the extracted core
+------------------------------------------
+
+At ff, 2.0 V and a 1 ms ramp the startup bench on the extracted core had run for 16 minutes when it was stopped, where the schematic takes 1.6 minutes. The first 100 us of it took 49 s for 82 timepoints, 41 s of them in the factorisation of ngspice's default solver, SPARSE 1.3, against 0.05 s on the schematic. With ``klu`` in the options the same 100 us took 2 s and the whole bench 2 min 20 s, and at ss with a 1 us ramp the figures agreed with the SPARSE run to the fourth digit (overshoot 6.3474% against 6.3475%). Every run now uses KLU.
+
 Mismatch benches too slow for the sign-off
 ------------------------------------------
 
