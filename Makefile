@@ -83,7 +83,7 @@ layout:
 # magic's netlist of the drawn core, then the netlist that the benches simulate
 extract: layout
 	signoff extract layout/magic.toml coab_core
-	tclsh scripts/bodies.tcl build/extracted/coab_core.spice build/pex/coab_core.spice
+	tclsh scripts/extracted.tcl build/extracted/coab_core.spice build/pex/coab_core.spice
 
 mc: extract
 	signoff sim $(CONFIG) mismatch --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) \

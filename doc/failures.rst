@@ -153,17 +153,22 @@ LVS refused the long PMOS devices of the start-up, whose n-well tie strip at the
 Extracted core too slow to simulate
 -----------------------------------
 
-Magic gives every rhigh body a node that no device terminal reaches, with the body's capacitance on it and 1e15 ohm to ground, 751 nodes in the drawn core. The main bench at tt on that netlist had not finished after 25 minutes, where the schematic takes 25 s. Dropping the body nodes with their capacitance made it run in 73 s, but then the netlist held less than half of Magic's capacitance, which the sign-off refuses for a netlist of the project's own. ``scripts/bodies.tcl`` now joins each body node to the net that it couples to most apart from vss, a resistor terminal in every case, and the main bench runs in 56 s at tt.
+Magic gives every rhigh body a node that no device terminal reaches, with the body's capacitance on it and 1e15 ohm to ground, 751 nodes in the drawn core. The main bench at tt on that netlist had not finished after 25 minutes, where the schematic takes 25 s. Dropping the body nodes with their capacitance made it run in 73 s, but then the netlist held less than half of Magic's capacitance, which the sign-off refuses for a netlist of the project's own. ``scripts/extracted.tcl`` now joins each body node to the net that it couples to most apart from vss, a resistor terminal in every case, and the main bench runs in 56 s at tt.
 
 Start-up slowed by the wiring of the drawn core
 -----------------------------------------------
 
 In the first extraction the start-up nets ran on trunks at the left edge of the core, so their Metal2 tracks crossed the whole core. q carried 165 fF, isense 83 fF, armed and q shared 32 fF, and isense and qb 18 fF. At ss with a 1 us ramp the latch set during the ramp, the monitor reset it 78 us later and a second injection followed (second_pulse 1), and every injection lasted three to five times as long as on the schematic, so VREF overshot by 19.6% against the limit of 10%. Falling, qb pulled isense down through their coupling and held the set back. The start-up nets now have their trunks right of the n-channel logic, and isense, q and qb have a free track on each side in every channel and between the trunks. isense then carries 31 fF, q 76 fF and qb 44 fF, with 7.6 fF between isense and qb, and the same run gave one injection and 6.3% overshoot (``signoff sim signoff/coab.toml startup --corner ss --at vdd=3.3 --at ramp=1u``, extracted).
 
-Sparse solver stalls on the extracted core
+Solver stalls on the extracted core
+-----------------------------------
+
+At ff, 2.0 V and a 1 ms ramp the startup bench on the extracted core had run for 16 minutes when it was stopped, where the schematic takes 1.6 minutes. The first 100 us of it took 49 s for 82 timepoints, 41 s of them in the factorisation of ngspice's default solver, SPARSE 1.3, against 0.05 s on the schematic. rshunt puts 1e-14 S on every node, below the default pivot tolerance of 1e-13. With ``pivtol=1e-20`` the same 100 us took 3.4 s and the whole bench 2 min 49 s. KLU, tried first, ran that bench in 2 min 20 s but took more than 15 minutes on the idle bench, which SPARSE runs in 68 s, and called the operating points of the loop, linereg, sinks and noise benches singular. Every run now uses SPARSE with ``pivtol=1e-20``.
+
+Operating point lost on the extracted core
 ------------------------------------------
 
-At ff, 2.0 V and a 1 ms ramp the startup bench on the extracted core had run for 16 minutes when it was stopped, where the schematic takes 1.6 minutes. The first 100 us of it took 49 s for 82 timepoints, 41 s of them in the factorisation of ngspice's default solver, SPARSE 1.3, against 0.05 s on the schematic. With ``klu`` in the options the same 100 us took 2 s and the whole bench 2 min 20 s, and at ss with a 1 us ramp the figures agreed with the SPARSE run to the fourth digit (overshoot 6.3474% against 6.3475%). Every run now uses KLU.
+On the extracted core no operating point of the whole circuit converged at tt and ff, from the settled nodesets or without them: the loop, linereg, sinks, noise and mismatch benches failed, while the transient benches ran. Tighter or looser tolerances and more iterations did not help, nor did self-heating switched off. Magic's netlist holds dummies that the schematic does not have, with every terminal on one net: the 42 npn13G2 of the array's ring, the end units of the resistor rows and the four PMOS at the ends of the mirror rows. The loop bench at tt converged at once on the netlist without the npn13G2 and PMOS dummies, and failed with them. ``scripts/extracted.tcl`` now drops every instance whose terminals are all on one net, as LVS drops them, and the loop bench then ran at tt and ff, and the linereg (ff), sinks, noise and mismatch (tt) benches at one corner each.
 
 Mismatch benches too slow for the sign-off
 ------------------------------------------

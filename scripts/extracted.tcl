@@ -1,22 +1,24 @@
-# extracted core with the floating rhigh body nodes joined to the resistor strings:
-# tclsh scripts/bodies.tcl MAGIC_NETLIST OUT
+# the extracted core as the benches simulate it:
+# tclsh scripts/extracted.tcl MAGIC_NETLIST OUT
 #
 # magic gives every rhigh body a node of its own that no device terminal reaches, with the
 # body's capacitance on it and 1e15 ohm to ground. such nodes slow the transient benches some
 # fifty times, so each body is joined to the net that it couples to most, other than vss,
-# which must be a resistor terminal; a body with no such coupling is joined to vss
+# which must be a resistor terminal; a body with no such coupling is joined to vss.
+# dummies with every terminal on one net are dropped, as lvs drops them: a shorted npn13G2
+# leaves the operating point of the whole circuit without a solution
 source [file join [file dirname [info script]] measure.tcl]
 
-namespace eval bodies {}
+namespace eval extracted {}
 
-proc bodies::lookup {table key default} {
+proc extracted::lookup {table key default} {
     if {[dict exists $table $key]} {
         return [dict get $table $key]
     }
     return $default
 }
 
-proc bodies::fold {text} {
+proc extracted::fold {text} {
     set lines [split [string map [list "\n+" " "] $text] \n]
 
     # floating nodes and resistor terminals
@@ -27,7 +29,7 @@ proc bodies::fold {text} {
         if {[regexp -nocase {^Rfloat\S*\s+(\S+)\s+0\s+(\S+)\s*$} $line -> node value]} {
             dict set floating $node 1
         } elseif {[regexp -nocase {^Rfloat} $line]} {
-            error "bodies: unreadable floating-node line: $line"
+            error "extracted: unreadable floating-node line: $line"
         } elseif {[regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+\S+\s+rhigh(\s|$)} $line -> first second]} {
             incr resistors
             dict set terminals $first 1
@@ -35,10 +37,10 @@ proc bodies::fold {text} {
         }
     }
     if {$resistors == 0} {
-        error "bodies: no rhigh resistor in the netlist"
+        error "extracted: no rhigh resistor in the netlist"
     }
     if {[dict size $floating] != $resistors} {
-        error "bodies: [dict size $floating] floating nodes for $resistors rhigh resistors, so some are not bodies"
+        error "extracted: [dict size $floating] floating nodes for $resistors rhigh resistors, so some are not bodies"
     }
 
     # coupling of each body to circuit nets
@@ -48,10 +50,10 @@ proc bodies::fold {text} {
         if {[regexp -nocase {^C} $line]} {
             set fields [regexp -all -inline {\S+} $line]
             if {[llength $fields] != 4} {
-                error "bodies: capacitor line is not NAME A B VALUE: $line"
+                error "extracted: capacitor line is not NAME A B VALUE: $line"
             }
             lassign $fields name first second token
-            set value [measure::number $token "bodies: capacitor $name"]
+            set value [measure::number $token "extracted: capacitor $name"]
             lappend capacitors [list $name $first $second $token $value]
             foreach {body net} [list $first $second $second $first] {
                 if {[dict exists $floating $body] && ![dict exists $floating $net] && $net ne "vss"} {
@@ -61,7 +63,7 @@ proc bodies::fold {text} {
         } elseif {![regexp -nocase {^Rfloat} $line]} {
             foreach field [lrange [regexp -all -inline {\S+} $line] 1 end] {
                 if {[dict exists $floating $field]} {
-                    error "bodies: floating node $field is used by: $line"
+                    error "extracted: floating node $field is used by: $line"
                 }
             }
         }
@@ -81,7 +83,7 @@ proc bodies::fold {text} {
             }
         }
         if {$best ne "vss" && ![dict exists $terminals $best]} {
-            error "bodies: body $body couples most to $best, which no resistor reaches"
+            error "extracted: body $body couples most to $best, which no resistor reaches"
         }
         dict set anchor $body $best
     }
@@ -122,18 +124,44 @@ proc bodies::fold {text} {
     return [list [join $kept \n] [dict size $floating] $on_vss $shorted]
 }
 
+# instances whose terminals, all fields before the model, are one net
+proc extracted::drop_dummies {text} {
+    set kept {}
+    set dropped 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^X\S*\s} $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            set first_parameter [lsearch -regexp $fields {=}]
+            if {$first_parameter < 0} {
+                set first_parameter [llength $fields]
+            }
+            set terminals [lrange $fields 1 [expr {$first_parameter - 2}]]
+            if {[llength $terminals] < 2} {
+                error "extracted: instance with fewer than two terminals: $line"
+            }
+            if {[llength [lsort -unique $terminals]] == 1} {
+                incr dropped
+                continue
+            }
+        }
+        lappend kept $line
+    }
+    return [list [join $kept \n] $dropped]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/bodies.tcl MAGIC_NETLIST OUT"
+        puts stderr "usage: tclsh scripts/extracted.tcl MAGIC_NETLIST OUT"
         exit 2
     }
     lassign $argv source target
-    lassign [bodies::fold [measure::read_lines_text $source]] text bodies on_vss shorted
+    lassign [extracted::fold [measure::read_lines_text $source]] text bodies on_vss shorted
+    lassign [extracted::drop_dummies $text] text dummies
     file mkdir [file dirname $target]
     set channel [open $target w]
-    puts $channel "* written by scripts/bodies.tcl from $source"
+    puts $channel "* written by scripts/extracted.tcl from $source"
     puts -nonewline $channel $text
     close $channel
-    puts [format "bodies: %d body nodes joined to resistor terminals, %d of them to vss, %.1f fF shorted by the joins" \
-        $bodies $on_vss [expr {$shorted * 1e15}]]
+    puts [format "extracted: %d body nodes joined to resistor terminals, %d of them to vss, %.1f fF shorted by the joins, %d shorted dummies dropped" \
+        $bodies $on_vss [expr {$shorted * 1e15}] $dummies]
 }

@@ -1,4 +1,4 @@
-* two resistors in series with magic's floating body nodes
+* two resistors in series with floating body nodes as magic writes them
 .subckt pair vss a b
 X0 a mid vss rhigh l=19.4u w=1u b=0
 X1 mid b vss rhigh l=19.4u w=1u b=0

@@ -23,7 +23,7 @@ Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It give
 
 ![Layout of coab_core](doc/coab_core_layout.png)
 
-The drawn core, coab_core, is 355.3 by 322.8 um (0.115 mm²). From the bottom: the npn array, R1 with the fixed part of R2, and the trim units; the mirror row with its cascode row above it; the start-up logic to the right of the mirror; the long start-up devices and the four MIM capacitors at the top. The picture is written by `make layout`.
+The drawn core, coab_core, is 344.9 by 326.0 um (112,440 um², the area that the sign-off reports). From the bottom: the npn array, R1 with the fixed part of R2, and the trim units; the mirror row with its cascode row above it; the start-up logic to the right of the mirror; the long start-up devices and the four MIM capacitors at the top. The picture is written by `make layout`.
 
 The amplifier holds node A (Q1) at node B (R1 over Q2, one eighth of Q1's current density), so R1 carries delta-VBE/R1 and VREF = VBE3 + (R2/R1) delta-VBE. R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 trim units rt next to Q3. rt is nine 1 um pieces, three in series by three in parallel, 0.935 ru in all, which sets the step near 0.26%. It has nine times the area of ru, so that the 31 to 32 carry, which swaps 63 units, stays below 0.3% under resistor mismatch, and the same width, so that width bias moves both alike. A high trim bit leaves its segment in, so VREF rises with the code, and code 32 is the untrimmed mid code. The sinks mirror the core current, so they are PTAT over rhigh.
 
@@ -97,9 +97,14 @@ Only coab_core is drawn; the amplifier, trim switches, bias bank and control are
 | R1 and R2 | Two rows of 83 units of 1 by 19.4 um (166: R1 19, the fixed part of R2 147), one serpentine with the R1 units spread evenly along it. R1 links use the inner track on each side and R2 links the outer one, and every pad is wired out to the outer track, so that both see the same contacts and metal. One dummy at each end of every row. |
 | Trim units | Seven rows of nine units (63, the segments of 1 to 32 units), each unit nine pieces 1 um wide in three strings of three, a dummy at each end of every row, unit ends on Metal2 buses. |
 | Mirror | One row of 1/16 um units: a dummy, a unit each of the amplifier's tail (itail), its bias (inb) and the bank's cascode bias (ibcas), then legs a, b, out and the bank reference k interdigitated as abokkobaabokkoba, then the cascode bias unit (np), a second inb and itail unit, and a dummy. The cascode row above follows the same order, with a gap where a leg has no cascode. |
-| Start-up | Its MOS devices to the right of the mirror and cascode rows; the six 0.3/200 um delay devices, the bias devices and the MIM capacitors (latch, monitor, detector) in the top tier, about 100 um from the npn array. |
+| Start-up | Its MOS devices to the right of the mirror and cascode rows; the six 0.3/200 um delay devices, the bias devices and the MIM capacitors (latch, monitor, detector) in the top tier, about 100 um from the npn array. The start-up nets have their Metal3 trunks right of the n-channel logic, and the latch and detector nets (isense, q, qb) a free track on each side. |
 
-`make layout` writes build/gds/coab_core.gds and the picture above. `make extract` runs Magic's extraction through `signoff extract` (configuration layout/magic.toml), then `scripts/bodies.tcl`. Magic gives every rhigh body a node that no device terminal reaches, with the body's capacitance on it and 1e15 ohm to ground, 751 such nodes in all. With them the main bench at tt had not finished after 25 minutes, against 25 s on the schematic. The script joins each body node to the net that it couples to most apart from vss, which must be a terminal of a resistor, and a body with no such coupling to vss. Capacitors that a join shorts are dropped. Both configurations simulate that netlist, build/pex/coab_core.spice, through the key `extracted` of their [[cell]] entry, and the sign-off's pex check matches it to the schematic and to Magic's capacitance. The kit's rhigh model also carries each body's area and perimeter capacitance, so the bodies' capacitance to the substrate is counted twice. This departure from Magic's own netlist stands on the pending list as a tool row.
+`make layout` writes build/gds/coab_core.gds and the picture above. `make extract` runs Magic's extraction through `signoff extract` (configuration layout/magic.toml), then `scripts/extracted.tcl`, which writes the netlist that both configurations simulate, build/pex/coab_core.spice, named by the key `extracted` of their [[cell]] entry. The sign-off's pex check matches it to the schematic and to Magic's capacitance. The script makes two changes to Magic's netlist.
+
+- Magic gives every rhigh body a node that no device terminal reaches, with the body's capacitance on it and 1e15 ohm to ground, 751 such nodes in all. With them the main bench at tt had not finished after 25 minutes, against 25 s on the schematic. Each body node is joined to the net that it couples to most apart from vss, which must be a terminal of a resistor, and a body with no such coupling to vss. Capacitors that a join shorts are dropped. The kit's rhigh model also carries each body's area and perimeter capacitance, so the bodies' capacitance to the substrate is counted twice.
+- Dummies with every terminal on one net (42 npn13G2, 18 rhigh and 4 PMOS) are dropped, as LVS drops them. With the shorted npn13G2 dummies in the netlist no operating point of the whole circuit converged.
+
+This departure from Magic's own netlist stands on the pending list as a tool row.
 
 DRC is the kit's KLayout deck as `signoff run` runs it, in three passes: the front-end and back-end passes of ihp-sg13g2.drc and the maximal deck sg13g2_maximal.drc. The two rules that the specification names are in it. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is in the front-end pass, and the wide-line spacing is M1.e and M1.f on Metal1, M2.e to M5.f on Metal2 to Metal5, and TM2.bR on TopMetal2, in the back-end pass.
 
