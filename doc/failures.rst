@@ -168,7 +168,7 @@ At ff, 2.0 V and a 1 ms ramp the startup bench on the extracted core had run for
 Operating point lost on the extracted core
 ------------------------------------------
 
-On the extracted core no operating point of the whole circuit converged at tt and ff, from the settled nodesets or without them: the loop, linereg, sinks, noise and mismatch benches failed, while the transient benches ran. Tighter or looser tolerances and more iterations did not help, nor did self-heating switched off. Magic's netlist holds dummies that the schematic does not have, with every terminal on one net: the 42 npn13G2 of the array's ring, the end units of the resistor rows and the four PMOS at the ends of the mirror rows. The loop bench at tt converged at once on the netlist without the npn13G2 and PMOS dummies, and failed with them. ``scripts/extracted.tcl`` now drops every instance whose terminals are all on one net, as LVS drops them, and the loop bench then ran at tt and ff, and the linereg (ff), sinks, noise and mismatch (tt) benches at one corner each.
+On the extracted core no operating point of the whole circuit converged at tt and ff, from the settled nodesets or without them: the loop, linereg, sinks, noise and mismatch benches failed, while the transient benches ran. Tighter or looser tolerances and more iterations did not help, nor did self-heating switched off. Magic's netlist holds dummies that the schematic does not have, with every terminal on one net: the 42 npn13G2 of the array's ring, the end units of the resistor rows and the four PMOS at the ends of the mirror rows. The loop bench at tt converged at once on the netlist without the npn13G2 and PMOS dummies, and failed with them. ``scripts/extracted.tcl`` now drops every instance whose terminals are all on one net, as LVS drops them, and the loop bench then ran at tt and ff, and the linereg (ff), sinks, noise and mismatch (tt) benches at one corner each. In the whole sign-off that followed, the operating point of mismatch sample 20 at tt still failed, with ngspice reporting trouble in a Q2 unit. Magic writes only the geometry of an npn13G2, so the extracted units had self-heating on, which the schematic switches off on every unit. With ``selft=0`` put back by the script, that sample converged in 17 s.
 
 Mismatch benches too slow for the sign-off
 ------------------------------------------

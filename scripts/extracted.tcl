@@ -5,8 +5,9 @@
 # body's capacitance on it and 1e15 ohm to ground. such nodes slow the transient benches some
 # fifty times, so each body is joined to the net that it couples to most, other than vss,
 # which must be a resistor terminal; a body with no such coupling is joined to vss.
-# dummies with every terminal on one net are dropped, as lvs drops them: a shorted npn13G2
-# leaves the operating point of the whole circuit without a solution
+# dummies with every terminal on one net are dropped, as lvs drops them: with them the
+# operating point of the whole circuit did not converge. magic writes only the geometry of an
+# npn13G2, so self-heating is switched off on each unit as in the schematic
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval extracted {}
@@ -149,6 +150,20 @@ proc extracted::drop_dummies {text} {
     return [list [join $kept \n] $dropped]
 }
 
+# self-heating off on every npn13G2 that does not set it
+proc extracted::no_self_heating {text} {
+    set lines {}
+    set changed 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^X\S*\s.*\snpn13g2(\s|$)} $line] && ![regexp -nocase {\sselft=} $line]} {
+            set line "[string trimright $line] selft=0"
+            incr changed
+        }
+        lappend lines $line
+    }
+    return [list [join $lines \n] $changed]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh scripts/extracted.tcl MAGIC_NETLIST OUT"
@@ -157,11 +172,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv source target
     lassign [extracted::fold [measure::read_lines_text $source]] text bodies on_vss shorted
     lassign [extracted::drop_dummies $text] text dummies
+    lassign [extracted::no_self_heating $text] text units
     file mkdir [file dirname $target]
     set channel [open $target w]
     puts $channel "* written by scripts/extracted.tcl from $source"
     puts -nonewline $channel $text
     close $channel
-    puts [format "extracted: %d body nodes joined to resistor terminals, %d of them to vss, %.1f fF shorted by the joins, %d shorted dummies dropped" \
-        $bodies $on_vss [expr {$shorted * 1e15}] $dummies]
+    puts [format "extracted: %d body nodes joined to resistor terminals, %d of them to vss, %.1f fF shorted by the joins, %d shorted dummies dropped, self-heating off on %d npn13G2" \
+        $bodies $on_vss [expr {$shorted * 1e15}] $dummies $units]
 }

@@ -79,4 +79,13 @@ test dummies-2 {an instance with one terminal fails} -body {
     extracted::drop_dummies "X1 a npn13g2 nx=1"
 } -returnCodes error -result {extracted: instance with fewer than two terminals: X1 a npn13g2 nx=1}
 
+test heating-1 {selft=0 goes on every npn13G2 that does not set it, and on nothing else} -body {
+    lassign [extracted::no_self_heating [join {
+        "X1 e2 e2 vss vss npn13g2 nx=1"
+        "X2 va va vss vss npn13G2 nx=1 selft=1"
+        "X3 a b vss rhigh l=19.4u w=1u b=0"
+    } \n]] text changed
+    list [split $text \n] $changed
+} -result {{{X1 e2 e2 vss vss npn13g2 nx=1 selft=0} {X2 va va vss vss npn13G2 nx=1 selft=1} {X3 a b vss rhigh l=19.4u w=1u b=0}} 1}
+
 cleanupTests

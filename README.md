@@ -99,10 +99,11 @@ Only coab_core is drawn; the amplifier, trim switches, bias bank and control are
 | Mirror | One row of 1/16 um units: a dummy, a unit each of the amplifier's tail (itail), its bias (inb) and the bank's cascode bias (ibcas), then legs a, b, out and the bank reference k interdigitated as abokkobaabokkoba, then the cascode bias unit (np), a second inb and itail unit, and a dummy. The cascode row above follows the same order, with a gap where a leg has no cascode. |
 | Start-up | Its MOS devices to the right of the mirror and cascode rows; the six 0.3/200 um delay devices, the bias devices and the MIM capacitors (latch, monitor, detector) in the top tier, about 100 um from the npn array. The start-up nets have their Metal3 trunks right of the n-channel logic, and the latch and detector nets (isense, q, qb) a free track on each side. |
 
-`make layout` writes build/gds/coab_core.gds and the picture above. `make extract` runs Magic's extraction through `signoff extract` (configuration layout/magic.toml), then `scripts/extracted.tcl`, which writes the netlist that both configurations simulate, build/pex/coab_core.spice, named by the key `extracted` of their [[cell]] entry. The sign-off's pex check matches it to the schematic and to Magic's capacitance. The script makes two changes to Magic's netlist.
+`make layout` writes build/gds/coab_core.gds and the picture above. `make extract` runs Magic's extraction through `signoff extract` (configuration layout/magic.toml), then `scripts/extracted.tcl`, which writes the netlist that both configurations simulate, build/pex/coab_core.spice, named by the key `extracted` of their [[cell]] entry. The sign-off's pex check matches it to the schematic and to Magic's capacitance. The script makes three changes to Magic's netlist.
 
 - Magic gives every rhigh body a node that no device terminal reaches, with the body's capacitance on it and 1e15 ohm to ground, 751 such nodes in all. With them the main bench at tt had not finished after 25 minutes, against 25 s on the schematic. Each body node is joined to the net that it couples to most apart from vss, which must be a terminal of a resistor, and a body with no such coupling to vss. Capacitors that a join shorts are dropped. The kit's rhigh model also carries each body's area and perimeter capacitance, so the bodies' capacitance to the substrate is counted twice.
-- Dummies with every terminal on one net (42 npn13G2, 18 rhigh and 4 PMOS) are dropped, as LVS drops them. With the shorted npn13G2 dummies in the netlist no operating point of the whole circuit converged.
+- Dummies with every terminal on one net (42 npn13G2, 18 rhigh and 4 PMOS) are dropped, as LVS drops them. With them in the netlist no operating point of the whole circuit converged.
+- Self-heating is switched off on every npn13G2 (selft=0), as in the schematic, because Magic writes only an instance's geometry. With it on, the operating point of one mismatch sample in 30 did not converge.
 
 This departure from Magic's own netlist stands on the pending list as a tool row.
 
