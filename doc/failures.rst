@@ -170,6 +170,11 @@ Operating point lost on the extracted core
 
 On the extracted core no operating point of the whole circuit converged at tt and ff, from the settled nodesets or without them: the loop, linereg, sinks, noise and mismatch benches failed, while the transient benches ran. Tighter or looser tolerances and more iterations did not help, nor did self-heating switched off. Magic's netlist holds dummies that the schematic does not have, with every terminal on one net: the 42 npn13G2 of the array's ring, the end units of the resistor rows and the four PMOS at the ends of the mirror rows. The loop bench at tt converged at once on the netlist without the npn13G2 and PMOS dummies, and failed with them. ``scripts/extracted.tcl`` now drops every instance whose terminals are all on one net, as LVS drops them, and the loop bench then ran at tt and ff, and the linereg (ff), sinks, noise and mismatch (tt) benches at one corner each. In the whole sign-off that followed, the operating point of mismatch sample 20 at tt still failed, with ngspice reporting trouble in a Q2 unit. Magic writes only the geometry of an npn13G2, so the extracted units had self-heating on, which the schematic switches off on every unit. With ``selft=0`` put back by the script, that sample converged in 17 s.
 
+Trim step read from an unsettled table
+--------------------------------------
+
+The trim bench steps the code through all 64 values in a transient. On the extracted core its largest step at tt read 0.2825%, against 0.2643% on the schematic, within 6% of the limit of 0.3%. The seeded dc sweep of the same deck gave 0.2643% on the extracted core, so the transient read VREF before it had settled at each code. The trim bench now runs through ``scripts/seeded.tcl`` as the mismatch bench does.
+
 Mismatch benches too slow for the sign-off
 ------------------------------------------
 
