@@ -75,10 +75,12 @@ pex-sim: extract
 	  if $(call printed,main,build/pex-sim.log); then exit 0; fi; \
 	  echo "make pex-sim: the main bench did not run or printed no figures (build/pex-sim.log)"; exit 1
 
+# the kit's pcell library writes its modules under fixed names in the temporary folder, so
+# builds that run side by side each get a folder of their own
 layout:
-	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/coab_core.py build/gds/coab_core.gds
-	$(PYTHON_EXE) layout/picture.py build/gds/coab_core.gds doc/coab_core_layout.png
+	@mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/coab_core.py build/gds/coab_core.gds
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/picture.py build/gds/coab_core.gds doc/coab_core_layout.png
 
 # magic's netlist of the drawn core, then the netlist that the benches simulate
 extract: layout

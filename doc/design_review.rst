@@ -401,3 +401,33 @@ The trim bench runs at the crossing's temperature, not at the 27 C of the trim r
      - 9.70%, 9.40%, 0.303%
      - 7.66%, 7.42%, 0.240%
      - 9.73%, 9.42%, 0.304%
+
+Drawn core
+----------
+
+The core was drawn by ``layout/coab_core.py``, checked by the sign-off's DRC and LVS, extracted by Magic and put back into the whole circuit for every row. The findings below came from that work; each was traced into the layout or the extracted netlist with the bench named. "Now" gives the whole sign-off on the extracted core (``signoff run`` of both configurations under ``.ci/run`` on a clean clone, 2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Finding
+     - Fix or reason for none
+     - Now
+   * - L1
+     - The start-up nets ran on trunks at the left edge and crossed the whole core on Metal2: q carried 165 fF, isense 83 fF, armed and q shared 32 fF, isense and qb 18 fF. At ss with a 1 us ramp the latch set during the ramp and the monitor restarted the core 78 us later (second_pulse 1), and every injection lasted three to five times its schematic length, so VREF overshot by 19.6% (startup bench).
+     - The start-up nets have their trunks right of the n-channel logic, and isense, q and qb a free track on each side in every channel and between the trunks. isense then carries 31 fF and qb 44 fF, with 7.6 fF between them.
+     - NOW_L1
+   * - L2
+     - Magic gives each rhigh body a node that no terminal reaches, held by 1e15 ohm, and the main bench on that netlist had not finished after 25 minutes.
+     - ``scripts/extracted.tcl`` joins each body node to the resistor terminal that it couples to most. The departure from Magic's netlist stands as a tool row on the pending list.
+     - NOW_L2
+   * - L3
+     - With the 42 shorted npn13G2 dummies of the ring and the four shorted PMOS dummies in the netlist, no operating point of the whole circuit converged at tt and ff (loop, linereg, sinks, noise and mismatch benches); with self-heating on, the units that Magic writes without parameters, one mismatch sample in 30 still failed.
+     - The script drops instances whose terminals are all on one net, as LVS does, and puts the schematic's selft=0 on every npn13G2.
+     - NOW_L3
+   * - L4
+     - A 1.0 V sag with a 1 us fall takes the extracted core to 0.4 to 3.9% of its current, where the schematic keeps 72 to 79% (dip bench). The core comes back without an injection, within 17 to 146 us of the supply passing 2.0 V, and at that depth no run counts as a survivor. The cause has not been traced.
+     - None yet. The restart rows hold at that depth; the survivor rows hold VREF to 2% only after sags that leave half the current, which at 1.0 V no longer happens on the extracted core.
+     - NOW_L4

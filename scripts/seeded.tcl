@@ -59,15 +59,16 @@ proc seeded::code_line {code} {
     return "alter Vcode dc = $code"
 }
 
-# dc sweep in steps of one, then an operating point of its own at check
+# dc sweep in steps of one, up or down, then an operating point of its own at check
 # each point is written as its key and vref in microvolts above 1 V, as in the trim deck,
 # because echo keeps six digits, which would round a volt to 10 uV
 proc seeded::sweep_control {prelude source first last table {check ""}} {
     set first [measure::integer $first "sweep_control first"]
     set last [measure::integer $last "sweep_control last"]
-    if {$last <= $first} {
+    if {$last == $first} {
         error "sweep_control: sweep from $first to $last is empty"
     }
+    set step [expr {$last > $first ? 1 : -1}]
     if {[string equal -nocase $source temp]} {
         set scale temp-sweep
         set setting "option temp="
@@ -81,7 +82,7 @@ proc seeded::sweep_control {prelude source first last table {check ""}} {
     if {$prelude ne ""} {
         lappend lines $prelude
     }
-    lappend lines "dc $source $first $last 1" \
+    lappend lines "dc $source $first $last $step" \
         "let keys = \"$scale\"" \
         "let core = mean(i(Vs100))" \
         "let cores = abs(i(Vs100))*1e9" \
@@ -99,7 +100,7 @@ proc seeded::sweep_control {prelude source first last table {check ""}} {
         end
     if {$check ne ""} {
         set check [measure::integer $check "sweep_control check"]
-        if {$check < $first || $check > $last} {
+        if {$check < min($first, $last) || $check > max($first, $last)} {
             error "sweep_control: check at $check outside the sweep from $first to $last"
         }
         lappend lines "$setting$check" op \
@@ -142,9 +143,10 @@ proc seeded::sweep {circuit run name prelude source first last table {check ""}}
         lappend cores check_core_na
     }
     measure::require_core $figures $cores $least_core_na
-    set keys {}
-    for {set key $first} {$key <= $last} {incr key} {
-        lappend keys $key
+    set step [expr {$last > $first ? 1 : -1}]
+    set keys [list $first]
+    while {[lindex $keys end] != $last} {
+        lappend keys [expr {[lindex $keys end] + $step}]
     }
     set result [list $figures [measure::read_sweep [file join $run $table] $keys]]
     if {$check ne ""} {

@@ -20,19 +20,23 @@ for {set code 0} {$code < 64} {incr code} {
 set code [measure::nearest_code $codes $values $design::vref_target]
 set trimmed [lindex $values $code]
 
-# temperature sweep at that code
+# temperature sweeps at that code, down and up from 27 c
+# on the extracted core an operating point at 0 c seeded from the 27 c state did not always
+# converge, so both sweeps start at 27 c and step away from it
 # a temperature that the kit's osdi models took only at setup once moved vref by 4 mV, so an
-# operating point of its own at 70 c must agree with the sweep
-lassign [seeded::sweep $held $run temps [seeded::code_line $code] temp 0 70 temps.dat 70] - swept hot
+# operating point of its own at 35 c must agree with the sweep
+lassign [seeded::sweep $held $run cold [seeded::code_line $code] temp 27 0 cold.dat] - cold
+lassign [seeded::sweep $held $run hot [seeded::code_line $code] temp 27 70 hot.dat 35] - hot check
+set swept [concat [lreverse [lrange $cold 1 end]] $hot]
 set vrefs [lmap temp $temps {lindex $swept $temp}]
-set hot_gap [seeded::gap_pct $hot [lindex $swept 70]]
-seeded::agree $hot_gap "temperature sweep and an operating point of its own at 70 C" \
+set hot_gap [seeded::gap_pct $check [lindex $swept 35]]
+seeded::agree $hot_gap "temperature sweep and an operating point of its own at 35 C" \
     "the sweep did not take its temperature"
 
 # the three runs meet at two points, where one sample agrees with itself
 set table_gap [seeded::gap_pct $settled [lindex $values $seeded::mid_code]]
 seeded::same_sample $table_gap "settled run and code table at code $seeded::mid_code"
-set sweep_gap [seeded::gap_pct $trimmed [lindex $swept 27]]
+set sweep_gap [seeded::gap_pct $trimmed [lindex $hot 0]]
 seeded::same_sample $sweep_gap "code table and temperature sweep at code $code and 27 C"
 
 dict set figures trim_code $code

@@ -161,9 +161,13 @@ test sweep_control-2.1 {a sweep of one point fails} -body {
     seeded::sweep_control "" temp 27 27 temps.dat
 } -returnCodes error -result {sweep_control: sweep from 27 to 27 is empty}
 
-test sweep_control-2.2 {a downward sweep fails} -body {
-    seeded::sweep_control "" Vcode 63 0 trim.dat
-} -returnCodes error -result {sweep_control: sweep from 63 to 0 is empty}
+test sweep_control-2.2 {a downward sweep steps by -1} -body {
+    lsearch -inline [split [seeded::sweep_control "" temp 27 0 cold.dat] \n] {dc *}
+} -result {dc temp 27 0 -1}
+
+test sweep_control-2.7 {a check below a downward sweep fails} -body {
+    seeded::sweep_control "" temp 27 0 cold.dat -1
+} -returnCodes error -result {sweep_control: check at -1 outside the sweep from 27 to 0}
 
 test sweep_control-2.3 {a sweep of another element fails} -body {
     seeded::sweep_control "" Rt0 0 63 trim.dat
