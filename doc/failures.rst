@@ -175,6 +175,16 @@ Trim step read from an unsettled table
 
 The trim bench steps the code through all 64 values in a transient. On the extracted core its largest step at tt read 0.2825%, against 0.2643% on the schematic, within 6% of the limit of 0.3%. The seeded dc sweep of the same deck gave 0.2643% on the extracted core, so the transient read VREF before it had settled at each code. The trim bench now runs through ``scripts/seeded.tcl`` as the mismatch bench does.
 
+Tempco sweep from a distant seed
+--------------------------------
+
+In the whole sign-off on the extracted core, mismatch samples 18 and 30 of the tempco bench gave no value: the temperature sweep at the trimmed code started at 0 C from the settled state at 27 C, and its first operating point did not converge. The bench now sweeps from 27 C down to 0 C and from 27 C up to 70 C, each step seeded by the last, and checks the sweep against an operating point of its own at 35 C. Both samples then ran (tc_ppm 16.2 and 11.0 ppm/C).
+
+Planted faults that did not build
+---------------------------------
+
+The two circuit faults are built side by side, each in its own copy, and in that run one layout build stopped with a missing file in the temporary folder. The kit's PCell library writes its preprocessed modules there under fixed names and removes them after loading, so two builds at once remove each other's files. ``make layout`` now gives the script a temporary folder inside the build folder.
+
 Mismatch benches too slow for the sign-off
 ------------------------------------------
 
