@@ -405,7 +405,7 @@ The trim bench runs at the crossing's temperature, not at the 27 C of the trim r
 Drawn core
 ----------
 
-The core was drawn by ``layout/coab_core.py``, checked by the sign-off's DRC and LVS, extracted by Magic and put back into the whole circuit for every row. The findings below came from that work; each was traced into the layout or the extracted netlist with the bench named. "Now" gives the whole sign-off on the extracted core (``signoff run`` of both configurations under ``.ci/run`` on a clean clone, 2026-12-26).
+The core was drawn by ``layout/coab_core.py``, checked by the sign-off's DRC and LVS, extracted by Magic and put back into the whole circuit for every row. The findings below came from that work; each was traced into the layout or the extracted netlist with the bench named. "Now" gives the whole sign-off on the extracted core (``signoff run`` of both configurations under ``.ci/run`` on a clean clone of the commit that added the 28 C check of the tempco bench, 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -418,16 +418,28 @@ The core was drawn by ``layout/coab_core.py``, checked by the sign-off's DRC and
    * - L1
      - The start-up nets ran on trunks at the left edge and crossed the whole core on Metal2: q carried 165 fF, isense 83 fF, armed and q shared 32 fF, isense and qb 18 fF. At ss with a 1 us ramp the latch set during the ramp and the monitor restarted the core 78 us later (second_pulse 1), and every injection lasted three to five times its schematic length, so VREF overshot by 19.6% (startup bench).
      - The start-up nets have their trunks right of the n-channel logic, and isense, q and qb a free track on each side in every channel and between the trunks. isense then carries 31 fF and qb 44 fF, with 7.6 fF between them.
-     - NOW_L1
+     - No second pulse at any corner; overshoot at most 6.35% (ss, 3.3 V, against 10%), schematic 2.5%.
    * - L2
      - Magic gives each rhigh body a node that no terminal reaches, held by 1e15 ohm, and the main bench on that netlist had not finished after 25 minutes.
      - ``scripts/extracted.tcl`` joins each body node to the resistor terminal that it couples to most. The departure from Magic's netlist stands as a tool row on the pending list.
-     - NOW_L2
+     - The pex check passes on the project's netlist; the main bench takes about a minute at tt.
    * - L3
      - With the 42 shorted npn13G2 dummies of the ring and the four shorted PMOS dummies in the netlist, no operating point of the whole circuit converged at tt and ff (loop, linereg, sinks, noise and mismatch benches); with self-heating on, the units that Magic writes without parameters, one mismatch sample in 30 still failed.
      - The script drops instances whose terminals are all on one net, as LVS does, and puts the schematic's selft=0 on every npn13G2.
-     - NOW_L3
+     - Every operating point of the loop, linereg, sinks, noise, trim and mismatch benches converges; the tempco bench sweeps from 27 C outward (see the design failures).
    * - L4
      - A 1.0 V sag with a 1 us fall takes the extracted core to 0.4 to 3.9% of its current, where the schematic keeps 72 to 79% (dip bench). The core comes back without an injection, within 17 to 146 us of the supply passing 2.0 V, and at that depth no run counts as a survivor. The cause has not been traced.
      - None yet. The restart rows hold at that depth; the survivor rows hold VREF to 2% only after sags that leave half the current, which at 1.0 V no longer happens on the extracted core.
-     - NOW_L4
+     - restart_after_dip at most 294.9 us, restart_after_slow_dip at most 346.6 us; the survivor rows hold with no survivor at 1.0 V.
+   * - L5
+     - settle_low_supply has 9.1% margin on the extracted core: 454.4 us against 500 us at ss with a 1 us ramp to 2.0 V, where the schematic takes 368.3 us. The injection lasts from 0.65 to 263 us, against 0.5 to 182 us on the schematic, and VREF settles about as much later. At 2.0 V the detector and the latch run on the least current, so the wiring of isense, q and qb that remains after L1 delays the set most there (``signoff sim signoff/coab.toml startup --corner ss --at vdd=2.0 --at ramp=1u``, with and without ``--schematic``).
+     - None yet. Less capacitance on isense and qb, or a stronger set device, would shorten the injection.
+     - 454.4 us, 9.1% margin.
+   * - L6
+     - trim_step_mismatch has 5.1% margin: 0.2847% against 0.3% (sample 12 of 30), 0.2817% on the schematic. The step is set by resistor mismatch at the 31 to 32 carry (D2), which the layout does not change in simulation.
+     - None; the trim unit was sized for it (D2).
+     - 0.2847%, 5.1% margin.
+   * - L7
+     - vref_trimmed_mismatch has 9.7% margin: 0.1354% against 0.15% (sample 11 of 30), 0.1231% on the schematic. A sample is trimmed to the code nearest the target, so its error can reach half a local step, about 0.13 to 0.14% with steps up to 0.28%.
+     - None; the margin is set by the step size (D2), not by the layout.
+     - 0.1354%, 9.7% margin; tempco_mismatch 69.4 ppm/C against 80 (13% margin).

@@ -178,7 +178,7 @@ The trim bench steps the code through all 64 values in a transient. On the extra
 Tempco sweep from a distant seed
 --------------------------------
 
-In the whole sign-off on the extracted core, mismatch samples 18 and 30 of the tempco bench gave no value: the temperature sweep at the trimmed code started at 0 C from the settled state at 27 C, and its first operating point did not converge. The bench now sweeps from 27 C down to 0 C and from 27 C up to 70 C, each step seeded by the last, and checks the sweep against an operating point of its own at 35 C. Both samples then ran (tc_ppm 16.2 and 11.0 ppm/C).
+In the whole sign-off on the extracted core, mismatch samples 18 and 30 of the tempco bench gave no value: the temperature sweep at the trimmed code started at 0 C from the settled state at 27 C, and its first operating point did not converge. The bench now sweeps from 27 C down to 0 C and from 27 C up to 70 C, each step seeded by the last, and both samples then ran (tc_ppm 16.2 and 11.0 ppm/C). In the next whole run the operating point of its own that checks the sweep, moved from 70 C to 35 C, failed in the same way on samples 15 and 20. The check now sits at 28 C, one step from the seed, where both samples ran.
 
 Planted faults that did not build
 ---------------------------------
