@@ -58,7 +58,7 @@ crossing_table := \
     } \
   }
 
-.PHONY: sim pex-sim layout extract mc unit signoff test crossings
+.PHONY: sim pex-sim model layout extract mc unit signoff test crossings
 
 # signoff sim judges every row of the bench at the corner it is given, rows that hold
 # at tt alone too, so its exit status is not used; make sim fails only when the bench
@@ -74,6 +74,14 @@ pex-sim: extract
 	@signoff sim $(CONFIG) main --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) | tee build/pex-sim.log; \
 	  if $(call printed,main,build/pex-sim.log); then exit 0; fi; \
 	  echo "make pex-sim: the main bench did not run or printed no figures (build/pex-sim.log)"; exit 1
+
+# the real-number model against the transistors at one corner, core extracted; the model's
+# parameters for that corner are left in build/model/CORNER/spec/model/CORNER/model/parameters.svh
+model: extract
+	@mkdir -p build/model
+	@signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER) | tee build/model/$(CORNER).log; \
+	  if $(call printed,model,build/model/$(CORNER).log); then exit 0; fi; \
+	  echo "make model: the model bench did not run or printed no figures (build/model/$(CORNER).log)"; exit 1
 
 # the kit's pcell library writes its modules under fixed names in the temporary folder, so
 # builds that run side by side each get a folder of their own

@@ -1,0 +1,229 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+source [file join $root scripts model.tcl]
+
+close [file tempfile probe]
+file delete $probe
+set scratch [file join [file dirname $probe] model-test-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch {*}$argv
+
+proc close_to {expected actual tolerance} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {abs($a - $e) > $tolerance * max(abs($e), 1e-9)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch approx {apply {{expected actual} {close_to $expected $actual 1e-6}}}
+
+# vbe in the bandgap form, at temp in C
+proc bandgap {vbe_27 vg0 eta temp} {
+    set t0 [expr {273.15 + 27.0}]
+    set kelvins [expr {273.15 + $temp}]
+    expr {$vg0 - ($vg0 - $vbe_27) * $kelvins / $t0 - $eta * 8.617333262e-5 * $kelvins * log($kelvins / $t0)}
+}
+
+proc quadratic {value_27 tc1 tc2 temp} {
+    set delta [expr {$temp - 27.0}]
+    expr {$value_27 * (1.0 + $tc1 * $delta + $tc2 * $delta * $delta)}
+}
+
+# fit_bandgap
+
+test fit_bandgap-1.1 {vg0 and eta of a known vbe come back} -body {
+    set values [lmap temp {0 27 70} {bandgap 0.6 1.17 3.5 $temp}]
+    model::fit_bandgap {0 27 70} $values
+} -match approx -result {0.6 1.17 3.5}
+
+test fit_bandgap-1.2 {the order of the temperatures does not matter} -body {
+    set values [lmap temp {70 0 27} {bandgap 0.52 1.21 2.0 $temp}]
+    model::fit_bandgap {70 0 27} $values
+} -match approx -result {0.52 1.21 2.0}
+
+test fit_bandgap-1.3 {a vbe that falls twice as fast gives another vg0} -body {
+    set values [lmap temp {0 27 70} {expr {0.6 + 2.0 * ([bandgap 0.6 1.17 3.5 $temp] - 0.6)}}]
+    expr {abs([lindex [model::fit_bandgap {0 27 70} $values] 1] - 1.17) > 0.5}
+} -result 1
+
+test fit_bandgap-2.1 {no point at 27 C fails} -body {
+    model::fit_bandgap {0 25 70} {0.65 0.6 0.55}
+} -returnCodes error -result {fit_bandgap: temperatures 0.0 25.0 70.0 are not 27 C and two others}
+
+test fit_bandgap-2.2 {two points fail} -body {
+    model::fit_bandgap {0 27} {0.65 0.6}
+} -returnCodes error -result {fit_bandgap: 2 samples, need at least 3}
+
+test fit_bandgap-2.3 {a garbled value fails} -body {
+    model::fit_bandgap {0 27 70} {0.65 0.6 nan}
+} -returnCodes error -result {fit_bandgap: not a number: "nan"}
+
+test fit_bandgap-2.4 {one temperature twice fails} -body {
+    model::fit_bandgap {70 27 70} {0.55 0.6 0.55}
+} -returnCodes error -result {fit_bandgap: temperatures 70.0 27.0 70.0 are not 27 C and two others}
+
+# fit_quadratic and fit_ptat
+
+test fit_quadratic-1.1 {a resistor's tc1 and tc2 come back} -body {
+    model::fit_quadratic {0 27 70} [lmap temp {0 27 70} {quadratic 547e3 -2.3e-3 4e-6 $temp}]
+} -match approx -result {547e3 -2.3e-3 4e-6}
+
+test fit_quadratic-1.2 {a rising value gives a positive tc1} -body {
+    model::fit_quadratic {0 27 70} [lmap temp {0 27 70} {quadratic 2.0 1e-3 0.0 $temp}]
+} -match approx -result {2.0 1e-3 0.0}
+
+test fit_quadratic-2.1 {zero at 27 C fails} -body {
+    model::fit_quadratic {0 27 70} {1.0 0.0 1.0}
+} -returnCodes error -result {fit_quadratic: value at 27 C is zero}
+
+test fit_ptat-1.1 {a value proportional to absolute temperature has no tc} -body {
+    model::fit_ptat {0 27 70} [lmap temp {0 27 70} {expr {0.055 * (273.15 + $temp) / 300.15}}]
+} -match approx -result {0.055 0.0 0.0}
+
+test fit_ptat-1.2 {a departure from ptat comes back as its tc1} -body {
+    set values [lmap temp {0 27 70} {expr {[quadratic 0.055 1.5e-4 0.0 $temp] * (273.15 + $temp) / 300.15}}]
+    lrange [model::fit_ptat {0 27 70} $values] 0 1
+} -match approx -result {0.055 1.5e-4}
+
+test fit_ptat-2.1 {a missing value fails} -body {
+    model::fit_ptat {0 27 70} {0.05 0.055}
+} -returnCodes error -result {fit_ptat: 3 temperatures and 2 values}
+
+# core_current
+
+test core_current-1.1 {55 mV over 550 kohm is 100 nA} -body {
+    set currents {80e-9 90e-9 100e-9 110e-9 120e-9}
+    model::core_current $currents {0.055 0.055 0.055 0.055 0.055} {550e3 550e3 550e3 550e3 550e3} 0.0
+} -match approx -result 100e-9
+
+test core_current-1.2 {a positive offset adds to delta-vbe, a negative one takes from it} -body {
+    set currents {80e-9 90e-9 100e-9 110e-9 120e-9}
+    set dvbes {0.055 0.055 0.055 0.055 0.055}
+    set r1s {550e3 550e3 550e3 550e3 550e3}
+    list [model::core_current $currents $dvbes $r1s 55e-6] [model::core_current $currents $dvbes $r1s -55e-6]
+} -match approx -result {100.1e-9 99.9e-9}
+
+test core_current-1.3 {between two samples the crossing is interpolated} -body {
+    model::core_current {50e-9 150e-9} {0.055 0.055} {500e3 500e3} 0.0
+} -match approx -result 110e-9
+
+test core_current-2.1 {no crossing in the sweep fails} -body {
+    model::core_current {50e-9 60e-9} {0.055 0.055} {550e3 550e3} 0.0
+} -returnCodes error -result {core_current: 0 operating points between 5e-8 and 6e-8 A}
+
+test core_current-2.2 {a sweep out of order fails} -body {
+    model::core_current {100e-9 90e-9} {0.055 0.055} {550e3 550e3} 0.0
+} -returnCodes error -result {core_current currents: not strictly increasing at sample 1}
+
+test core_current-2.3 {a garbled sample fails} -body {
+    model::core_current {90e-9 100e-9} {0.055 x} {550e3 550e3} 0.0
+} -returnCodes error -result {core_current: not a number: "x"}
+
+# offset_at
+
+test offset_at-1.1 {offset and gain of a rising output} -body {
+    set inputs [lmap step {-3 -2 -1 0 1 2 3} {expr {$step * 1e-6}}]
+    set outputs [lmap input $inputs {expr {2.7 + 1e5 * ($input - 2e-6)}}]
+    model::offset_at $inputs $outputs 2.6
+} -match approx -result {1e-6 1e5}
+
+test offset_at-1.2 {a falling output gives a negative gain} -body {
+    set inputs [lmap step {-3 -2 -1 0 1 2 3} {expr {$step * 1e-6}}]
+    set outputs [lmap input $inputs {expr {2.7 - 1e5 * ($input - 2e-6)}}]
+    model::offset_at $inputs $outputs 2.6
+} -match approx -result {3e-6 -1e5}
+
+test offset_at-2.1 {an output that never reaches the target fails} -body {
+    model::offset_at {-1e-6 0 1e-6} {0.3 0.4 0.5} 2.6
+} -returnCodes error -result {offset_at: output crosses 2.6 0 times}
+
+test offset_at-2.2 {an output that crosses twice fails} -body {
+    model::offset_at {-1e-6 0 1e-6} {0.3 3.0 0.3} 2.6
+} -returnCodes error -result {offset_at: output crosses 2.6 2 times}
+
+# largest_gap
+
+test largest_gap-1.1 {the largest gap is found in either order} -body {
+    concat [model::largest_gap {1.0 1.0 1.0} {1.0003 1.0001 1.0}] [model::largest_gap {1.0 1.0 1.0} {1.0 1.0001 1.0003}]
+} -match approx -result {0 0.0003 2 0.0003}
+
+test largest_gap-1.2 {a model below the transistors counts as much as one above} -body {
+    concat [model::largest_gap {1.0 1.0} {0.9995 1.0002}] [model::largest_gap {0.9995 1.0002} {1.0 1.0}]
+} -match approx -result {0 0.0005 0 0.0005}
+
+test largest_gap-2.1 {lists of different lengths fail} -body {
+    model::largest_gap {1.0 1.0} {1.0}
+} -returnCodes error -result {largest_gap: lengths differ (2 and 1)}
+
+# read_model_output
+
+test read_model_output-1.1 {vref and supply current lines} -body {
+    lassign [model::read_model_output "vref 0.0 32 1.025100000\nvref 27.0 0 0.940000000\nidd 27.0 6.7e-07\n"] vrefs idds
+    list [dict get $vrefs {0.0 32}] [dict get $vrefs {27.0 0}] [dict get $idds 27.0]
+} -result {1.0251 0.94 6.7e-7}
+
+test read_model_output-2.1 {a line that is not the model's fails} -body {
+    model::read_model_output "vref 0.0 32 1.0251\nWARNING: something\n"
+} -returnCodes error -result {read_model_output: line 2 is not the model's: WARNING: something}
+
+test read_model_output-2.2 {a short line fails} -body {
+    model::read_model_output "vref 0.0 1.0251\n"
+} -returnCodes error -result {read_model_output: line 1: vref 0.0 1.0251}
+
+test read_model_output-2.3 {a garbled value fails} -body {
+    model::read_model_output "vref 0.0 32 nan\n"
+} -returnCodes error -result {model line 1: not a number: "nan"}
+
+test read_model_output-2.4 {no output fails} -body {
+    model::read_model_output ""
+} -returnCodes error -result {read_model_output: no vref line}
+
+# header_at and set_param
+
+test header_at-1.1 {the temperature line is replaced} -body {
+    model::header_at "* tt\n.option seed=1\n.temp 27\n.param vdd=3.3" 70
+} -result "* tt\n.option seed=1\n.temp 70.0\n.param vdd=3.3"
+
+test header_at-2.1 {a header without a temperature fails} -body {
+    model::header_at "* tt\n.param vdd=3.3" 0
+} -returnCodes error -result {header_at: the header has 0 .temp lines, one expected}
+
+test set_param-1.1 {one parameter line is replaced} -body {
+    model::set_param ".param ibias=50n\n.param vcm=0.57\nVsup vdd 0 {vdd}" vcm 0.5612
+} -result ".param ibias=50n\n.param vcm=0.5612\nVsup vdd 0 {vdd}"
+
+test set_param-2.1 {a missing parameter fails} -body {
+    model::set_param ".param ibias=50n" vcm 0.5612
+} -returnCodes error -result {set_param: 0 .param lines for vcm, one expected}
+
+# overrides
+
+test overrides-1.1 {one override a line} -body {
+    model::overrides {vg0 1.1734 r1_27 547900.0}
+} -result "    .vg0(1.1734),\n    .r1_27(547900)"
+
+test overrides-2.1 {a garbled value fails} -body {
+    model::overrides {vg0 1.17x}
+} -returnCodes error -result {parameter vg0: not a number: "1.17x"}
+
+# the self-checking bench of the model in Icarus
+
+test coab_tb-1.1 {the model passes its own bench} -body {
+    set binary [file join $scratch coab_tb.vvp]
+    exec iverilog -g2012 -o $binary [file join $root model coab.sv] [file join $root model coab_tb.sv]
+    set output [exec vvp -n $binary]
+    file delete $binary
+    list [regexp -line {^PASS coab_tb$} $output] [regexp -line {^FAIL} $output]
+} -result {1 0}
+
+
+cleanupTests
+file delete -force $scratch
