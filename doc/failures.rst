@@ -195,3 +195,13 @@ A sweep fails when ngspice solved a point by source stepping or by its transient
 The entries "Reference off by 4 mV in a temperature sweep" and "Operating point far from the settled state" no longer hold with ngspice 45 and the kit's models of this commit. A ``dc temp`` sweep at the trimmed code agrees with ``option temp`` operating points at 0 and 70 C within 0.1 uV at tt, ss and ff. Those operating points converged from the 27 C state in about 30 iterations each, without stepping, at all three corners. The code sweep steps one code from a solved neighbour and does not jump from code 32.
 
 The settled run reads VREF about 19 uV (0.0018%) above the operating point, because the injector reference ninj is still leaking down after 2 ms. A 20 ms power-up at tt put ninj at 0.103 V after 2 ms and 0.025 V after 20 ms, with VREF 18.8 uV and about 1.4 uV above the operating point. The old benches read that offset at every code and temperature. On samples 1 to 4 of seed 1 at tt and at nominal tt, ss and ff, the trimmed VREF of the new tempco bench is 14 to 21 uV lower, under 1% of the 2.7 mV step, with the same code each time. tc_ppm moves by 0.2 ppm/C at most. In the mismatch bench span_use_pct moves by 0.016 points at most and step_max_pct by 0.00003 points.
+
+Model characterisation stuck on the start-up
+--------------------------------------------
+
+The first characterisation deck of the core drove equal currents into nodes a, b and vref with the mirror held off (vgp on vdd) and the start-up enabled. No operating point converged, with or without nodesets from a settled transient, and ngspice fell back to its transient operating point, which read VBE of Q3 at 0.5018 V against 0.5126 V from the settled transient. With the mirror off the start-up sees a dead core, so the injector is armed and the alive monitor asserts dead, and several of its nodes are held only by leakage. Raising ``itl1`` to 2000 made Newton converge from the nodesets after about 1100 iterations a point. bench/model_core.sp now holds on and on_b both low. The monitor is then parked and the latch reset, while the clamps of nodes a and b stay off, and a sweep of 11 currents takes 116 iterations.
+
+Amplifier offset sweep with a free output
+-----------------------------------------
+
+A dc sweep of the amplifier's differential input moved its output from 0.59 V to 2.50 V in one 1 uV step, and at 0 C the sweep fell back to source stepping at that point. An ideal servo from the output to the input converged on a solution with the output at the rail and the input 2.5 kV away. bench/model_ota.sp now holds the output with a source where the mirror gates sit and reads the offset as the input at which the output current crosses zero, which is a smooth function of the input. A second run with the output 0.1 V higher gives the gain.
