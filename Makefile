@@ -14,6 +14,16 @@ CROSSING_BENCHES := main idle startup loop trim sinks linereg dip
 startup_at := --at ramp=1u
 dip_at := --at depth=0.4 --at rise=1m
 
+# benches of make datasheet and their settings
+DATASHEET := bench/datasheet.toml
+DATASHEET_RUNS := \
+  "tempco --corner tt,ss,ff --samples 0" \
+  "trim --corner tt,ss,ff --at temp=27" \
+  "startup --corner tt --at vdd=3.3 --at ramp=1u,1m" \
+  "supply --corner tt --at temp=0,27,70" \
+  "sinks --corner tt,ss,ff --at vdd=2.0" \
+  "noise --corner tt"
+
 # signoff sim prints each run of a bench as "BENCH WHERE: name=value, ...", or as
 # "BENCH WHERE: message" when the deck failed, its post failed or it printed no figure;
 # $(call printed,BENCH,LOG) holds when the log has runs of BENCH and each of them printed figures
@@ -58,7 +68,7 @@ crossing_table := \
     } \
   }
 
-.PHONY: sim pex-sim layout extract mc unit signoff test crossings
+.PHONY: sim pex-sim layout extract mc unit signoff test crossings datasheet
 
 # signoff sim judges every row of the bench at the corner it is given, rows that hold
 # at tt alone too, so its exit status is not used; make sim fails only when the bench
@@ -127,3 +137,26 @@ crossings: extract
 	done; \
 	awk -v order="$${CROSSING:-$$corners}" '$(crossing_table)' $$logs; \
 	exit $$status
+
+# the typical performance curves on the extracted core: runs under build/datasheet/runs,
+# curves in build/datasheet, plots in doc/plots; not part of make test
+# signoff sim judges the rows of each bench at the corners given here, so its exit status
+# is not used, and a bench fails when one of its runs failed or printed no figures; gnuplot
+# only warns about a data file that it cannot read and exits 0, so any message of it fails
+datasheet: extract
+	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is missing (Debian package gnuplot-nox)"; exit 1; }
+	@rm -rf build/datasheet
+	@mkdir -p build/datasheet
+	@status=0; \
+	for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%% *}; log=build/datasheet/$$bench.log; \
+	  echo "$$bench: signoff sim $(DATASHEET) $$run"; \
+	  signoff sim $(DATASHEET) $$run -j 2 --out build/datasheet/runs/$$bench > $$log 2>&1; \
+	  if ! { $(call printed,$$bench,$$log); }; then echo "  did not run or printed no figures, see $$log"; status=1; fi; \
+	done; \
+	exit $$status
+	tclsh scripts/curves.tcl build/datasheet/runs build/datasheet
+	@gnuplot -e "data = 'build/datasheet'; out = 'doc/plots'" doc/plots/curves.gp 2> build/datasheet/gnuplot.log; \
+	  status=$$?; cat build/datasheet/gnuplot.log; \
+	  if [ $$status -ne 0 ] || [ -s build/datasheet/gnuplot.log ]; then echo "make datasheet: gnuplot did not draw every plot"; exit 1; fi
+	@ls -l doc/plots/*.png

@@ -29,5 +29,6 @@ end
 noise v(vref) Vsup dec 20 1 10k
 let vref_uvrms = noise4.onoise_total*1e6
 echo "vref_uvrms = $&vref_uvrms"
+wrdata noise.dat noise3.onoise_spectrum
 .endc
 .end

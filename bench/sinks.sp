@@ -19,6 +19,7 @@ let dev100 = abs(i(Vs100)/i100_mid - 1)*100
 meas dc dev100_max max dev100
 let dev100_pct = dev100_max
 echo "dev100_pct = $&dev100_pct"
+wrdata sink100.dat i(Vs100)
 
 dc Vs200 0.4 1.4 0.02
 meas dc i200_mid find i(Vs200) at=0.8
@@ -26,5 +27,6 @@ let dev200 = abs(i(Vs200)/i200_mid - 1)*100
 meas dc dev200_max max dev200
 let dev200_pct = dev200_max
 echo "dev200_pct = $&dev200_pct"
+wrdata sink200.dat i(Vs200)
 .endc
 .end
