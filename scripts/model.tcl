@@ -213,22 +213,27 @@ proc model::read_model_output {text} {
 
 # simulation
 
-# the run's header with its temperature replaced
-proc model::header_at {text temp} {
-    set temp [measure::number $temp "header_at temp"]
+# text with the one line that matches pattern replaced
+proc model::replace_line {text pattern replacement what} {
     set found 0
     set lines {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\.temp\s} $line]} {
-            set line ".temp $temp"
+        if {[regexp -nocase $pattern $line]} {
+            set line $replacement
             incr found
         }
         lappend lines $line
     }
     if {$found != 1} {
-        error "header_at: the header has $found .temp lines, one expected"
+        error "$what: $found lines, one expected"
     }
     return [join $lines \n]
+}
+
+# the run's header with its temperature replaced
+proc model::header_at {text temp} {
+    set temp [measure::number $temp "header_at temp"]
+    return [replace_line $text {^\.temp\s} ".temp $temp" "header_at: .temp"]
 }
 
 proc model::write_file {path text} {
@@ -277,19 +282,7 @@ proc model::simulate {folder header name body} {
 }
 
 proc model::set_param {circuit name value} {
-    set found 0
-    set lines {}
-    foreach line [split $circuit \n] {
-        if {[regexp -nocase "^\\.param\\s+$name\\s*=" $line]} {
-            set line ".param $name=$value"
-            incr found
-        }
-        lappend lines $line
-    }
-    if {$found != 1} {
-        error "set_param: $found .param lines for $name, one expected"
-    }
-    return [join $lines \n]
+    return [replace_line $circuit "^\\.param\\s+$name\\s*=" ".param $name=$value" "set_param: .param $name"]
 }
 
 # the core's groups and resistors: a sweep of the equal leg currents at code 0

@@ -194,7 +194,7 @@ test header_at-1.1 {the temperature line is replaced} -body {
 
 test header_at-2.1 {a header without a temperature fails} -body {
     model::header_at "* tt\n.param vdd=3.3" 0
-} -returnCodes error -result {header_at: the header has 0 .temp lines, one expected}
+} -returnCodes error -result {header_at: .temp: 0 lines, one expected}
 
 test set_param-1.1 {one parameter line is replaced} -body {
     model::set_param ".param ibias=50n\n.param vcm=0.57\nVsup vdd 0 {vdd}" vcm 0.5612
@@ -202,7 +202,7 @@ test set_param-1.1 {one parameter line is replaced} -body {
 
 test set_param-2.1 {a missing parameter fails} -body {
     model::set_param ".param ibias=50n" vcm 0.5612
-} -returnCodes error -result {set_param: 0 .param lines for vcm, one expected}
+} -returnCodes error -result {set_param: .param vcm: 0 lines, one expected}
 
 # overrides
 
