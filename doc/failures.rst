@@ -205,3 +205,8 @@ Amplifier offset sweep with a free output
 -----------------------------------------
 
 A dc sweep of the amplifier's differential input moved its output from 0.59 V to 2.50 V in one 1 uV step, and at 0 C the sweep fell back to source stepping at that point. An ideal servo from the output to the input converged on a solution with the output at the rail and the input 2.5 kV away. bench/model_ota.sp now holds the output with a source where the mirror gates sit and reads the offset as the input at which the output current crosses zero, which is a smooth function of the input. A second run with the output 0.1 V higher gives the gain.
+
+Code sweep stopped on some mismatch samples
+-------------------------------------------
+
+``make mc SEED=7`` on a fresh clone gave no value for 3 of its 30 samples (2, 4 and 19). On the extracted core the dc sweep over the codes stopped at one code step (codes 10, 16 and 4), where ngspice reported trouble in a Q2 unit, and dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed. Seed 1, which the sign-off runs, had no such sample. Neither 500 iterations a point (``itl2``), nor a sweep in Gray code order, which changes one bit a step, nor a sweep down from mid code got past the step. An operating point of the failing code, seeded from the settled state, failed too while the trim gates and nodes were held at their mid-code values, and converged in about 30 iterations without them. ``scripts/seeded.tcl`` now falls back, when a code sweep fails, to one operating point a code, each seeded from the settled state without the trim path (the trim pins, the gate drivers of coab_trim and nodes t0 to t6). That run took 7.7 minutes for the 64 codes of sample 2, against about 30 s for a sweep, so it serves only where the sweep fails.

@@ -236,20 +236,13 @@ proc model::header_at {text temp} {
     return [replace_line $text {^\.temp\s} ".temp $temp" "header_at: .temp"]
 }
 
-proc model::write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    return $path
-}
-
 # a deck of the project, with the run's header at temp, in its own folder
 proc model::folder {run name temp} {
     global env
     set folder [file join $run $name]
     file mkdir $folder
     set header [model::header_at [measure::read_lines_text $env(SIGNOFF_HEADER)] $temp]
-    return [list $folder [write_file [file join $folder header.spice] $header]]
+    return [list $folder [twophase::write_text [file join $folder header.spice] $header]]
 }
 
 proc model::with_header {header script} {
@@ -409,7 +402,7 @@ proc model::bench_figures {run name deck post} {
     } finally {
         set env(SIGNOFF_DIR) $saved
     }
-    return [measure::read_figures [write_file [file join $folder printed.txt] $printed]]
+    return [measure::read_figures [twophase::write_text [file join $folder printed.txt] $printed]]
 }
 
 proc model::figure {figures name bench} {
@@ -428,14 +421,19 @@ proc model::overrides {parameters} {
     return [join $lines ",\n"]
 }
 
-# the model at each temperature and code, then from 0 to 70 C at the mid code
-proc model::run_model {run parameters supply} {
-    variable temps
+# the model at each temperature and code, then from 0 C to last at the mid code
+proc model::run_model {run parameters supply temps last} {
     set folder [file join $run model]
     file mkdir $folder
-    write_file [file join $folder parameters.svh] [overrides $parameters]
-    set wait [expr {30.0 * max([dict get $parameters startup_delay], [dict get $parameters enable_delay]) * 1e9}]
-    set top [string map [list @SUPPLY@ $supply @WAIT@ [format %.0f $wait] @TEMPS@ [join $temps ", "]] {
+    twophase::write_text [file join $folder parameters.svh] [overrides $parameters]
+
+    # 30 start-up delays, 1 ms where the model keeps its own
+    set delay 1e-3
+    if {[dict exists $parameters startup_delay] && [dict exists $parameters enable_delay]} {
+        set delay [expr {max([dict get $parameters startup_delay], [dict get $parameters enable_delay])}]
+    }
+    set wait [expr {30.0 * $delay * 1e9}]
+    set top [string map [list @SUPPLY@ $supply @WAIT@ [format %.0f $wait] @TEMPS@ [join $temps ", "] @LAST@ $last] {
 `timescale 1ns / 1ps
 module model_run;
     real vdd, temp, vref, ibn100, ibn200, idd;
@@ -464,7 +462,7 @@ module model_run;
             $display("idd %.1f %.9e", temp, idd);
         end
         trim = 6'd32;
-        for (int step = 0; step <= 70; step++) begin
+        for (int step = 0; step <= @LAST@; step++) begin
             temp = step;
             #2000;
             $display("vref %.1f 32 %.9f", temp, vref);
@@ -473,7 +471,7 @@ module model_run;
     end
 endmodule
 }]
-    write_file [file join $folder model_run.sv] $top
+    twophase::write_text [file join $folder model_run.sv] $top
     set here [pwd]
     set source [file join $here model coab.sv]
     cd $folder
@@ -489,7 +487,7 @@ endmodule
             lappend kept $line
         }
     }
-    write_file [file join $folder model.txt] [join $kept \n]
+    twophase::write_text [file join $folder model.txt] [join $kept \n]
     return [read_model_output [join $kept \n]]
 }
 
@@ -504,6 +502,39 @@ proc model::transistors {run temp} {
     seeded::same_sample [seeded::gap_pct $settled [lindex $values $seeded::mid_code]] \
         "settled run and code table at $temp C"
     return $values
+}
+
+# the model's trim at 27 C alone, from the blocks at 27 C, where its temperature terms vanish
+proc model::run_trim {run} {
+    global env
+    set supply [measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
+    set blocks [characterise $run 27]
+    set current [dict get $blocks current]
+    dict set parameters vbe3_27 [dict get $blocks vbe3]
+    dict set parameters dvbe_27 [dict get $blocks dvbe]
+    dict set parameters r1_27 [dict get $blocks r1]
+    dict set parameters r2_zero_27 [dict get $blocks r2_zero]
+    foreach segment [dict get $blocks segments] bit {0 1 2 3 4 5} {
+        dict set parameters segment${bit}_27 $segment
+    }
+    dict set parameters offset [dict get $blocks offset]
+    dict set parameters vdd_nominal $supply
+    lassign [run_model $run $parameters $supply {27} -1] vrefs
+    set codes {}
+    set values {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend codes $code
+        lappend values [dict get $vrefs [list 27.0 $code]]
+    }
+    set trim [measure::trim_figures $codes $values 32]
+    dict set printed trim_step_pct [dict get $trim step_max_pct]
+    dict set printed span_low_pct [dict get $trim span_low_pct]
+    dict set printed span_high_pct [dict get $trim span_high_pct]
+    dict set printed vref_code0 [lindex $values 0]
+    dict set printed vref_code32 [lindex $values 32]
+    dict set printed vref_code63 [lindex $values 63]
+    dict set printed core_na [expr {$current * 1e9}]
+    measure::print_figures $printed
 }
 
 proc model::run {run} {
@@ -561,7 +592,7 @@ proc model::run {run} {
     dict set parameters enable_delay [expr {[figure $startup settle_enable_us startup] * 1e-6}]
 
     # the model, and the transistors at the same temperatures and codes
-    lassign [run_model $run $parameters $supply] model_vrefs idds
+    lassign [run_model $run $parameters $supply $temps 70] model_vrefs idds
     set model_values {}
     set circuit_values {}
     foreach temp $temps {
@@ -616,5 +647,9 @@ proc model::run {run} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
-    model::run $env(SIGNOFF_DIR)
+    switch -- [lindex $argv 0] {
+        "" {model::run $env(SIGNOFF_DIR)}
+        trim {model::run_trim $env(SIGNOFF_DIR)}
+        default {error "model.tcl: unknown mode \"[lindex $argv 0]\", none or trim expected"}
+    }
 }

@@ -113,6 +113,65 @@ proc seeded::sweep_control {prelude source first last table {check ""}} {
     return [join $lines \n]
 }
 
+# one operating point a code, for a code sweep whose dc sweep did not converge
+# each point is the code table's key and vref in microvolts above 1 V, as in sweep_control
+proc seeded::code_points_control {prelude first last table} {
+    set first [measure::integer $first "code_points_control first"]
+    set last [measure::integer $last "code_points_control last"]
+    if {$last == $first} {
+        error "code_points_control: codes from $first to $last are one point"
+    }
+    set step [expr {$last > $first ? 1 : -1}]
+    set lines [list .control "save v(vref) i(Vs100)"]
+    if {$prelude ne ""} {
+        lappend lines $prelude
+    }
+    lappend lines "let code = $first" \
+        "let core_sum = 0" \
+        "let core_sum_na = 0" \
+        "let core_least_na = 1e9" \
+        "let count = 0" \
+        "while code [expr {$step > 0 ? "<=" : ">="}] $last" \
+        {  alter Vcode dc = $&code} \
+        "  op" \
+        "  let offset_uv = (v(vref) - 1)*1e6" \
+        "  echo \"\$&code \$&offset_uv\" >> $table" \
+        "  let point_na = abs(i(Vs100))*1e9" \
+        "  let core_sum = core_sum + i(Vs100)" \
+        "  let core_sum_na = core_sum_na + point_na" \
+        "  if point_na < core_least_na" \
+        "    let core_least_na = point_na" \
+        "  end" \
+        "  let count = count + 1" \
+        "  let code = code + $step" \
+        end \
+        "let core = core_sum/count" \
+        "let core_na = core_sum_na/count" \
+        {echo "core = $&core"} \
+        {echo "core_na = $&core_na"} \
+        {echo "core_least_na = $&core_least_na"} \
+        .endc .end
+    return [join $lines \n]
+}
+
+# nodesets without the trim path, whose settled values belong to the mid code; held at
+# those values while the core settles, the switches of another code did not converge
+proc seeded::core_nodesets {text} {
+    set kept {}
+    set dropped 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.nodeset\s+v\((td[0-5]|trim[0-5]|xdut\.xtrim\.[^)]+|xdut\.t[0-6])\)=} $line]} {
+            incr dropped
+            continue
+        }
+        lappend kept $line
+    }
+    if {$dropped == 0} {
+        error "core_nodesets: no nodeset of the trim path"
+    }
+    return [join $kept \n]
+}
+
 # settled vref from a power-up transient, which also writes the nodesets
 proc seeded::settle {circuit run prelude} {
     variable least_core_na
@@ -136,7 +195,27 @@ proc seeded::sweep {circuit run name prelude source first last table {check ""}}
     variable least_core_na
     set control [sweep_control $prelude $source $first $last $table $check]
     file delete [file join $run $table]
-    set figures [twophase::run $circuit $control $run $name]
+
+    # on the extracted core some mismatch samples stop at a code step that no stepping
+    # method of ngspice recovers, so a code sweep falls back to one operating point a code
+    if {[catch {twophase::run $circuit $control $run $name} figures]} {
+        if {![string equal -nocase $source Vcode] || $check ne ""} {
+            error $figures
+        }
+        puts stderr "$name: the dc sweep over the codes failed ($figures), so each code is an operating point of its own"
+        file delete [file join $run $table]
+        foreach suffix {sp log} {
+            file rename -force [file join $run $name.$suffix] [file join $run ${name}_sweep.$suffix]
+        }
+        set nodesets [file join $run nodeset.spice]
+        set full [measure::read_lines_text $nodesets]
+        twophase::write_text $nodesets [core_nodesets $full]
+        try {
+            set figures [twophase::run $circuit [code_points_control $prelude $first $last $table] $run $name]
+        } finally {
+            twophase::write_text $nodesets $full
+        }
+    }
     measure::require_dc_op [file join $run $name.log]
     set cores {core_na core_least_na}
     if {$check ne ""} {

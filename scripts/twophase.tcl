@@ -26,6 +26,13 @@ proc twophase::split_deck {path} {
     return [list [join [lrange $circuit 1 end] \n] [join $control \n]]
 }
 
+proc twophase::write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
 proc twophase::write_deck {run name body} {
     global env
     set path [file join $run $name.sp]
@@ -66,11 +73,7 @@ proc twophase::settle {circuit run {prelude ""}} {
     if {[llength $lines] == 0} {
         error "settle.raw holds no node voltage"
     }
-    set path [file join $run nodeset.spice]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [write_text [file join $run nodeset.spice] [join $lines \n]]
 }
 
 # a deck that needs no operating point, run as it is

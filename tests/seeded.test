@@ -173,6 +173,44 @@ test sweep_control-2.3 {a sweep of another element fails} -body {
     seeded::sweep_control "" Rt0 0 63 trim.dat
 } -returnCodes error -result {sweep_control: sweep of "Rt0", a voltage source or temp expected}
 
+# code_points_control
+
+test code_points_control-1.1 {one operating point a code, upwards, with the prelude first} -body {
+    set lines [split [seeded::code_points_control "option temp=27" 0 63 trim.dat] \n]
+    list [lindex $lines 2] [lsearch -inline $lines {while *}] [lsearch -inline $lines {  alter *}] \
+        [lsearch -inline $lines {  op}] [lsearch -inline $lines {*>> trim.dat}] [lsearch -inline $lines {  let code = *}] \
+        [lindex $lines end]
+} -result {{option temp=27} {while code <= 63} {  alter Vcode dc = $&code} {  op} {  echo "$&code $&offset_uv" >> trim.dat} {  let code = code + 1} .end}
+
+test code_points_control-1.2 {downwards the loop counts down} -body {
+    set lines [split [seeded::code_points_control "" 32 0 codes.dat] \n]
+    list [lsearch -inline $lines {let code = *}] [lsearch -inline $lines {while *}] [lsearch -inline $lines {  let code = *}]
+} -result {{let code = 32} {while code >= 0} {  let code = code + -1}}
+
+test code_points_control-1.3 {the core figures of the sweep, and the least core current} -body {
+    set lines [split [seeded::code_points_control "" 0 63 trim.dat] \n]
+    list [llength [lsearch -all $lines {echo "core*}]] [lsearch -inline $lines {    let core_least_na = *}] \
+        [lsearch -inline $lines {  if point_na < *}]
+} -result {3 {    let core_least_na = point_na} {  if point_na < core_least_na}}
+
+test code_points_control-2.1 {one code fails} -body {
+    seeded::code_points_control "" 5 5 trim.dat
+} -returnCodes error -result {code_points_control: codes from 5 to 5 are one point}
+
+test code_points_control-2.2 {a garbled code fails} -body {
+    seeded::code_points_control "" 0 6x trim.dat
+} -returnCodes error -result {code_points_control last: not an integer: "6x"}
+
+# core_nodesets
+
+test core_nodesets-1.1 {the trim path loses its nodesets, the core keeps them} -body {
+    seeded::core_nodesets ".nodeset v(td3)=3.3\n.nodeset v(trim5)=0.0\n.nodeset v(xdut.xtrim.g4)=3.3\n.nodeset v(xdut.t6)=0.61\n.nodeset v(vref)=1.02\n.nodeset v(xdut.xcore.e2)=0.51\n.nodeset v(xdut.xcore.x842.s1)=0.0"
+} -result ".nodeset v(vref)=1.02\n.nodeset v(xdut.xcore.e2)=0.51\n.nodeset v(xdut.xcore.x842.s1)=0.0"
+
+test core_nodesets-2.1 {nodesets without the trim path fail} -body {
+    seeded::core_nodesets ".nodeset v(vref)=1.02"
+} -returnCodes error -result {core_nodesets: no nodeset of the trim path}
+
 test sweep_control-2.4 {a garbled end fails} -body {
     seeded::sweep_control "" temp 0 7O temps.dat
 } -returnCodes error -result {sweep_control last: not an integer: "7O"}
