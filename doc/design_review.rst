@@ -33,7 +33,7 @@ Findings on the plan
      - Blocks startup_leakage
      - The core returns the start-up current through its own port vss_su, read through a 0 V source in idle. A planted fault ties off the latch's set input.
      - idle, fault latch_set_tied
-     - Settled start-up current 0.064 nA at tt, 0.026 nA at ss, 0.126 nA at ff; the fault is caught. The extracted core is not built yet.
+     - Settled start-up current 0.064 nA at tt, 0.026 nA at ss, 0.126 nA at ff; the fault is caught. On the extracted core in the whole sign-off of this release, 0.006 nA at tt, 0.005 nA at ss and 0.033 nA at ff, and the fault is still caught.
    * - R4
      - With one Q1 and eight Q2, npn area mismatch fills the whole trim span at 3 sigma.
      - Blocks trim_covers_mismatch
@@ -69,7 +69,7 @@ Findings on the plan
      - Misreads the margin
      - Middlebrook double injection at vgp without a DC break.
      - loop
-     - Phase margin 88.4 to 90.2 degrees, crossover 10 to 16 kHz. The step check is not built yet and is on the pending list.
+     - Phase margin 88.4 to 90.2 degrees, crossover 10 to 16 kHz. On the extracted core in the whole sign-off of this release, 88.7 to 90.1 degrees, and the small-step check (loop_step) gives an overshoot of 6.3 to 6.6% against 23%.
    * - R10
      - 10 pF on VREF at ss leaves no time for the start-up.
      - Settling at ss
@@ -182,8 +182,8 @@ The supply-step kick is gone. In its place an alive monitor holds the node rr on
      - Start-up NMOS bulks on vss_su, which extraction merges with the substrate.
      - Blocks LVS
      - Every NMOS bulk on vss; only sources on vss_su.
-     - The drawn core's LVS, not built yet
-     - Netlist changed.
+     - The drawn core's LVS
+     - LVS of the drawn core matches its schematic (signoff/coab_core.toml).
    * - F7
      - The 3 um trim unit and the 1 um core unit drift apart with width bias, which the kit's corners leave out.
      - Risk to trim_span_high

@@ -1,0 +1,788 @@
+Coab nanopower bandgap reference and bias generator
+===================================================
+
+Coab is a bandgap reference with two current sinks for the IHP SG13G2 process. It gives a trimmed reference near 1.023 V and cascoded sinks of 100 nA and 200 nA, draws about 0.67 uA from a 2.0 to 3.6 V battery at typical conditions, and works from 0 to 70 C. An op-amp forces the delta-VBE of an 8:1 pair of npn13G2 groups across R1, and the mirror copies that current through R2 into a third group, so that
+
+    VREF = VBE3 + (R2/R1) (delta-VBE + Vos)
+
+where Vos is the amplifier's input offset. R2 holds a 6-bit trim on pins. A self-disabling start-up injects current into the core mirror once, latches its detector off from the core current, and restarts a core that a supply sag has left dead. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
+
+Block diagram
+-------------
+
+::
+
+                                   vdd
+  en, pd --> coab_ctrl --> on, on_b |
+                              |     |
+      +-----------------------v-----v-------------------------------+
+      | coab_core                                                    |
+      |  cascoded pmos mirror on vgp/vcp: legs a, b, out, itail,    |
+      |  inb, ibank, ibcas                                           |
+      |   a: Q1 (4 units)   b: R1 + Q2 (32 units)   out: R2 + Q3 (32)|--> vref
+      |  start-up: detector, latch, injector, alive monitor (vss_su) |
+      +---+------+----------+-------------+------------------+------+
+          va     vb      itail, inb     t0..t6          ibank, ibcas
+          |      |        isense          |                   |
+      +---v------v----------v---+   +-----v-----+       +-----v-----+
+      | coab_ota, folded cascode|   | coab_trim |<-trim | coab_bank |--> ibn100, ibn200
+      | drives vgp              |   +-----------+ [5:0] +-----------+
+      +-------------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 2.0 to 3.6 V battery
+   * - vss
+     - supply
+     - ground and substrate
+   * - en
+     - input, vdd level
+     - enable, active high
+   * - pd
+     - input, vdd level
+     - power-down, active high, overrides en
+   * - trim0 to trim5
+     - input, vdd level
+     - trim code of R2, trim5 the most significant bit; 32 is the untrimmed mid code
+   * - vref
+     - output
+     - reference, for a gate load of up to 5 pF
+   * - ibn100, ibn200
+     - output
+     - current sinks of 100 nA and 200 nA at typical conditions, for 0.4 to 1.4 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage
+     - 2.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Capacitance on vref
+     -
+     - 5
+     -
+     - pF
+   * - DC current drawn from vref
+     -
+     - 0
+     -
+     - A
+   * - Sink output voltage
+     - 0.4
+     -
+     - 1.4
+     - V
+
+The logic inputs en, pd and trim0 to trim5 are static CMOS inputs for levels of 0 and vdd. The benches drive them rail to rail through 10 kohm with 20 ns (enable) and 100 ns (trim) edges, and intermediate levels are not characterised.
+
+The logic that sees these pins (the control gates, the trim drivers and the start-up latch) runs on the full supply. At 3.6 V its gates see more than the 3.3 V that the kit's process specification gives for the sg13_hv devices, the exposure that the kit's own 3.3 V I/O cells take in their fast corner. The analog gates stay below 3.3 V.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from the whole circuit on transistors, with coab_core extracted from its layout and the other four blocks from their schematics, as the whole sign-off printed it (``signoff run signoff/coab.toml`` under ``.ci/run`` on a clean clone, 2026-12-26, on the commit that gave the model's trim a bench of its own). Min and max are over the corners tt (3.3 V, 27 C), ss (2.0 V, 0 C, resistors, capacitors and npn13G2 at their worst case) and ff (3.6 V, 70 C, at their best case), and over the conditions given. Typ is tt. Rows marked mismatch are over 30 mismatch samples (seed 1) at tt. The last row compares the real-number model with the transistors (see Real-number model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 9 9 9 9
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VREF, mid code 32
+     - corner's supply and temperature
+     - 1.0254
+     - 1.0254
+     - 1.0272
+     - V
+   * - VREF after the 27 C trim, from 1.0230 V
+     - codes 31, 30, 31
+     - 
+     - 0.033
+     - 0.100
+     - %
+   * - VREF after the 27 C trim, from 1.0230 V, mismatch
+     - 30 samples, tt
+     - 
+     - 
+     - 0.135
+     - %
+   * - Temperature coefficient, box, 0 to 70 C
+     - after the 27 C trim
+     - 1.8
+     - 2.1
+     - 3.5
+     - ppm/C
+   * - Temperature coefficient, box, 0 to 70 C, mismatch
+     - 30 samples, tt, each after its own trim
+     - 0.6
+     - 
+     - 69.4
+     - ppm/C
+   * - Trim span below mid code
+     - 27 C
+     - 8.43
+     - 8.45
+     - 
+     - %
+   * - Trim span above mid code
+     - 27 C
+     - 8.16
+     - 8.19
+     - 
+     - %
+   * - Trim step
+     - 27 C
+     - 
+     - 0.264
+     - 0.264
+     - %
+   * - Trim step, mismatch, carries included
+     - 30 samples, tt, 27 C
+     - 0.260
+     - 
+     - 0.285
+     - %
+   * - Untrimmed VREF error, mean and 3 sigma, as a share of the trim span on its side
+     - 30 samples, tt, 27 C
+     - -37.7
+     - 
+     - 51.6
+     - %
+   * - Line regulation
+     - 2.0 to 3.6 V
+     - 0.007
+     - 0.010
+     - 0.013
+     - %/V
+   * - Supply current, enabled, delivered bias excluded
+     - ss 2.0 V 0 C, tt, ff 3.6 V 70 C
+     - 0.456
+     - 0.669
+     - 1.133
+     - uA
+   * - Supply current in power-down
+     - en low, second half of 1 ms, 2.0 to 3.6 V
+     - 0.82
+     - 0.91
+     - 1.27
+     - nA
+   * - Start-up branch current, settled
+     - 
+     - 0.005
+     - 0.006
+     - 0.033
+     - nA
+   * - Start-up time, 1 us ramp to 3.3 V
+     - from VDD passing 2.0 V to VREF within 1%
+     - 160
+     - 191
+     - 231
+     - us
+   * - Start-up time, 1 ms ramp to 3.3 V
+     - as above
+     - 222
+     - 222
+     - 288
+     - us
+   * - Start-up time, 1 us or 1 ms ramp to 2.0 V
+     - from VDD passing 1.99 V
+     - 178
+     - 397
+     - 454
+     - us
+   * - Start-up time from enable
+     - 3.3 V, en low for 1 ms
+     - 156
+     - 179
+     - 215
+     - us
+   * - Start-up time from enable
+     - 2.0 V, en low for 1 ms
+     - 333
+     - 333
+     - 407
+     - us
+   * - Start-up time from a 50 ns enable pulse
+     - 3.3 V
+     - 131
+     - 157
+     - 183
+     - us
+   * - Start-up pulses after the first
+     - per power-up or enable
+     - 
+     - 0
+     - 0
+     - 
+   * - VREF overshoot at start-up
+     - 3.3 V and 2.0 V, both ramps and every enable
+     - 0.01
+     - 
+     - 6.35
+     - %
+   * - Restart after a 10 ms sag to 0 to 1.5 V
+     - return in 1 us, from VDD passing 2.0 V
+     - 17
+     - 
+     - 295
+     - us
+   * - Restart after a 10 ms sag to 0 to 1.5 V
+     - return over 100 us to 10 ms
+     - 0
+     - 
+     - 347
+     - us
+   * - Core loop phase margin
+     - 
+     - 88.7
+     - 89.3
+     - 90.1
+     - deg
+   * - Core loop crossover
+     - 
+     - 9.8
+     - 12.2
+     - 15.4
+     - kHz
+   * - ibn100 at 0.8 V
+     - 
+     - 68.6
+     - 100.5
+     - 170.1
+     - nA
+   * - ibn200 at 0.8 V
+     - 
+     - 137.1
+     - 201.0
+     - 340.2
+     - nA
+   * - Sink change from 0.4 to 1.4 V, against 0.8 V
+     - 2.0 V supply, both sinks
+     - 0.036
+     - 0.047
+     - 0.055
+     - %
+   * - VREF noise, 1 Hz to 10 kHz
+     - tt, .noise
+     - 
+     - 283
+     - 
+     - uVrms
+   * - Model VREF against the transistors
+     - 0, 27 and 70 C, codes 0, 32 and 63
+     - 
+     - 0.037
+     - 0.138
+     - mV
+
+The spread of VREF at mid code across corners (1.0254 to 1.0273 V) and of the sinks (68.6 to 170.1 nA) follows from the design. VREF is a bandgap that the trim centres, while the sinks are the PTAT core current, which also follows the sheet resistance of rhigh. The largest tempco under mismatch, 69.4 ppm/C, comes from a sample whose trimmed code sits away from its own zero-coefficient point. The noise misses the project's stretch goal of 100 uVrms.
+
+Functional description
+----------------------
+
+Reference
+~~~~~~~~~
+
+The amplifier holds node a (Q1, four units) at node b (R1 over Q2, 32 units), so R1 carries delta-VBE over R1, about 100 nA at 27 C at typical conditions. The mirror copies this current into the output leg, where it flows through R2 and the trim segments into Q3 (32 units). R1 and R2 are rhigh, so their temperature coefficient cancels in the ratio, and mid code puts VREF at its zero-coefficient point near 1.025 V. The sinks mirror the core current, which is proportional to absolute temperature over an rhigh resistor. They therefore rise by about 50% from 0 to 70 C and follow the sheet resistance of rhigh across corners.
+
+Start-up
+~~~~~~~~
+
+At power-up and at every enable the latch starts reset. An injector pulls vgp down, a diode of 16 mirror units is switched onto vgp to limit each leg to a quarter of the injector current, and a 0.3/100 um PMOS feeds the amplifier's bias node inb. Two sense devices, one on each amplifier input, share the amplifier's tail. Once the input pair conducts, the detector rises, the latch sets and the injection ends, so the settled start-up branch carries only leakage. VREF is within 1% of its final value about 190 us after the supply passes 2.0 V at typical conditions, and within 500 us at every corner (see Electrical characteristics).
+
+An alive monitor keeps a 1 pF node at vdd through a PMOS copy of the mirror while the core carries current. During a supply sag it follows the supply down, because the compensation capacitor holds vgp a gate drive below vdd. If the core comes back dead, the node stays a threshold below the returning supply, and after a delay of tens of microseconds the monitor resets the latch and the detector, which starts the core again. A core that runs through the sag lifts the node before that and sees no injection.
+
+Enable and power-down
+~~~~~~~~~~~~~~~~~~~~~
+
+The core runs when en is high and pd is low. Otherwise vgp and the cascode gate are parked at vdd, nodes a and b are clamped to ground, the latch and the detector are reset and the bias bank is clamped, so both sinks carry no current. VREF is not driven in power-down. It decays from its value through R2 and Q3 (to about 0.36 V 1 ms after enable falls at typical conditions) and must not be used. The supply current in power-down is given in Electrical characteristics.
+
+Trim
+~~~~
+
+R2 has 147 fixed units of the unit resistor of R1 and six binary segments of 1 to 32 trim units next to Q3, each shorted by an NMOS switch when its bit is low. A high bit leaves its segment in, so VREF rises with the code by about 0.264% a code. Code 32 is the untrimmed mid code, and codes 0 and 63 reach at least 8% below and above it at every corner.
+
+The trim target is 1.0230 V at 27 C, the zero-coefficient point of VREF found from code sweeps at 0, 27 and 70 C at typical conditions. To find the code at test, set the part to 27 C, enable it and wait 1 ms, then search the code by successive approximation from trim5 down to trim0, keeping each bit when VREF stays below the target, with 200 us of settling after each code change (eight time constants of R2 with 5 pF on vref). Of the code found and the next one, keep the one whose VREF lies nearer the target. Because VREF rises with the code in every step, the search needs six measurements and two more for the final choice. The trim pins are static inputs, so the code must stay applied while the part runs.
+
+Sinks
+~~~~~
+
+ibn100 is one unit and ibn200 two units of a cascoded NMOS bank whose reference is a four-unit leg of the core mirror. Each sink holds its current within 0.06% from 0.4 to 1.4 V at a 2.0 V supply. Outputs below 0.4 V are not characterised.
+
+Application notes
+-----------------
+
+VREF is the top of R2 (about 5.1 MOhm at mid code) in the mirror's output leg. It may drive gates only. A DC load current I lowers VREF by about I times R2, so 1 nA of leakage into a load costs 5 mV. A resistive load, an ADC's sampling capacitor or a comparator input with a leakage path needs a buffer. The capacitance on VREF is outside the core loop, so it does not affect stability, but it sets a time constant of about R2 times C (25 us with the 5 pF of every bench). A larger capacitor lengthens the settling after power-up and after a code change in proportion.
+
+The sinks are outputs of an NMOS cascode and must be pulled up by their load to between 0.4 and 1.4 V. They are PTAT, so a circuit that needs a fixed current over temperature must take its bias elsewhere. Both sinks are off in power-down.
+
+The noise of VREF is 283 uVrms from 1 Hz to 10 kHz at typical conditions, mostly flicker noise below 100 Hz (see the noise density curve). A circuit that needs less must filter VREF with a resistor and capacitor of its own, keeping the resistor's DC current at zero.
+
+Layout
+------
+
+.. image:: coab_core_layout.png
+
+Only coab_core is drawn. It is 344.9 by 326.0 um (112,440 um2). From the bottom it holds the npn array in common centroid with a ring of dummies, R1 interdigitated with the fixed part of R2, the trim units, the mirror row with its cascode row above it, the start-up logic to the right of the mirror, and the long start-up devices with the four MIM capacitors at the top. The amplifier, the trim switches, the bias bank and the control gates are not drawn, and the sign-off simulates them from their schematics.
+
+The nets of coab_core are labelled on Metal3 where they leave the cell's trunks. The table gives each label's position from the lower left corner of the cell's bounding box, as ``make layout`` writes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Net
+     - x (um)
+     - y (um)
+     - Use
+   * - vdd
+     - 8.1
+     - 315.9
+     - supply
+   * - vss
+     - 15.3
+     - 279.7
+     - ground
+   * - vss_su
+     - 4.1
+     - 317.5
+     - start-up ground, vss in coab
+   * - on
+     - 212.8
+     - 218.1
+     - from coab_ctrl
+   * - on_b
+     - 222.4
+     - 266.9
+     - from coab_ctrl
+   * - vgp
+     - 6.5
+     - 268.5
+     - mirror gate, from coab_ota
+   * - va
+     - 16.9
+     - 262.9
+     - node a, to coab_ota
+   * - vb
+     - 14.5
+     - 263.7
+     - node b, to coab_ota
+   * - vref
+     - 13.8
+     - 264.5
+     - reference output
+   * - t0
+     - 16.1
+     - 176.3
+     - trim node, to coab_trim
+   * - t1
+     - 8.9
+     - 183.5
+     - trim node, to coab_trim
+   * - t2
+     - 9.8
+     - 182.7
+     - trim node, to coab_trim
+   * - t3
+     - 10.5
+     - 181.9
+     - trim node, to coab_trim
+   * - t4
+     - 11.3
+     - 181.1
+     - trim node, to coab_trim
+   * - t5
+     - 12.1
+     - 180.3
+     - trim node, to coab_trim
+   * - t6
+     - 12.9
+     - 179.5
+     - trim node, to coab_trim
+   * - itail
+     - 7.3
+     - 215.7
+     - to coab_ota
+   * - inb
+     - 3.3
+     - 321.5
+     - to coab_ota
+   * - isense
+     - 219.2
+     - 270.1
+     - from coab_ota
+   * - ibank
+     - 1.8
+     - 265.3
+     - to coab_bank
+   * - ibcas
+     - 2.5
+     - 262.1
+     - to coab_bank
+
+Real-number model
+-----------------
+
+model/coab.sv is a real-number SystemVerilog model of the whole circuit. It gives VREF against temperature, supply and trim code, the sink currents, the supply current, power-down, and the start-up delay after power-up and after enable. Its parameters come from simulations of the blocks at a corner, which the model bench makes (``make model CORNER=tt``, ``ss`` or ``ff``), and never from the whole circuit's VREF that it is compared with.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - Port
+     - Type
+     - Function
+   * - vdd
+     - input real
+     - supply in volts; below vdd_min the part is off
+   * - temp
+     - input real
+     - junction temperature in C
+   * - en, pd
+     - input logic
+     - enable and power-down as on the circuit; an unknown level counts as off
+   * - trim
+     - input logic [5:0]
+     - trim code
+   * - vref
+     - output real
+     - VREF in volts, 0 while off
+   * - ibn100, ibn200
+     - output real
+     - sink currents in amperes, 0 while off
+   * - idd
+     - output real
+     - supply current in amperes
+   * - ready
+     - output logic
+     - high once VREF is within 1% of its final value
+
+Equations
+~~~~~~~~~
+
+With T in kelvin, T0 = 300.15 K, dT = T - T0 and vt = kT/q, the model computes
+
+- VBE3(T) = vg0 - (vg0 - vbe3_27) T/T0 - eta vt ln(T/T0), VBE of Q3 at the core current,
+- delta-VBE(T) = dvbe_27 (T/T0) (1 + dvbe_tc1 dT + dvbe_tc2 dT^2),
+- R1(T) = r1_27 (1 + r1_tc1 dT + r1_tc2 dT^2),
+- R2(code, T) = r2_zero(T) + (sum of segmentN_27 over the set bits) (1 + segment_tc1 dT + segment_tc2 dT^2), with r2_zero(T) in the form of R1(T),
+- Vos = offset + offset_per_volt (vdd - vdd_nominal),
+- I = (delta-VBE + Vos)/R1, the core current, and VREF = VBE3 + R2 I.
+
+The sinks are I and 2 I. The supply current is supply_current scaled by I over its value at temp_nominal. After the supply passes vdd_min with en high, or after en rises, VREF approaches its final value with one time constant, so that it is within 1% after startup_delay or enable_delay, when ready rises.
+
+The model bench obtains the parameters as follows.
+
+- bench/model_core.sp drives equal currents into nodes a, b and vref of coab_core with the mirror held off and the start-up parked, and coab_trim on the trim nodes. A sweep of the current gives delta-VBE and R1 against current, from which the core current I follows with the amplifier's offset. Operating points at that current give VBE3, delta-VBE, R1, R2 at code 0 and R2 with each segment in alone.
+- bench/model_ota.sp biases coab_ota from ideal sources at the core's leg currents, with its inputs at VBE of Q1 and its output held a mirror gate drive (0.75 V) below vdd. The offset is the input at which the output carries no current, and its shift for 0.1 V more at the output gives the gain.
+- Each of these runs at 0, 27 and 70 C, and the three values of each quantity set its three coefficients. The model keeps the offset of 27 C at every temperature, and offset_per_volt comes from amplifier runs at 2.0 and 3.6 V at 27 C.
+- supply_current comes from the idle bench and powerdown_current, startup_delay and enable_delay from the startup bench (1 us ramp), as those benches print them at the corner.
+
+Parameters by corner
+~~~~~~~~~~~~~~~~~~~~
+
+The model bench wrote these in the whole sign-off (2026-12-26, on the commit that gave the model's trim a bench of its own). Segments 1 to 4 are 2, 4, 8 and 16 times segment 0 within 0.01%, and R2's coefficients equal R1's within 3 ppm/K. The fitted vg0 is the extrapolation of VBE at a PTAT current over 0 to 70 C, not the silicon bandgap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 10 10 10 12
+
+   * - Parameter
+     - Quantity
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - vbe3_27
+     - VBE of Q3 at the core current, 27 C
+     - 0.51276
+     - 0.51481
+     - 0.51423
+     - V
+   * - vg0
+     - extrapolated bandgap voltage of that VBE
+     - 1.0015
+     - 1.0016
+     - 1.0016
+     - V
+   * - eta
+     - curvature of that VBE
+     - 1.850
+     - 1.845
+     - 1.843
+     - 
+   * - dvbe_27
+     - delta-VBE of Q1 against Q2, 27 C
+     - 55.043
+     - 55.050
+     - 55.039
+     - mV
+   * - dvbe_tc1
+     - departure of delta-VBE from PTAT, first order
+     - 168.2
+     - 168.6
+     - 168.0
+     - ppm/K
+   * - dvbe_tc2
+     - second order
+     - 0.0125
+     - 0.0128
+     - 0.0113
+     - ppm/K2
+   * - r1_27
+     - R1, 27 C
+     - 547.93
+     - 684.15
+     - 411.71
+     - kohm
+   * - r1_tc1
+     - R1 first-order coefficient
+     - -2300
+     - -2300
+     - -2300
+     - ppm/K
+   * - r1_tc2
+     - R1 second-order coefficient
+     - 2.101
+     - 2.100
+     - 2.102
+     - ppm/K2
+   * - r2_zero_27
+     - R2 at code 0 with its switches, 27 C
+     - 4240.2
+     - 5295.6
+     - 3186.2
+     - kohm
+   * - segment0_27
+     - segment 0 (one trim unit), 27 C
+     - 26.957
+     - 33.644
+     - 20.256
+     - kohm
+   * - segment5_27
+     - segment 5 (32 trim units), 27 C
+     - 862.6
+     - 1076.4
+     - 648.2
+     - kohm
+   * - offset
+     - amplifier input offset
+     - -0.87
+     - -0.04
+     - -6.28
+     - uV
+   * - offset_per_volt
+     - its change with the supply
+     - -2.64
+     - -1.55
+     - -3.91
+     - uV/V
+   * - vdd_nominal
+     - supply of the characterisation
+     - 3.3
+     - 2.0
+     - 3.6
+     - V
+   * - supply_current
+     - supply current at temp_nominal
+     - 0.669
+     - 0.456
+     - 1.133
+     - uA
+   * - temp_nominal
+     - temperature of the idle and startup runs
+     - 27
+     - 0
+     - 70
+     - C
+   * - powerdown_current
+     - supply current in power-down
+     - 0.91
+     - 0.82
+     - 1.27
+     - nA
+   * - startup_delay
+     - VREF within 1% after a 1 us ramp
+     - 191
+     - 454
+     - 147
+     - us
+   * - enable_delay
+     - VREF within 1% after enable
+     - 179
+     - 371
+     - 144
+     - us
+
+Agreement
+~~~~~~~~~
+
+VREF of the model and of the whole circuit on transistors (coab_core extracted), at each corner's supply, in the same run. The error is the largest of the nine points at each corner, and the row model_agreement holds it to 1.5 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - Code
+     - 0 C model / circuit (V)
+     - 27 C model / circuit (V)
+     - 70 C model / circuit (V)
+     - Largest error (mV)
+   * - tt
+     - 0
+     - 0.94669 / 0.94669
+     - 0.93871 / 0.93871
+     - 0.92597 / 0.92595
+     - 
+   * - 
+     - 32
+     - 1.02520 / 1.02520
+     - 1.02537 / 1.02537
+     - 1.02574 / 1.02571
+     - 0.037
+   * - 
+     - 63
+     - 1.10125 / 1.10125
+     - 1.10932 / 1.10931
+     - 1.12240 / 1.12236
+     - 
+   * - ss
+     - 0
+     - 0.94869 / 0.94869
+     - 0.94092 / 0.94092
+     - 0.92851 / 0.92851
+     - 
+   * - 
+     - 32
+     - 1.02716 / 1.02716
+     - 1.02753 / 1.02754
+     - 1.02824 / 1.02822
+     - 0.041
+   * - 
+     - 63
+     - 1.10318 / 1.10317
+     - 1.11145 / 1.11143
+     - 1.12486 / 1.12482
+     - 
+   * - ff
+     - 0
+     - 0.94797 / 0.94795
+     - 0.94012 / 0.94010
+     - 0.92760 / 0.92750
+     - 
+   * - 
+     - 32
+     - 1.02646 / 1.02645
+     - 1.02677 / 1.02673
+     - 1.02735 / 1.02724
+     - 0.138
+   * - 
+     - 63
+     - 1.10251 / 1.10249
+     - 1.11070 / 1.11066
+     - 1.12399 / 1.12386
+     - 
+
+The error grows with the core current, from 0.04 mV at tt and ss to 0.14 mV at ff at 70 C, where the model sits above the transistors. The model takes the output leg's current to be exactly that of leg b. The mirror itself is not characterised, and this remaining error was not traced further.
+
+Limits of the model
+~~~~~~~~~~~~~~~~~~~
+
+The model has no mismatch, noise or loop dynamics. Its line term comes from the amplifier's offset alone and gives about -0.003%/V at tt, while the transistors show up to 0.013%/V (line_regulation at ff), set by the mirror rather than the amplifier. VREF is 0 while the model is off, where the circuit's VREF decays slowly and is not driven. The start-up is a single exponential with the delays that the startup bench printed at the corner, not the injection and settling of the circuit.
+
+Use
+~~~
+
+Instantiate ``coab`` with the default parameters (tt) or with the parameters of a corner, which ``make model CORNER=ss`` writes to build/model/ss/spec/model/ss/model/parameters.svh as a parameter list::
+
+    coab #(
+    `include "parameters.svh"
+    ) reference (.vdd(supply), .temp(temp), .en(en), .pd(pd), .trim(trim),
+                 .vref(vref), .ibn100(ibn100), .ibn200(ibn200), .idd(idd), .ready(ready));
+
+The model needs an event queue with real numbers (Icarus Verilog 13 with ``-g2012`` is used here). It updates its outputs every microsecond (time_step). model/coab_tb.sv checks power-up, power-down, enable, a trim sweep that rises with the code in steps under 0.3%, and that no output is unknown after the first update. ``make unit`` runs it in Icarus.
+
+Typical performance curves
+--------------------------
+
+Every curve comes from the whole circuit, with coab_core extracted from its layout (the netlist build/pex/coab_core.spice) and the other four blocks from their schematics. ``make datasheet`` ran the benches of bench/datasheet.toml on 2026-12-26, with the circuit of this release and drew the plots with doc/plots/curves.gp. Each plot names its ``signoff sim`` command.
+
+VREF against temperature
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/vref_temp.png
+
+Each corner is trimmed at 27 C to the code nearest the 1.0230 V target (code 31 at tt and ff, 30 at ss), then swept from 0 to 70 C. The box coefficients are 2.1, 3.5 and 1.8 ppm/C at tt, ss and ff.
+
+VREF against trim code
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/vref_trim.png
+
+VREF rises with the code in every step at 27 C at tt, ss and ff.
+
+Start-up
+~~~~~~~~
+
+.. image:: plots/startup_1us.png
+
+.. image:: plots/startup_1ms.png
+
+.. image:: plots/enable.png
+
+At tt and 3.3 V, VREF settles within 1% 191 us after a 1 us supply ramp passes 2.0 V, 222 us after a 1 ms ramp does, and 179 us after en rises at the end of 1 ms low, with no second start-up pulse. During the 1 ms with en low VREF is not driven and decays towards 0.36 V.
+
+Supply current
+~~~~~~~~~~~~~~
+
+.. image:: plots/supply.png
+
+The supply current at tt, without the sinks' delivered current, is 0.570, 0.669 and 0.851 uA at 3.3 V at 0, 27 and 70 C, and moves by less than 0.2% from 2.0 to 3.6 V. It follows the PTAT core current.
+
+Sinks
+~~~~~
+
+.. image:: plots/sinks.png
+
+Both sinks at a 2.0 V supply, at tt (27 C), ss (0 C) and ff (70 C). Each stays within 0.06% of its value at 0.8 V from 0.4 to 1.4 V. ibn100 spans 68.5 nA at ss to 170 nA at ff.
+
+Noise
+~~~~~
+
+.. image:: plots/noise.png
+
+The VREF noise density at tt, 3.3 V, 27 C from ``.noise``. It is 36 uV/sqrt(Hz) at 1 Hz, falls as flicker noise to about 4 uV/sqrt(Hz) near 100 Hz, and rolls off above a few kHz. The total from 1 Hz to 10 kHz is 283 uVrms.

@@ -2,36 +2,13 @@
 
 Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.67 uA (idle bench at tt, extracted core, in the whole sign-off of 2026-12-26). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
 
-```
-                                   vdd
-  en, pd ──► coab_ctrl ──► on, on_b │
-                              │     │
-      ┌───────────────────────▼─────▼───────────────────────────────┐
-      │ coab_core                                                    │
-      │  cascoded pmos mirror on vgp/vcp: legs a, b, out, itail,    │
-      │  inb, ibank, ibcas                                           │
-      │   a: Q1 (4 units)   b: R1 + Q2 (32 units)   out: R2 + Q3 (32)│──► vref
-      │  start-up: detector, latch, injector, alive monitor (vss_su) │
-      └───┬──────┬──────────┬─────────────┬──────────────────┬──────┘
-          va     vb      itail, inb     t0..t6          ibank, ibcas
-          │      │        isense          │                   │
-      ┌───▼──────▼──────────▼───┐   ┌─────▼─────┐       ┌─────▼─────┐
-      │ coab_ota, folded cascode│   │ coab_trim │◄─trim │ coab_bank │──► ibn100, ibn200
-      │ drives vgp              │   └───────────┘ [5:0] └───────────┘
-      └─────────────────────────┘
-```
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual: pins, operating conditions, electrical characteristics over the corners, start-up, enable, trim and the sinks, application notes, the layout and the real-number model, with typical performance curves. [doc/design_review.rst](doc/design_review.rst) keeps the review of the plan and its findings, and [doc/failures.rst](doc/failures.rst) the design failures with their causes and fixes.
 
-![Layout of coab_core](doc/coab_core_layout.png)
-
-The drawn core, coab_core, is 344.9 by 326.0 um (112,440 um², the area that the sign-off reports). From the bottom: the npn array, R1 with the fixed part of R2, and the trim units; the mirror row with its cascode row above it; the start-up logic to the right of the mirror; the long start-up devices and the four MIM capacitors at the top. The picture is written by `make layout`.
-
-The amplifier holds node A (Q1) at node B (R1 over Q2, one eighth of Q1's current density), so R1 carries delta-VBE/R1 and VREF = VBE3 + (R2/R1) delta-VBE. R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 trim units rt next to Q3. rt is nine 1 um pieces, three in series by three in parallel, 0.935 ru in all, which sets the step near 0.26%. It has nine times the area of ru, so that the 31 to 32 carry, which swaps 63 units, stays below 0.3% under resistor mismatch, and the same width, so that width bias moves both alike. A high trim bit leaves its segment in, so VREF rises with the code, and code 32 is the untrimmed mid code. The sinks mirror the core current, so they are PTAT over rhigh.
-
-The start-up holds the core's zero-current state off. At power-up, at every enable and after a sag that stops the core, the latch is reset, an injector pulls vgp down while a diode of 16 mirror units is switched onto it, and a 0.3/100 um PMOS feeds the amplifier's bias node inb. The latch sets, and the injection ends, once the detector sees the amplifier's tail conduct through two sense devices, one on each input. The alive monitor holds rr on 1 pF: a PMOS copy of the mirror keeps it at vdd while the core carries current, and during a sag it follows the supply down, because the compensation capacitor holds vgp a gate drive below vdd. When the supply comes back and rr is still a PMOS threshold below it, dead asserts after a delay of tens of microseconds and resets the latch and the detector; a core that ran through the sag lifts rr before that.
+R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 trim units rt next to Q3. rt is nine 1 um pieces, three in series by three in parallel, 0.935 ru in all, which sets the step near 0.26%. It has nine times the area of ru, so that the 31 to 32 carry, which swaps 63 units, stays below 0.3% under resistor mismatch, and the same width, so that width bias moves both alike.
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole sign-off printed them: `signoff run signoff/coab.toml` under `.ci/run` on a clean clone of the commit that added the 28 C check of the tempco bench, 2026-12-26. Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists. The stretch rows are goals beyond the limits; the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0272 V), and ended SIGNOFF PASS.
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole sign-off printed them: `signoff run signoff/coab.toml` under `.ci/run` on a clean clone of the commit that gave the model's trim a bench of its own, 2026-12-26, which ended SIGNOFF PASS with all four planted faults caught. Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists, except the two model rows, which compare the real-number model with that circuit or judge the model itself. The stretch rows are goals beyond the limits, and the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0272 V), and ended SIGNOFF PASS.
 
 | Row | What | Limit | Worst | Where | Status | Core |
 |---|---|---|---|---|---|---|
@@ -56,7 +33,7 @@ Worst figure of each row over the corners (tt, ss, ff), the conditions of its be
 | sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05543% | ss vdd=2.0 | met | extracted |
 | sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.0554% | ss vdd=2.0 | met | extracted |
 | noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 283.3 uVrms | tt | missed (stretch, not a limit) | extracted |
-| model_agreement | model VREF against the transistors at 0, 27 and 70 C | at most 1.5 mV | none | none | pending: the model is not built yet | none |
+| model_agreement | model VREF against the transistors at 0, 27 and 70 C, codes 0, 32 and 63 | at most 1.5 mV | 0.1383 mV | ff | met | model against extracted |
 | restart_after_dip | VREF within 1% of final after a 10 ms sag to 0 to 1.5 V with a 1 us return, from VDD passing 2.0 V | at most 500 us | 294.9 us | ss depth=0.0 rise=1u vdd=3.3 | met | extracted |
 | restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 346.6 us | ss depth=0.0 rise=1m vdd=3.3 | met | extracted |
 | survivor_injection | start-up injections after a sag that left the core at least half its current | at most 0 | 0 | tt depth=0.0 rise=1u vdd=3.3 | met | extracted |
@@ -71,26 +48,16 @@ Worst figure of each row over the corners (tt, ss, ff), the conditions of its be
 | tempco_stretch | box-method coefficient, stretch | at most 40 ppm/C | 3.544 ppm/C | ss | met (stretch) | extracted |
 | tempco_mismatch | box-method coefficient of each mismatch sample after its own 27 C trim | at most 80 ppm/C | 69.44 ppm/C | tt sample 14 | met | extracted |
 | vref_trimmed_mismatch | VREF of each mismatch sample after its 27 C trim, distance from the target | at most 0.15 % | 0.1354% | tt sample 11 | met | extracted |
+| model_trim_step | largest step of the model's VREF between adjacent trim codes at 27 C | at most 0.3 % | 0.2642% | tt | met | model |
 | core_vref | VREF, mid trim code, whole circuit with the drawn core extracted (signoff/coab_core.toml) | at least 0.95, at most 1.13 V | 1.025 V | tt (1.0254 to 1.0272 V over tt, ss, ff) | met | extracted |
 
 The mismatch rows run 30 samples (seed 1). Outside CI, `make mc SEED=7 SAMPLES=100` on the schematic, before the core was drawn, gave 60.2% for trim_covers_mismatch (mean plus 3 sigma of 100 samples) and 0.2833% for trim_step_mismatch; the design review has the run.
 
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 2.0 to 3.6 V battery, ground and substrate |
-| en | input, vdd level | enable, active high |
-| pd | input, vdd level | power-down, active high, overrides en |
-| trim0 to trim5 | input, vdd level | R2 trim code, 32 is the mid code |
-| vref | output | reference, for a high-impedance load of up to 5 pF |
-| ibn100, ibn200 | output | current sinks, compliant from 0.4 to 1.4 V |
-
-Logic gates (control, trim inverters, start-up latch) see the full supply, up to 3.6 V, above the 3.3 V rating of the sg13_hv devices in the kit's process specification. Analog gates stay below 3.3 V.
-
 ## Layout
 
-Only coab_core is drawn; the amplifier, trim switches, bias bank and control are simulated from their schematics. `layout/coab_core.py` draws it in Python on KLayout's `klayout` module, because KLayout has no Tcl, placing the kit's PCells of the library SG13_dev one at a time (rhigh, the MOS devices, the ties, cap_cmim and the via stacks) and the kit's npn13G2 cell from sg13g2_pr.gds. Nets run on one Metal2 track each in four horizontal channels between the device tiers, with Metal3 stubs from the terminals and Metal3 trunks at the left edge for nets that cross tiers. There is no general router.
+![Layout of coab_core](doc/coab_core_layout.png)
+
+Only coab_core is drawn, 344.9 by 326.0 um (112,440 um², the area that the sign-off reports); the amplifier, trim switches, bias bank and control are simulated from their schematics. `layout/coab_core.py` draws it in Python on KLayout's `klayout` module, because KLayout has no Tcl, placing the kit's PCells of the library SG13_dev one at a time (rhigh, the MOS devices, the ties, cap_cmim and the via stacks) and the kit's npn13G2 cell from sg13g2_pr.gds. Nets run on one Metal2 track each in four horizontal channels between the device tiers, with Metal3 stubs from the terminals and Metal3 trunks at the left edge for nets that cross tiers. There is no general router.
 
 | Part | Arrangement |
 |---|---|
@@ -110,9 +77,13 @@ This departure from Magic's own netlist stands on the pending list as a tool row
 
 DRC is the kit's KLayout deck as `signoff run` runs it, in three passes: the front-end and back-end passes of ihp-sg13g2.drc and the maximal deck sg13g2_maximal.drc. The two rules that the specification names are in it. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is in the front-end pass, and the wide-line spacing is M1.e and M1.f on Metal1, M2.e to M5.f on Metal2 to Metal5, and TM2.bR on TopMetal2, in the back-end pass. In the whole sign-off of 2026-12-26 (`signoff run signoff/coab_core.toml`) all three passes found no error in coab_core, and LVS matched it to its schematic.
 
+## Model
+
+model/coab.sv is a real-number SystemVerilog model of the whole circuit, whose ports, equations and parameters the datasheet gives. The model bench (scripts/model.tcl, `make model CORNER=tt`) characterises the npn groups, R1, R2 with each trim segment and the amplifier at the corner, takes the supply current and start-up delays from the idle and startup benches, runs the model in Icarus and compares it with the whole circuit on transistors at 0, 27 and 70 C, at codes 0, 32 and 63. It takes about 9 minutes a corner on one thread, and agrees with the transistors within 0.14 mV at every corner. The bench model_trim runs the same characterisation and the model at 27 C alone, in about 11 s, and the own row model_trim_step holds the model's largest trim step to 0.3%. The planted fault trim_bits_swapped, which swaps the drivers of trim bits 3 and 4 in coab_trim, moves that step to 3.95 to 3.96% at tt, ss and ff and fails the row.
+
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, tclsh 8.6 and the sign-off command `signoff`, which runs the benches at the corners and holds every figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, tclsh 8.6, Icarus Verilog 13 (`iverilog`, `vvp`) for the model, KLayout's Python module in `$PYTHON_EXE` for the layout, gnuplot from Debian's gnuplot-nox for `make datasheet`, and the sign-off command `signoff`, which runs the benches at the corners and holds every figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
 
 ```
 make sim                          # the whole circuit at typical, main bench, core from its schematic
@@ -120,14 +91,16 @@ make sim CORNER=ss VDD=2.0 TEMP=0 # the same at another corner
 make layout                       # build/gds/coab_core.gds and doc/coab_core_layout.png
 make extract                      # build/pex/coab_core.spice, the extracted core that the sign-off simulates
 make pex-sim CORNER=ss VDD=2.0 TEMP=0   # the main bench with the extracted core
+make model CORNER=ss              # the real-number model against the transistors at one corner
+make datasheet                    # the typical performance curves in doc/plots, about 17 minutes
 make mc SEED=7 JOBS=4             # mismatch bench, 30 samples from seed 7 on 4 cores
-make unit                         # tests of the measurement scripts
+make unit                         # tests of the measurement scripts and the model's own testbench
 make test                         # unit tests, then signoff run on every configuration, then the pending list
 make crossings                    # the shortest bench of each block at every crossing, then a table of the figures
 make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at one crossing
 ```
 
-`make test` is what CI runs (`.ci/run`). It builds the layout, extracts it and runs both configurations. The whole run took 32 minutes on 8 cores on 2026-12-26, about 26 of them in the specification rows of signoff/coab.toml on the extracted core and 4 in its two planted faults. The tempco, trim and mismatch benches take one settled run and then dc sweeps, which brought the tempco bench from about 500 s to under 100 s a sample. CI aims at 30 minutes.
+`make test` is what CI runs (`.ci/run`). It builds the layout, extracts it and runs both configurations. The whole run took 55 minutes on 8 cores on 2026-12-26, 42.5 of them in the specification rows of signoff/coab.toml on the extracted core and 11 in its three planted circuit faults. That is over the 30 minutes that CI aims at. Of the 5.5 CPU-hours of bench runs in the specification rows of that run, the dip bench took 33%, the tempco bench 19%, the startup bench 15%, the mismatch bench 13% and the model bench 10%. The tempco, trim and mismatch benches take one settled run and then dc sweeps, which brought the tempco bench from about 500 s to under 100 s a sample.
 
 `make sim` prints the figures of the main bench and fails only when the bench did not run (a crashed deck, a failed post or no figure line). It ignores the exit status of `signoff sim`, which at a corner other than tt counts the misses of the rows that hold at tt alone. The verdicts of the rows are still printed, and the log is build/sim.log.
 
@@ -147,9 +120,10 @@ make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at 
 | Path | Content |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level `coab` |
-| bench/ | ngspice decks, one a bench, and the crossings configuration |
-| scripts/ | Tcl measurements, the two-pass runner, the transient runner (repeats a stalled run on a finer grid), the seeded runner (one settled run, then dc sweeps over the trim codes or temperature) and the tempco bench |
+| bench/ | ngspice decks, one a bench, the model's characterisation decks, and the crossings and datasheet configurations |
+| scripts/ | Tcl measurements, the two-pass runner, the transient runner (repeats a stalled run on a finer grid), the seeded runner (one settled run, then dc sweeps over the trim codes or temperature), the tempco bench, the model bench and the collector of the datasheet curves |
+| model/ | the real-number SystemVerilog model and its self-checking testbench |
 | layout/ | the layout script of coab_core, its picture script and the configuration that extracts it |
 | tests/ | tcltest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review and design failures |
+| doc/ | the datasheet, the design review, the design failures, the layout picture, and the typical performance curves with the gnuplot script that draws them (doc/plots/) |
