@@ -24,10 +24,11 @@ DATASHEET_RUNS := \
   "sinks --corner tt,ss,ff --at vdd=2.0" \
   "noise --corner tt"
 
-# signoff sim prints each run of a bench as "BENCH WHERE: name=value, ...", or as
+# signoff sim prints each run of a bench as "BENCH WHERE: name=value, ...", a long list ending
+# in "and N more", or as
 # "BENCH WHERE: message" when the deck failed, its post failed or it printed no figure;
 # $(call printed,BENCH,LOG) holds when the log has runs of BENCH and each of them printed figures
-figure_list := [A-Za-z_][A-Za-z0-9_]*=[^ ,]+(, [A-Za-z_][A-Za-z0-9_]*=[^ ,]+)*
+figure_list := [A-Za-z_][A-Za-z0-9_]*=[^ ,]+(, [A-Za-z_][A-Za-z0-9_]*=[^ ,]+)*( and [0-9]+ more)?
 printed = grep -Eq "^$(1) [^:]*: " $(2) && ! grep -E "^$(1) [^:]*: " $(2) | grep -Evq "^$(1) [^:]*: $(figure_list)$$"
 
 # table of the crossing logs, one figure a row and one crossing a column
@@ -90,8 +91,11 @@ pex-sim: extract
 model: extract
 	@mkdir -p build/model
 	@signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER) | tee build/model/$(CORNER).log; \
-	  if $(call printed,model,build/model/$(CORNER).log); then exit 0; fi; \
-	  echo "make model: the model bench did not run or printed no figures (build/model/$(CORNER).log)"; exit 1
+	  if ! { $(call printed,model,build/model/$(CORNER).log); }; then \
+	    echo "make model: the model bench did not run or printed no figures (build/model/$(CORNER).log)"; exit 1; \
+	  fi; \
+	  echo "model against transistors at $(CORNER):"; \
+	  grep -E '^(vref_error_mv|vref_model_|vref_circuit_)' build/model/$(CORNER)/spec/model/$(CORNER)/command.log
 
 # the kit's pcell library writes its modules under fixed names in the temporary folder, so
 # builds that run side by side each get a folder of their own
