@@ -51,7 +51,7 @@ Worst figure of each row over the corners (tt, ss, ff), the conditions of its be
 | model_trim_step | largest step of the model's VREF between adjacent trim codes at 27 C | at most 0.3 % | 0.2642% | tt | met | model |
 | core_vref | VREF, mid trim code, whole circuit with the drawn core extracted (signoff/coab_core.toml) | at least 0.95, at most 1.13 V | 1.025 V | tt (1.0254 to 1.0272 V over tt, ss, ff) | met | extracted |
 
-The mismatch rows run 30 samples (seed 1). Outside CI, `make mc SEED=7 SAMPLES=100` on the schematic, before the core was drawn, gave 60.2% for trim_covers_mismatch (mean plus 3 sigma of 100 samples) and 0.2833% for trim_step_mismatch; the design review has the run.
+The mismatch rows run 30 samples (seed 1). Outside CI, `make mc SEED=7 SAMPLES=100` on the schematic, before the core was drawn, gave 60.2% for trim_covers_mismatch (mean plus 3 sigma of 100 samples) and 0.2833% for trim_step_mismatch; the design review has the run. `make mc SEED=7 JOBS=4` on a fresh clone of this release, with the extracted core, ran all 30 samples in 25 minutes. Its untrimmed error, mean and 3 sigma, reached 58.6% of the trim span on the low side, and its largest trim step was 0.286%. Three of its samples (2, 4 and 19) took the fallback of one operating point a code (see the design failures).
 
 ## Layout
 
