@@ -59,6 +59,15 @@ proc seeded::code_line {code} {
     return "alter Vcode dc = $code"
 }
 
+# control lines that save vref and the core current, then the prelude
+proc seeded::control_head {prelude} {
+    set lines [list .control "save v(vref) i(Vs100)"]
+    if {$prelude ne ""} {
+        lappend lines $prelude
+    }
+    return $lines
+}
+
 # dc sweep in steps of one, up or down, then an operating point of its own at check
 # each point is written as its key and vref in microvolts above 1 V, as in the trim deck,
 # because echo keeps six digits, which would round a volt to 10 uV
@@ -78,10 +87,7 @@ proc seeded::sweep_control {prelude source first last table {check ""}} {
     } else {
         error "sweep_control: sweep of \"$source\", a voltage source or temp expected"
     }
-    set lines [list .control "save v(vref) i(Vs100)"]
-    if {$prelude ne ""} {
-        lappend lines $prelude
-    }
+    set lines [control_head $prelude]
     lappend lines "dc $source $first $last $step" \
         "let keys = \"$scale\"" \
         "let core = mean(i(Vs100))" \
@@ -122,10 +128,7 @@ proc seeded::code_points_control {prelude first last table} {
         error "code_points_control: codes from $first to $last are one point"
     }
     set step [expr {$last > $first ? 1 : -1}]
-    set lines [list .control "save v(vref) i(Vs100)"]
-    if {$prelude ne ""} {
-        lappend lines $prelude
-    }
+    set lines [control_head $prelude]
     lappend lines "let code = $first" \
         "let core_sum = 0" \
         "let core_sum_na = 0" \
