@@ -507,7 +507,7 @@ The sinks are I and 2 I. The supply current is supply_current scaled by I over i
 The model bench obtains the parameters as follows.
 
 - bench/model_core.sp drives equal currents into nodes a, b and vref of coab_core with the mirror held off and the start-up parked, and coab_trim on the trim nodes. A sweep of the current gives delta-VBE and R1 against current, from which the core current I follows with the amplifier's offset. Operating points at that current give VBE3, delta-VBE, R1, R2 at code 0 and R2 with each segment in alone.
-- bench/model_ota.sp biases coab_ota from ideal sources at the core's leg currents, with its inputs at VBE of Q1 and its output held a mirror gate drive (0.75 V) below vdd. The offset is the input at which the output carries no current, and its shift for 0.1 V more at the output gives the gain.
+- bench/model_ota.sp biases coab_ota from ideal sources at the core's leg currents, with its inputs at VBE of Q1 and its output held a mirror gate drive (0.75 V) below vdd, where the settled circuit has 0.78 to 0.83 V at 27 C. The offset is the input at which the output carries no current, and its shift for 0.1 V more at the output gives the gain.
 - Each of these runs at 0, 27 and 70 C, and the three values of each quantity set its three coefficients. The model keeps the offset of 27 C at every temperature, and offset_per_volt comes from amplifier runs at 2.0 and 3.6 V at 27 C.
 - supply_current comes from the idle bench and powerdown_current, startup_delay and enable_delay from the startup bench (1 us ramp), as those benches print them at the corner.
 
@@ -722,7 +722,7 @@ The error grows with the core current, from 0.04 mV at tt and ss to 0.14 mV at f
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
-The model has no mismatch, noise or loop dynamics. Its line term comes from the amplifier's offset alone and gives about -0.003%/V at tt, while the transistors show up to 0.013%/V (line_regulation at ff), set by the mirror rather than the amplifier. VREF is 0 while the model is off, where the circuit's VREF decays slowly and is not driven. The start-up is a single exponential with the delays that the startup bench printed at the corner, not the injection and settling of the circuit.
+The model has no mismatch, noise or loop dynamics. Its line term comes from the amplifier's offset alone and gives about -0.0024%/V at tt, while the transistors show up to 0.013%/V (line_regulation at ff), set by the mirror rather than the amplifier. VREF is 0 while the model is off, where the circuit's VREF decays slowly and is not driven. The start-up is a single exponential with the delays that the startup bench printed at the corner, not the injection and settling of the circuit.
 
 Use
 ~~~

@@ -9,8 +9,9 @@ namespace eval model {
     variable kelvin 273.15
     variable boltzmann_over_q 8.617333262e-5
 
-    # the amplifier's output sits a mirror gate drive below vdd; a gain of 80 dB or more puts
-    # a 0.3 V error in this level below 30 uV at the input
+    # the amplifier's output sits a mirror gate drive below vdd, 0.78 to 0.83 V in the settled
+    # circuit at 27 C over tt, ss and ff; a gain of 80 dB or more puts a 0.3 V error in this level
+    # below 30 uV at the input
     variable gate_drive 0.75
 
     # the core op is solved at the current found from the sweep, and must carry it back
