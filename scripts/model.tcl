@@ -356,7 +356,8 @@ proc model::characterise {run temp} {
     set dvbes [lmap a $va e $e2 {expr {$a - $e}}]
     set r1s [lmap current $currents b $vb e $e2 {expr {($b - $e) / $current}}]
 
-    # the amplifier is biased from the current without its own offset, which moves it by 0.1%
+    # the amplifier is biased from the current without its own offset, which moves it by under
+    # 0.02% at tt, ss and ff (offsets of 0.04 to 6.3 uV against 55 mV)
     set first [core_current $currents $dvbes $r1s 0.0]
     set common [measure::interpolate $currents $va $first "vbe of q1"]
     set supply [measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
