@@ -1,6 +1,9 @@
 * coab idle: supply and start-up branch currents, settled after a 1 us ramp
 .include bench/pins.spice
 
+* klu stalls this deck on the extracted core, so it keeps the sparse solver
+.option sparse
+
 Vsup sup 0 pwl(0 0 1u {vdd})
 Rsup sup vdd 10
 Ren vdd en 10k

@@ -4,6 +4,9 @@
 * a, b and vref alone bias Q1, R1 over Q2, and R2 with the trim segments over Q3
 .param icore=100n
 
+* klu has no absolute pivot tolerance and finds these operating points singular
+.option sparse
+
 Vsup vdd 0 {vdd}
 Von on 0 0
 Vonb on_b 0 0

@@ -6,6 +6,9 @@
 .param vcm=0.57
 .param vout=2.55
 
+* klu has no absolute pivot tolerance and finds these operating points singular
+.option sparse
+
 Vsup vdd 0 {vdd}
 Itail vdd itail {ibias}
 Iinb vdd inb {ibias}

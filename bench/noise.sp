@@ -3,6 +3,9 @@
 .include bench/pins.spice
 .include bench/dc.spice
 
+* .noise is wrong under klu
+.option sparse
+
 * the ramp settles the first pass, the dc value serves the operating point
 Vsup sup 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 

@@ -5,6 +5,9 @@
 # body's capacitance on it and 1e15 ohm to ground. such nodes slow the transient benches some
 # fifty times, so each body is joined to the net that it couples to most, other than vss,
 # which must be a resistor terminal; a body with no such coupling is joined to vss.
+# the kit's rhigh model carries the body's area and perimeter capacitance to its bulk on vss,
+# so magic's capacitance from a body to vss is dropped rather than counted twice, and
+# capacitors in parallel are merged, which halves their number.
 # dummies with every terminal on one net are dropped, as lvs drops them: with them the
 # operating point of the whole circuit did not converge. magic writes only the geometry of an
 # npn13G2, so self-heating is switched off on each unit as in the schematic
@@ -91,8 +94,14 @@ proc extracted::fold {text} {
 
     # netlist with the bodies joined
     set joined {}
+    set substrate [dict create]
     foreach capacitor $capacitors {
         lassign $capacitor name first second token value
+        if {([dict exists $floating $first] && $second eq "vss")
+                || ([dict exists $floating $second] && $first eq "vss")} {
+            dict set substrate $name $value
+            continue
+        }
         set first [lookup $anchor $first $first]
         set second [lookup $anchor $second $second]
         if {$first eq $second} {
@@ -118,11 +127,51 @@ proc extracted::fold {text} {
     set shorted 0.0
     foreach capacitor $capacitors {
         lassign $capacitor name first second token value
-        if {![dict exists $joined $name]} {
+        if {![dict exists $joined $name] && ![dict exists $substrate $name]} {
             set shorted [expr {$shorted + $value}]
         }
     }
-    return [list [join $kept \n] [dict size $floating] $on_vss $shorted]
+    set dropped [tcl::mathop::+ 0.0 {*}[dict values $substrate]]
+    return [list [join $kept \n] [dict size $floating] $on_vss $shorted $dropped]
+}
+
+# capacitors between the same two nets as one, named as the first and placed where it stood
+proc extracted::merge_parallel {text} {
+    set lines [split $text \n]
+    set total [dict create]
+    set first [dict create]
+    set merged 0
+    foreach line $lines {
+        if {[regexp -nocase {^C} $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != 4} {
+                error "extracted: capacitor line is not NAME A B VALUE: $line"
+            }
+            lassign $fields name a b token
+            set value [measure::number $token "extracted: capacitor $name"]
+            set pair [lsort [list $a $b]]
+            if {[dict exists $total $pair]} {
+                dict set total $pair [expr {[dict get $total $pair] + $value}]
+                incr merged
+            } else {
+                dict set total $pair $value
+                dict set first $pair $name
+            }
+        }
+    }
+    set kept {}
+    foreach line $lines {
+        if {[regexp -nocase {^C} $line]} {
+            lassign [regexp -all -inline {\S+} $line] name a b
+            set pair [lsort [list $a $b]]
+            if {[dict get $first $pair] ne $name} {
+                continue
+            }
+            set line [format "%s %s %s %.6g" $name $a $b [dict get $total $pair]]
+        }
+        lappend kept $line
+    }
+    return [list [join $kept \n] $merged]
 }
 
 # instances whose terminals, all fields before the model, are one net
@@ -170,7 +219,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     lassign $argv source target
-    lassign [extracted::fold [measure::read_lines_text $source]] text bodies on_vss shorted
+    lassign [extracted::fold [measure::read_lines_text $source]] text bodies on_vss shorted substrate
+    lassign [extracted::merge_parallel $text] text merged
     lassign [extracted::drop_dummies $text] text dummies
     lassign [extracted::no_self_heating $text] text units
     file mkdir [file dirname $target]
@@ -178,6 +228,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts $channel "* written by scripts/extracted.tcl from $source"
     puts -nonewline $channel $text
     close $channel
-    puts [format "extracted: %d body nodes joined to resistor terminals, %d of them to vss, %.1f fF shorted by the joins, %d shorted dummies dropped, self-heating off on %d npn13G2" \
-        $bodies $on_vss [expr {$shorted * 1e15}] $dummies $units]
+    puts [format "extracted: %d body nodes joined to resistor terminals, %d of them to vss, %.1f fF from bodies to vss left to the rhigh model, %.1f fF shorted by the joins, %d capacitors merged into parallel ones, %d shorted dummies dropped, self-heating off on %d npn13G2" \
+        $bodies $on_vss [expr {$substrate * 1e15}] [expr {$shorted * 1e15}] $merged $dummies $units]
 }

@@ -13,10 +13,16 @@ proc elements {text} {
     lsearch -all -inline -regexp [split $text \n] {^(C|R|X)}
 }
 
-test fold-1 {each body joins the net it couples to most, caps shorted by a join go} -body {
-    lassign [extracted::fold [case_text]] text bodies on_vss shorted
-    list [elements $text] $bodies $on_vss [format %.3g $shorted]
-} -result {{{X0 a mid vss rhigh l=19.4u w=1u b=0} {X1 mid b vss rhigh l=19.4u w=1u b=0} {Cw0 mid vss 2e-15} {Cw1 mid a 6e-16} {Cw3 a b 1e-16}} 2 0 7e-17}
+test fold-1 {each body joins the net it couples to most, caps shorted by a join go, a body's cap to vss goes} -body {
+    lassign [extracted::fold [case_text]] text bodies on_vss shorted substrate
+    list [elements $text] $bodies $on_vss [format %.3g $shorted] [format %.3g $substrate]
+} -result {{{X0 a mid vss rhigh l=19.4u w=1u b=0} {X1 mid b vss rhigh l=19.4u w=1u b=0} {Cw1 mid a 6e-16} {Cw3 a b 1e-16}} 2 0 7e-17 2e-15}
+
+test fold-10 {a body's cap to vss goes whichever side vss is on, a terminal's cap to vss stays} -body {
+    set text [string map {"Cw0 body_0 vss 2e-15" "Cw0 vss body_0 2e-15\nCw5 a vss 3e-16"} [case_text]]
+    lassign [extracted::fold $text] text - - - substrate
+    list [lsearch -all -inline [elements $text] C*] [format %.3g $substrate]
+} -result {{{Cw5 a vss 3e-16} {Cw1 mid a 6e-16} {Cw3 a b 1e-16}} 2e-15}
 
 test fold-2 {the larger coupling wins in either order} -body {
     set first [string map {"Cw3 a b 1e-16" "Cw3 a b 1e-16\nCw5 b body_1 9e-17"} [case_text]]
@@ -54,6 +60,32 @@ test fold-8 {a garbled capacitance fails} -body {
 test fold-9 {a netlist without resistors fails} -body {
     extracted::fold "* empty\n.subckt none a\n.ends none"
 } -returnCodes error -result {extracted: no rhigh resistor in the netlist}
+
+test merge-1 {capacitors between one pair of nets become one, in either order of the nets} -body {
+    lassign [extracted::merge_parallel [join {
+        "X1 a b vss rhigh l=19.4u w=1u b=0"
+        "Cw1 a b 1e-16"
+        "Cw2 b vss 2e-15"
+        "Cw3 b a 3e-16"
+        "Cw4 vss b 5e-16"
+        "Cw5 a vss 1e-17"
+    } \n]] text merged
+    list [split $text \n] $merged
+} -result {{{X1 a b vss rhigh l=19.4u w=1u b=0} {Cw1 a b 4e-16} {Cw2 b vss 2.5e-15} {Cw5 a vss 1e-17}} 2}
+
+test merge-2 {a netlist without parallel capacitors is unchanged} -body {
+    set text [join {"Cw1 a b 1e-16" "Cw2 b vss 2e-15"} \n]
+    lassign [extracted::merge_parallel $text] merged count
+    list [expr {$merged eq $text}] $count
+} -result {1 0}
+
+test merge-3 {a garbled capacitance fails} -body {
+    extracted::merge_parallel [join {"Cw1 a b 1e-16" "Cw2 b a 1e-1x"} \n]
+} -returnCodes error -match glob -result {extracted: capacitor Cw2: not a number*}
+
+test merge-4 {a capacitor line with a missing value fails} -body {
+    extracted::merge_parallel "Cw1 a b"
+} -returnCodes error -result {extracted: capacitor line is not NAME A B VALUE: Cw1 a b}
 
 test script-1 {a missing netlist fails the script and writes nothing} -body {
     set target [file join [temporaryDirectory] out.spice]
