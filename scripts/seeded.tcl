@@ -1,6 +1,7 @@
 # trim deck as one settled state and dc sweeps seeded from it:
-# tclsh scripts/seeded.tcl DECK POST
+# tclsh scripts/seeded.tcl DECK POST [tempco]
 source [file join [file dirname [info script]] twophase.tcl]
+source [file join [file dirname [info script]] design.tcl]
 
 namespace eval seeded {
     variable mid_code 32
@@ -10,6 +11,9 @@ namespace eval seeded {
     # its operating point; another sample, or a temperature the models did not take, lands
     # millivolts away
     variable gap_limit_pct 0.005
+
+    # temperatures of the box method
+    variable tempco_temps {0 10 20 27 35 45 55 70}
 }
 
 # trim deck with the counter on one code source; ramp keeps the deck's power-up, dc holds vdd
@@ -263,12 +267,72 @@ proc seeded::same_sample {gap what} {
     agree $gap $what "they did not simulate one circuit"
 }
 
-# code table at the header's temperature, written as run.log and trim.dat, then the post
-proc seeded::run {deck post run} {
+# the code nearest the target in a code table at 27 C, then vref at that code from 27 C down
+# to 0 C and up to 70 C
+# on the extracted core an operating point at 0 c seeded from the 27 c state did not always
+# converge, so both sweeps start at 27 c and step away from it
+# a temperature that the kit's osdi models took only at setup once moved vref by 4 mV, so an
+# operating point of its own at 28 c must agree with the sweep; one at 35 c seeded from the
+# 27 c state did not always converge either
+proc seeded::tempco {circuit run values target} {
+    set codes {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend codes $code
+    }
+    set code [measure::nearest_code $codes $values $target]
+    lassign [sweep $circuit $run cold [code_line $code] temp 27 0 cold.dat] - cold
+    lassign [sweep $circuit $run hot [code_line $code] temp 27 70 hot.dat 28] - hot check
+    return [tempco_figures $values $target $code $cold $hot $check]
+}
+
+# box coefficient and trim error from the code table at 27 C, the trimmed code, its sweeps
+# from 27 C down to 0 C and up to 70 C, and its operating point at 28 C
+proc seeded::tempco_figures {values target code cold hot check} {
+    variable tempco_temps
+    set values [measure::numbers $values "tempco_figures values"]
+    set cold [measure::numbers $cold "tempco_figures cold"]
+    set hot [measure::numbers $hot "tempco_figures hot"]
+    if {[llength $values] != 64 || [llength $cold] != 28 || [llength $hot] != 44} {
+        error "tempco_figures: 64 codes, 28 cold and 44 hot points expected, found [llength $values], [llength $cold] and [llength $hot]"
+    }
+    set code [measure::integer $code "tempco_figures code"]
+    if {$code < 0 || $code > 63} {
+        error "tempco_figures: code $code outside 0 to 63"
+    }
+    set target [measure::number $target "tempco_figures target"]
+    set check [measure::number $check "tempco_figures check"]
+
+    set trimmed [lindex $values $code]
+
+    # one point a degree from 0 to 70 c
+    set swept [concat [lreverse [lrange $cold 1 end]] $hot]
+    set hot_gap [gap_pct $check [lindex $swept 28]]
+    agree $hot_gap "temperature sweep and an operating point of its own at 28 C" \
+        "the sweep did not take its temperature"
+    set sweep_gap [gap_pct $trimmed [lindex $hot 0]]
+    same_sample $sweep_gap "code table and temperature sweep at code $code and 27 C"
+
+    dict set figures trim_code $code
+    dict set figures sweep_gap_pct $sweep_gap
+    dict set figures hot_gap_pct $hot_gap
+    dict set figures tc_ppm [measure::box_tc $tempco_temps [lmap temp $tempco_temps {lindex $swept $temp}]]
+    dict set figures trim_error_pct [expr {abs($trimmed - $target) / $target * 100}]
+    return $figures
+}
+
+# code table at the header's temperature, written as run.log and trim.dat, then the post;
+# with tempco the settled run and the code table are at 27 C, as in the tempco bench, and
+# the figures of its sweeps over temperature come before the post's
+proc seeded::run {deck post run {tempco ""}} {
     variable mid_code
+    if {$tempco ni {"" tempco}} {
+        error "run: tempco or nothing expected after the post, not \"$tempco\""
+    }
+    set prelude [expr {$tempco eq "" ? "" : "option temp=27"}]
     set circuit [lindex [twophase::split_deck $deck] 0]
-    set settled [settle [steady $circuit ramp] $run ""]
-    lassign [sweep [steady $circuit dc] $run run "" Vcode 0 63 trim.dat] figures values
+    set held [steady $circuit dc]
+    set settled [settle [steady $circuit ramp] $run $prelude]
+    lassign [sweep $held $run run $prelude Vcode 0 63 trim.dat] figures values
 
     set gap [gap_pct $settled [lindex $values $mid_code]]
     same_sample $gap "settled run and code table at code $mid_code"
@@ -277,10 +341,13 @@ proc seeded::run {deck post run} {
     dict set printed core_na [dict get $figures core_na]
     dict set printed core_least_na [dict get $figures core_least_na]
     dict set printed table_gap_pct $gap
+    if {$tempco ne ""} {
+        set printed [dict merge $printed [tempco $held $run $values $design::vref_target]]
+    }
     measure::print_figures $printed
     uplevel #0 [list source $post]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "seeded.tcl"} {
-    seeded::run [lindex $argv 0] [lindex $argv 1] $env(SIGNOFF_DIR)
+    seeded::run [lindex $argv 0] [lindex $argv 1] $env(SIGNOFF_DIR) {*}[lrange $argv 2 end]
 }

@@ -258,5 +258,197 @@ test agree-2.1 {a missing gap fails} -body {
     seeded::agree "" "sweep and point" "the sweep is off"
 } -returnCodes error -result {agree gap: not a number: ""}
 
+# made-up trim circuit for the runners: vref is 1.0003 V plus 1 mV a code at 27 C, and from
+# there moves by fake_ppm a degree and bows down by fake_bow ppm a degree squared
+set fake_ppm 20.0
+set fake_bow 0.0
+
+proc fake_vref {code temp} {
+    set rise [expr {$temp - 27}]
+    expr {(1.0003 + 0.001 * $code) * (1 + ($::fake_ppm * $rise - $::fake_bow * $rise * $rise) * 1e-6)}
+}
+
+proc span {first last} {
+    set step [expr {$last > $first ? 1 : -1}]
+    set keys [list $first]
+    while {[lindex $keys end] != $last} {
+        lappend keys [expr {[lindex $keys end] + $step}]
+    }
+    return $keys
+}
+
+# code table at 27 C, sweeps at one code from 27 C down to 0 C and up to 70 C, and its
+# point at 28 C
+proc fake_tables {code} {
+    list [lmap each [span 0 63] {fake_vref $each 27}] \
+        [lmap temp [span 27 0] {fake_vref $code $temp}] \
+        [lmap temp [span 27 70] {fake_vref $code $temp}] \
+        [fake_vref $code 28]
+}
+
+# seeded::settle and seeded::sweep replaced by the made-up circuit, each call recorded
+proc fake_runs {} {
+    set ::settles {}
+    set ::sweeps {}
+    rename seeded::settle ::real_settle
+    rename seeded::sweep ::real_sweep
+    proc seeded::settle {circuit run prelude} {
+        lappend ::settles $prelude
+        fake_vref 32 27
+    }
+    proc seeded::sweep {circuit run name prelude source first last table {check ""}} {
+        lappend ::sweeps [list $name $prelude $source $first $last $table $check]
+        if {$source eq "Vcode"} {
+            set values [lmap code [span $first $last] {fake_vref $code 27}]
+        } else {
+            regexp {dc = (\d+)$} $prelude -> code
+            set values [lmap temp [span $first $last] {fake_vref $code $temp}]
+        }
+        set result [list {core -1e-07 core_na 100 core_least_na 100} $values]
+        if {$check ne ""} {
+            lappend result [fake_vref $code $check]
+        }
+        return $result
+    }
+}
+
+proc real_runs {} {
+    rename seeded::settle {}
+    rename seeded::sweep {}
+    rename ::real_settle seeded::settle
+    rename ::real_sweep seeded::sweep
+    set ::fake_ppm 20.0
+    set ::fake_bow 0.0
+}
+
+# tempco_figures
+
+test tempco_figures-1.1 {a rise of 20 ppm/C, trimmed 0.3 mV under the target} -body {
+    lassign [fake_tables 23] values cold hot check
+    seeded::tempco_figures $values 1.0236 23 $cold $hot $check
+} -match approx -result {trim_code 23 sweep_gap_pct 0.0 hot_gap_pct 0.0 tc_ppm 20.0 trim_error_pct 0.029308323563892}
+
+test tempco_figures-1.2 {a fall of 20 ppm/C gives the same coefficient} -body {
+    set ::fake_ppm -20.0
+    lassign [fake_tables 23] values cold hot check
+    dict get [seeded::tempco_figures $values 1.0236 23 $cold $hot $check] tc_ppm
+} -cleanup {
+    set ::fake_ppm 20.0
+} -match approx -result 20.0
+
+test tempco_figures-1.3 {a bow with its top or its bottom at 27 C, 43 degrees to 70 C} -body {
+    set ::fake_ppm 0.0
+    set coefficients {}
+    foreach bow {1.0 -1.0} {
+        set ::fake_bow $bow
+        lassign [fake_tables 40] values cold hot check
+        lappend coefficients [dict get [seeded::tempco_figures $values 1.04 40 $cold $hot $check] tc_ppm]
+    }
+    set coefficients
+} -cleanup {
+    set ::fake_ppm 20.0
+    set ::fake_bow 0.0
+} -match approx -result {26.414285714286 26.414285714286}
+
+test tempco_figures-1.4 {the trim error is a distance, above and below the target} -body {
+    lassign [fake_tables 23] values cold hot check
+    list [dict get [seeded::tempco_figures $values 1.0236 23 $cold $hot $check] trim_error_pct] \
+        [dict get [seeded::tempco_figures $values 1.0230 23 $cold $hot $check] trim_error_pct]
+} -match approx -result {0.029308323563892 0.029325513196481}
+
+test tempco_figures-1.5 {the box reads its eight temperatures, not the points between} -body {
+    lassign [fake_tables 23] values cold hot check
+    lset cold 22 [expr {[lindex $cold 22] * 1.01}]
+    dict get [seeded::tempco_figures $values 1.0236 23 $cold $hot $check] tc_ppm
+} -match approx -result 20.0
+
+test tempco_figures-2.1 {a cold sweep short of 0 C fails} -body {
+    lassign [fake_tables 23] values cold hot check
+    seeded::tempco_figures $values 1.0236 23 [lrange $cold 0 end-1] $hot $check
+} -returnCodes error -result {tempco_figures: 64 codes, 28 cold and 44 hot points expected, found 64, 27 and 44}
+
+test tempco_figures-2.2 {a garbled hot point fails} -body {
+    lassign [fake_tables 23] values cold hot check
+    seeded::tempco_figures $values 1.0236 23 $cold [lreplace $hot 10 10 nan] $check
+} -returnCodes error -result {tempco_figures hot: not a number: "nan"}
+
+test tempco_figures-2.3 {a point at 28 C off the sweep fails} -body {
+    lassign [fake_tables 23] values cold hot check
+    seeded::tempco_figures $values 1.0236 23 $cold $hot [expr {$check * 1.0001}]
+} -returnCodes error -match glob -result {temperature sweep and an operating point of its own at 28 C differ by 0.0099*%, more than 0.005 %, so the sweep did not take its temperature}
+
+test tempco_figures-2.4 {a sweep that starts off the code table fails} -body {
+    lassign [fake_tables 23] values cold hot check
+    seeded::tempco_figures $values 1.0236 23 $cold [lreplace $hot 0 0 [expr {[lindex $hot 0] * 1.0001}]] $check
+} -returnCodes error -match glob -result {code table and temperature sweep at code 23 and 27 C differ by 0.01*%, more than 0.005 %, so they did not simulate one circuit}
+
+test tempco_figures-2.5 {a code outside the table or garbled fails} -body {
+    lassign [fake_tables 23] values cold hot check
+    list [catch {seeded::tempco_figures $values 1.0236 64 $cold $hot $check} outside] $outside \
+        [catch {seeded::tempco_figures $values 1.0236 2x $cold $hot $check} garbled] $garbled
+} -result {1 {tempco_figures: code 64 outside 0 to 63} 1 {tempco_figures code: not an integer: "2x"}}
+
+# tempco
+
+test tempco-1.1 {the code just under the target, swept down to 0 C and up to 70 C} -setup {
+    fake_runs
+} -body {
+    lassign [fake_tables 0] values
+    set figures [seeded::tempco held run $values 1.0236]
+    concat $figures [list $::sweeps]
+} -cleanup {
+    real_runs
+} -match approx -result {trim_code 23 sweep_gap_pct 0.0 hot_gap_pct 0.0 tc_ppm 20.0 trim_error_pct 0.029308323563892 {{cold {alter Vcode dc = 23} temp 27 0 cold.dat {}} {hot {alter Vcode dc = 23} temp 27 70 hot.dat 28}}}
+
+test tempco-1.2 {the code just over the target} -setup {
+    fake_runs
+} -body {
+    lassign [fake_tables 0] values
+    set figures [seeded::tempco held run $values 1.0240]
+    list [dict get $figures trim_code] [dict get $figures trim_error_pct] [lindex $::sweeps 1 1]
+} -cleanup {
+    real_runs
+} -match approx -result {24 0.029296875 {alter Vcode dc = 24}}
+
+test tempco-2.1 {a code table short of a code fails before any sweep} -setup {
+    fake_runs
+} -body {
+    lassign [fake_tables 0] values
+    list [catch {seeded::tempco held run [lrange $values 0 end-1] 1.0236} message] $message $::sweeps
+} -cleanup {
+    real_runs
+} -result {1 {nearest_code: lengths differ (64 and 63)} {}}
+
+# run
+
+test run-1.1 {with tempco, everything at 27 C and the sweeps' figures before the post's} -setup {
+    fake_runs
+} -body {
+    seeded::run [file join $root bench trim.sp] [file join $cases seeded_post.tcl] run tempco
+    list $::settles $::sweeps
+} -cleanup {
+    real_runs
+} -output "core = -1e-07\ncore_na = 100\ncore_least_na = 100\ntable_gap_pct = 0\ntrim_code = 23\nsweep_gap_pct = 0\nhot_gap_pct = 0\ntc_ppm = 20\ntrim_error_pct = 0.0293255\npost_figure = 1\n" \
+    -result {{{option temp=27}} {{run {option temp=27} Vcode 0 63 trim.dat {}} {cold {alter Vcode dc = 23} temp 27 0 cold.dat {}} {hot {alter Vcode dc = 23} temp 27 70 hot.dat 28}}}
+
+test run-1.2 {without tempco, the header's temperature and no sweep over temperature} -setup {
+    fake_runs
+} -body {
+    seeded::run [file join $root bench trim.sp] [file join $cases seeded_post.tcl] run
+    list $::settles $::sweeps
+} -cleanup {
+    real_runs
+} -output "core = -1e-07\ncore_na = 100\ncore_least_na = 100\ntable_gap_pct = 0\npost_figure = 1\n" \
+    -result {{{}} {{run {} Vcode 0 63 trim.dat {}}}}
+
+test run-2.1 {another word after the post fails before any run} -setup {
+    fake_runs
+} -body {
+    list [catch {seeded::run [file join $root bench trim.sp] [file join $cases seeded_post.tcl] run tempko} message] \
+        $message $::settles
+} -cleanup {
+    real_runs
+} -result {1 {run: tempco or nothing expected after the post, not "tempko"} {}}
+
 cleanupTests
 file delete -force $scratch

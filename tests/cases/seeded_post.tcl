@@ -1,0 +1,1 @@
+puts "post_figure = 1"
