@@ -78,15 +78,18 @@ proc transient::run {deck post run} {
     set circuit [drop_params $circuit [header_params [measure::read_lines_text $env(SIGNOFF_HEADER)]]]
     set name [file rootname [file tail $deck]]
 
-    # the kit's npn13G2 can stall the solver at a step that depends on the time grid,
-    # so a stalled run is done again with a smaller largest step; the deck is written
-    # as run.sp and logs to run.log, the names that the posts of plain decks read
+    # the kit's npn13G2 can stall the solver at a step that depends on the time grid and
+    # the charge tolerance, so a stalled run is done again at the fallback tolerance and
+    # then with a smaller largest step; the deck is written as run.sp and logs to run.log,
+    # the names that the posts of plain decks read
     set problems {}
-    foreach divisor {1 4 10} {
+    foreach attempt [twophase::attempts {1 4 10}] {
+        lassign $attempt divisor chgtol
         foreach stale [glob -nocomplain -directory $run *.dat] {
             file delete $stale
         }
-        set failed [catch {twophase::run_plain [scale_step "$circuit\n$control" $divisor] $run run} figures]
+        set body [scale_step "[twophase::tolerance_line $chgtol]\n$circuit\n$control" $divisor]
+        set failed [catch {twophase::run_plain $body $run run} figures]
 
         # a deck that leaves every figure to its post prints none
         if {$failed && [regexp {run\.log has no figures$} $figures]} {
@@ -104,8 +107,9 @@ proc transient::run {deck post run} {
         if {![file isfile $log] || ![stalled [measure::read_lines_text $log]]} {
             error "$name: $figures"
         }
-        lappend problems "largest step / $divisor: $figures"
-        puts stderr "$name stalled with the largest step divided by $divisor"
+        set grid "largest step / $divisor[expr {$chgtol eq "" ? "" : ", chgtol $chgtol"}]"
+        lappend problems "$grid: $figures"
+        puts stderr "$name stalled with the $grid"
     }
     error "$name did not finish on any grid: [join $problems {; }]"
 }

@@ -2,7 +2,36 @@
 # settles the circuit, and every node of the deck then starts from its settled value
 source [file join [file dirname [info script]] measure.tcl]
 
-namespace eval twophase {}
+namespace eval twophase {
+    # a run that stalls is done again at the charge tolerance that first cured the stalls in
+    # the supply ramp; the sign-off's own is coarser, which takes a third of the time points
+    variable fallback_chgtol 1e-18
+}
+
+# runs in the order tried: the sign-off's tolerance, then the fallback on finer grids
+proc twophase::attempts {steps} {
+    variable fallback_chgtol
+    if {[llength $steps] == 0} {
+        error "attempts: no grid"
+    }
+    set tries [list [list [lindex $steps 0] ""]]
+    foreach step $steps {
+        lappend tries [list $step $fallback_chgtol]
+    }
+    return $tries
+}
+
+# an option line that overrides the header's charge tolerance, or nothing
+proc twophase::tolerance_line {chgtol} {
+    if {$chgtol eq ""} {
+        return ""
+    }
+    set value [measure::number $chgtol "tolerance_line chgtol"]
+    if {$value <= 0} {
+        error "tolerance_line: chgtol must be positive, not $chgtol"
+    }
+    return ".option chgtol=$chgtol"
+}
 
 # circuit and control parts of a deck, includes made absolute
 proc twophase::split_deck {path} {
@@ -52,13 +81,15 @@ proc twophase::settle {circuit run {prelude ""}} {
     set here [pwd]
     cd $run
     try {
-        foreach step {2u 1u 0.5u} {
+        foreach attempt [attempts {2u 1u 0.5u}] {
+            lassign $attempt step chgtol
             set control ".control\n$prelude\nsave all\ntran $step 2m 1.9m $step\nset filetype=ascii\nwrite settle.raw\nlet settled = 1\necho \"settled = \$&settled\"\n.endc\n.end"
             file delete settle.raw
-            if {![catch {measure::run_ngspice [write_deck $run settle "$circuit\n$control"] settle.log} problem]} {
+            set deck [write_deck $run settle "[tolerance_line $chgtol]\n$circuit\n$control"]
+            if {![catch {measure::run_ngspice $deck settle.log} problem]} {
                 break
             }
-            puts stderr "settle pass at a $step grid failed: $problem"
+            puts stderr "settle pass at a $step grid[expr {$chgtol eq "" ? "" : " and chgtol $chgtol"}] failed: $problem"
         }
         set final [measure::read_raw_final settle.raw]
     } finally {
