@@ -511,7 +511,7 @@ LOGIC_N = [
     ("n", 0.3, 10.0, "vss_su", "ninj", "isense"),  # xmlk
     ("n", 0.5, 1.0, "vss_su", "on_b", "isense"),  # xmdr
     ("n", 0.5, 1.0, "vss_su", "dead", "isense"),  # xmx1
-    ("n", 2.0, 0.5, "vss_su", "isense", "qb"),    # xms1
+    ("n", 1.0, 1.0, "vss_su", "isense", "qb"),    # xms1
     ("n", 0.5, 0.5, "vss_su", "q", "qb"),     # xms2
     ("n", 0.5, 0.5, "vss_su", "on_b", "q"),   # xmr1
     ("n", 0.5, 0.5, "vss_su", "qb", "q"),     # xmr2

@@ -170,7 +170,7 @@ XMdr isense on_b vss_su vss sg13_hv_nmos w=0.5u l=1u ; empties the detector on e
 XMlk isense ninj vss_su vss sg13_hv_nmos w=0.3u l=10u ; leaker, about 1/300 of the reference current
 
 * latch, set from the detector, reset by on_b or by the alive monitor
-XMs1 qb isense vss_su vss sg13_hv_nmos w=2u l=0.5u ; strong, so the set threshold sits just above the nmos threshold
+XMs1 qb isense vss_su vss sg13_hv_nmos w=1u l=1u ; a quarter of 2/0.5, because the drawn wiring lifts isense to 0.6 V during a 1 us ramp and the stronger device then set the latch at ff
 XMs2 qb q vss_su vss sg13_hv_nmos w=0.5u l=0.5u ; minimum logic device
 XMs3 qs isense vdd vdd sg13_hv_pmos w=0.3u l=4u ; weak pull-up against XMs1
 XMs4 qb q qs vdd sg13_hv_pmos w=0.3u l=4u ; weak pull-up against XMs1
