@@ -79,16 +79,16 @@ proc transient::run {deck post run} {
     set name [file rootname [file tail $deck]]
 
     # the kit's npn13G2 can stall the solver at a step that depends on the time grid and
-    # the charge tolerance, so a stalled run is done again at the fallback tolerance and
-    # then with a smaller largest step; the deck is written as run.sp and logs to run.log,
-    # the names that the posts of plain decks read
+    # the tolerances, so a stalled run is done again at the fallback tolerances and then
+    # with a smaller largest step; the deck is written as run.sp and logs to run.log, the
+    # names that the posts of plain decks read
     set problems {}
     foreach attempt [twophase::attempts {1 4 10}] {
-        lassign $attempt divisor chgtol
+        lassign $attempt divisor tolerances
         foreach stale [glob -nocomplain -directory $run *.dat] {
             file delete $stale
         }
-        set body [scale_step "[twophase::tolerance_line $chgtol]\n$circuit\n$control" $divisor]
+        set body [scale_step "[twophase::tolerance_line $tolerances]\n$circuit\n$control" $divisor]
         set failed [catch {twophase::run_plain $body $run run} figures]
 
         # a deck that leaves every figure to its post prints none
@@ -107,7 +107,7 @@ proc transient::run {deck post run} {
         if {![file isfile $log] || ![stalled [measure::read_lines_text $log]]} {
             error "$name: $figures"
         }
-        set grid "largest step / $divisor[expr {$chgtol eq "" ? "" : ", chgtol $chgtol"}]"
+        set grid "largest step / $divisor[expr {[llength $tolerances] ? " with [twophase::tolerance_line $tolerances]" : ""}]"
         lappend problems "$grid: $figures"
         puts stderr "$name stalled with the $grid"
     }

@@ -3,34 +3,44 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval twophase {
-    # a run that stalls is done again at the charge tolerance that first cured the stalls in
-    # the supply ramp; the sign-off's own is coarser, which takes a third of the time points
-    variable fallback_chgtol 1e-18
+    # a run that stalls is done again at the tolerances that first cured the stalls in the
+    # supply ramp; the sign-off's own are coarser and take half the time points
+    variable fallback {chgtol 1e-18 trtol 1}
 }
 
-# runs in the order tried: the sign-off's tolerance, then the fallback on finer grids
+# runs in the order tried: the sign-off's tolerances, then the fallback on finer grids
 proc twophase::attempts {steps} {
-    variable fallback_chgtol
+    variable fallback
     if {[llength $steps] == 0} {
         error "attempts: no grid"
     }
-    set tries [list [list [lindex $steps 0] ""]]
+    set tries [list [list [lindex $steps 0] {}]]
     foreach step $steps {
-        lappend tries [list $step $fallback_chgtol]
+        lappend tries [list $step $fallback]
     }
     return $tries
 }
 
-# an option line that overrides the header's charge tolerance, or nothing
-proc twophase::tolerance_line {chgtol} {
-    if {$chgtol eq ""} {
+# an option line that overrides the header's tolerances, or nothing
+proc twophase::tolerance_line {tolerances} {
+    if {[catch {dict size $tolerances} count] || [llength $tolerances] % 2} {
+        error "tolerance_line: not a list of names and values: $tolerances"
+    }
+    if {$count == 0} {
         return ""
     }
-    set value [measure::number $chgtol "tolerance_line chgtol"]
-    if {$value <= 0} {
-        error "tolerance_line: chgtol must be positive, not $chgtol"
+    set settings {}
+    dict for {name token} $tolerances {
+        if {$name ni {chgtol trtol}} {
+            error "tolerance_line: $name is not a tolerance of the fallback"
+        }
+        set value [measure::number $token "tolerance_line $name"]
+        if {$value <= 0} {
+            error "tolerance_line: $name must be positive, not $token"
+        }
+        lappend settings $name=$token
     }
-    return ".option chgtol=$chgtol"
+    return ".option [join $settings]"
 }
 
 # circuit and control parts of a deck, includes made absolute
@@ -81,15 +91,18 @@ proc twophase::settle {circuit run {prelude ""}} {
     set here [pwd]
     cd $run
     try {
+        # the settled state only seeds the operating point, so the largest step is five grid
+        # steps, which the quiet second half of the run takes
         foreach attempt [attempts {2u 1u 0.5u}] {
-            lassign $attempt step chgtol
-            set control ".control\n$prelude\nsave all\ntran $step 2m 1.9m $step\nset filetype=ascii\nwrite settle.raw\nlet settled = 1\necho \"settled = \$&settled\"\n.endc\n.end"
+            lassign $attempt step tolerances
+            set largest [format %gu [expr {5 * [string trimright $step u]}]]
+            set control ".control\n$prelude\nsave all\ntran $step 2m 1.9m $largest\nset filetype=ascii\nwrite settle.raw\nlet settled = 1\necho \"settled = \$&settled\"\n.endc\n.end"
             file delete settle.raw
-            set deck [write_deck $run settle "[tolerance_line $chgtol]\n$circuit\n$control"]
+            set deck [write_deck $run settle "[tolerance_line $tolerances]\n$circuit\n$control"]
             if {![catch {measure::run_ngspice $deck settle.log} problem]} {
                 break
             }
-            puts stderr "settle pass at a $step grid[expr {$chgtol eq "" ? "" : " and chgtol $chgtol"}] failed: $problem"
+            puts stderr "settle pass at a $step grid[expr {[llength $tolerances] ? " with [tolerance_line $tolerances]" : ""}] failed: $problem"
         }
         set final [measure::read_raw_final settle.raw]
     } finally {

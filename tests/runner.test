@@ -72,26 +72,34 @@ test stalled-1.2 {a finished run and another error} -body {
         [transient::stalled "Error: measure vref find(AT) : out of interval"]
 } -result {0 0}
 
-# fallback tolerance
+# fallback tolerances
 
-test attempts-1.1 {the sign-off's tolerance first, then the fallback on every grid} -body {
+test attempts-1.1 {the sign-off's tolerances first, then the fallback on every grid} -body {
     twophase::attempts {1 4 10}
-} -result {{1 {}} {1 1e-18} {4 1e-18} {10 1e-18}}
+} -result {{1 {}} {1 {chgtol 1e-18 trtol 1}} {4 {chgtol 1e-18 trtol 1}} {10 {chgtol 1e-18 trtol 1}}}
 
 test attempts-2.1 {no grid} -body {
     twophase::attempts {}
 } -returnCodes error -result {attempts: no grid}
 
 test tolerance_line-1.1 {an option line for the fallback, nothing for the sign-off's own} -body {
-    list [twophase::tolerance_line 1e-18] [twophase::tolerance_line ""]
-} -result {{.option chgtol=1e-18} {}}
+    list [twophase::tolerance_line {chgtol 1e-18 trtol 1}] [twophase::tolerance_line {}]
+} -result {{.option chgtol=1e-18 trtol=1} {}}
 
 test tolerance_line-2.1 {garbled tolerance} -body {
-    twophase::tolerance_line 1x-18
+    twophase::tolerance_line {chgtol 1x-18}
 } -returnCodes error -match glob -result {tolerance_line chgtol: not a number*}
 
 test tolerance_line-2.2 {tolerance not positive} -body {
-    twophase::tolerance_line -1e-18
-} -returnCodes error -result {tolerance_line: chgtol must be positive, not -1e-18}
+    twophase::tolerance_line {trtol -1}
+} -returnCodes error -result {tolerance_line: trtol must be positive, not -1}
+
+test tolerance_line-2.3 {an option that is no tolerance of the fallback} -body {
+    twophase::tolerance_line {reltol 1e-3}
+} -returnCodes error -result {tolerance_line: reltol is not a tolerance of the fallback}
+
+test tolerance_line-2.4 {a name without a value} -body {
+    twophase::tolerance_line {chgtol}
+} -returnCodes error -result {tolerance_line: not a list of names and values: chgtol}
 
 cleanupTests
