@@ -25,13 +25,14 @@ Rsense isense 0 1g
 Rbank ibank 0 1g
 Rcas ibcas 0 1g
 
-* trim pins at code 0
-Vt0 trim0 0 0
-Vt1 trim1 0 0
-Vt2 trim2 0 0
-Vt3 trim3 0 0
-Vt4 trim4 0 0
-Vt5 trim5 0 0
+* trim pins from one segment source: 0 or less sets code 0, and n sets trim bit n-1 alone
+Vsegment segment 0 0
+Bt0 trim0 0 v = v(vdd)*(abs(v(segment) - 1) < 0.5)
+Bt1 trim1 0 v = v(vdd)*(abs(v(segment) - 2) < 0.5)
+Bt2 trim2 0 v = v(vdd)*(abs(v(segment) - 3) < 0.5)
+Bt3 trim3 0 v = v(vdd)*(abs(v(segment) - 4) < 0.5)
+Bt4 trim4 0 v = v(vdd)*(abs(v(segment) - 5) < 0.5)
+Bt5 trim5 0 v = v(vdd)*(abs(v(segment) - 6) < 0.5)
 
 Xcore vdd 0 0 on on_b vgp va vb vref t0 t1 t2 t3 t4 t5 t6 itail inb isense ibank ibcas coab_core
 Xtrim vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 t0 t1 t2 t3 t4 t5 t6 coab_trim

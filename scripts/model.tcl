@@ -314,35 +314,43 @@ proc model::amplifier {folder header current common supply} {
     return [list $offset [expr {0.1 / ($shifted - $offset)}]]
 }
 
-# the core at one current for each segment code, as operating points
+# the core at one current with code 0 and then each trim bit alone, as one sweep seeded point
+# by point; an operating point of its own took about 1.4 s of gmin stepping
+# the sweep starts one point early, also at code 0, and that point is dropped: solved from
+# nothing, it stopped 28 nV off on e2 and t0 (tt, 27 C), enough to move tc_ppm by 0.005 ppm/C
 proc model::core_codes {folder header current} {
     variable segment_codes
-    global env
     lassign [twophase::split_deck bench/model_core.sp] circuit
     set circuit [set_param $circuit icore [format %.9g $current]]
-    set supply [measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
-    set lines [list .control]
-    foreach code $segment_codes {
-        for {set bit 0} {$bit < 6} {incr bit} {
-            lappend lines "alter Vt$bit dc = [expr {($code >> $bit) & 1 ? $supply : 0}]"
-        }
-        lappend lines op \
-            "let node_a = v(va)" "let node_b = v(vb)" "let node_e2 = v(xcore.e2)" \
-            "let node_t0 = v(t0)" "let node_vref = v(vref)" \
-            "print node_a node_b node_e2 node_t0 node_vref > code$code.txt"
-    }
-    lappend lines .endc .end
-    simulate $folder $header codes "$circuit\n[join $lines \n]"
+    set nodes {v(va) v(vb) v(xcore.e2) v(t0) v(vref)}
+    set last [expr {[llength $segment_codes] - 1}]
+    set control [join [list .control "save $nodes" "dc Vsegment -1 $last 1" "wrdata codes.dat $nodes" .endc .end] \n]
+    set table [file join $folder codes.dat]
+    file delete $table
+    simulate $folder $header codes "$circuit\n$control"
     measure::require_dc_op [file join $folder codes.log]
+    return [code_points [measure::read_table $table 10] $segment_codes]
+}
+
+# nodes by code from the segment sweep's table (segment, then each node after its own copy of
+# the segment), the codes in the order of the segments from 0
+proc model::code_points {table codes} {
+    if {[llength $table] != 10} {
+        error "code_points: [llength $table] columns, 10 expected"
+    }
+    set segments [lindex $table 0]
     set result [dict create]
-    foreach code $segment_codes {
-        set values [measure::read_figures [file join $folder code$code.txt]]
-        foreach name {node_a node_b node_e2 node_t0 node_vref} {
-            if {![dict exists $values $name]} {
-                error "core_codes: code$code.txt has no $name"
-            }
+    set segment 0
+    foreach code $codes {
+        set code [measure::integer $code "code_points code"]
+        set rows [lsearch -all -exact -real $segments $segment]
+        if {[llength $rows] != 1} {
+            error "code_points: [llength $rows] rows of segment $segment, one expected"
         }
-        dict set result $code $values
+        foreach name {node_a node_b node_e2 node_t0 node_vref} column {1 3 5 7 9} {
+            dict set result $code $name [lindex $table $column [lindex $rows 0]]
+        }
+        incr segment
     }
     return $result
 }
@@ -493,17 +501,145 @@ endmodule
     return [read_model_output [join $kept \n]]
 }
 
-# vref of the whole circuit at every code, settled at temp
-proc model::transistors {run temp} {
-    lassign [folder $run circuit_$temp $temp] folder header
+# temperature legs from the settled temperature out to the coldest and the hottest, each
+# starting where the one before it ended
+proc model::sweep_legs {temps start} {
+    set degrees {}
+    foreach temp [measure::numbers [concat [list $start] $temps] sweep_legs 2] {
+        if {$temp != floor($temp)} {
+            error "sweep_legs: $temp C is not a whole degree"
+        }
+        lappend degrees [expr {int($temp)}]
+    }
+    set start [lindex $degrees 0]
+    set below {}
+    set above {}
+    foreach temp [lsort -integer -unique [lrange $degrees 1 end]] {
+        if {$temp < $start} {
+            set below [linsert $below 0 $temp]
+        } elseif {$temp > $start} {
+            lappend above $temp
+        }
+    }
+    set legs {}
+    foreach side [list $below $above] {
+        set from $start
+        foreach temp $side {
+            lappend legs [list $from $temp]
+            set from $temp
+        }
+    }
+    return $legs
+}
+
+# the sweep's control, writing every saved vector after its one dc sweep
+proc model::state_written {control raw} {
+    set lines {}
+    set found 0
+    foreach line [split $control \n] {
+        lappend lines $line
+        if {[regexp -nocase {^dc\s} $line]} {
+            lappend lines "set filetype=ascii" "write $raw"
+            incr found
+        }
+    }
+    if {$found != 1} {
+        error "state_written: $found dc lines, one expected"
+    }
+    return [join $lines \n]
+}
+
+# one nodeset line for each node voltage of a solved point
+proc model::nodeset_lines {point} {
+    set lines {}
+    dict for {name value} $point {
+        if {[string match v(* $name] && ![string match *#* $name]} {
+            lappend lines ".nodeset $name=[measure::number $value "nodeset_lines $name"]"
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "nodeset_lines: no node voltage"
+    }
+    return [join $lines \n]
+}
+
+# whole degrees from first to last, both included
+proc model::degrees {first last} {
+    set first [measure::integer $first "degrees first"]
+    set last [measure::integer $last "degrees last"]
+    set step [expr {$last > $first ? 1 : -1}]
+    set result [list $first]
+    while {[lindex $result end] != $last} {
+        lappend result [expr {[lindex $result end] + $step}]
+    }
+    return $result
+}
+
+# mid-code vref from one solved temperature to another, a degree a step, run in the folder of
+# the first; its last point seeds the runs in the folder of the second
+proc model::temperature_leg {circuit from_folder to_folder from to} {
+    set name leg_$to
+    set table [file join $from_folder $name.dat]
+    file delete $table
+    set control [state_written [seeded::sweep_control "save all" temp $from $to $name.dat] $name.raw]
+    set figures [twophase::run $circuit $control $from_folder $name]
+    measure::require_dc_op [file join $from_folder $name.log]
+    measure::require_core $figures {core_na core_least_na} $seeded::least_core_na
+    set values [measure::read_sweep $table [degrees $from $to]]
+    set point [measure::read_raw_final [file join $from_folder $name.raw]]
+    twophase::write_text [file join $to_folder nodeset.spice] [nodeset_lines $point]
+    return $values
+}
+
+# current drawn from the supply at a solved point
+proc model::supply_current {point} {
+    if {![dict exists $point i(vsup)]} {
+        error "supply_current: no i(vsup)"
+    }
+    return [expr {abs([measure::number [dict get $point i(vsup)] "supply_current i(vsup)"])}]
+}
+
+proc model::code_table {circuit folder header} {
+    with_header $header {
+        lassign [seeded::sweep $circuit $folder codes "" Vcode 0 63 trim.dat] - values
+    }
+    return $values
+}
+
+# vref of the whole circuit at every code and temperature, and its settled supply current: a
+# settled run and a code table at the corner's temperature, then mid-code temperature legs,
+# each followed by a code table where it ends; the runs must agree wherever two of them meet
+proc model::transistors {run temps corner_temp} {
     set circuit [lindex [twophase::split_deck bench/trim.sp] 0]
+    set held [seeded::steady $circuit dc]
+    set legs [sweep_legs $temps $corner_temp]
+    set start [expr {int($corner_temp)}]
+
+    # settled at the corner's temperature and mid code
+    lassign [folder $run circuit_$start $start] folder header
     with_header $header {
         set settled [seeded::settle [seeded::steady $circuit ramp] $folder ""]
-        lassign [seeded::sweep [seeded::steady $circuit dc] $folder codes "" Vcode 0 63 trim.dat] - values
     }
-    seeded::same_sample [seeded::gap_pct $settled [lindex $values $seeded::mid_code]] \
-        "settled run and code table at $temp C"
-    return $values
+    set supply_current [supply_current [measure::read_raw_final [file join $folder settle.raw]]]
+    dict set tables $start [code_table $held $folder $header]
+    seeded::same_sample [seeded::gap_pct $settled [lindex [dict get $tables $start] $seeded::mid_code]] \
+        "settled run and code table at $start C"
+
+    # legs and code tables
+    foreach leg $legs {
+        lassign $leg from to
+        set from_folder [file join $run circuit_$from]
+        lassign [folder $run circuit_$to $to] to_folder to_header
+        with_header [file join $from_folder header.spice] {
+            set swept [temperature_leg $held $from_folder $to_folder $from $to]
+        }
+        dict set tables $to [code_table $held $to_folder $to_header]
+        foreach temp [list $from $to] value [list [lindex $swept 0] [lindex $swept end]] {
+            seeded::same_sample [seeded::gap_pct [lindex [dict get $tables $temp] $seeded::mid_code] $value] \
+                "code table at $temp C and temperature sweep from $from C to $to C"
+        }
+    }
+    return [list $tables $supply_current]
 }
 
 # the model's trim at 27 C alone, from the blocks at 27 C, where its temperature terms vanish
@@ -584,21 +720,25 @@ proc model::run {run} {
     dict set parameters offset_per_volt [offset_slope $run $at_27]
     dict set parameters vdd_nominal $supply
 
-    # supply current and start-up delays, as their benches print them at the corner
-    set idle [bench_figures $run idle bench/idle.sp scripts/alive.tcl]
+    # the transistors at each temperature and code
+    lassign [transistors $run $temps $corner_temp] tables supply_current
+
+    # start-up delays as the startup bench prints them at the corner; the supply current is the
+    # settled run's last point, at 2 ms, where the idle bench's mean from 1.8 to 2 ms is 3 pA
+    # (0.0004%) higher at tt and ss because the current still falls
     set startup [bench_figures $run startup bench/startup.sp scripts/startup.tcl]
-    dict set parameters supply_current [expr {[figure $idle idd_ua idle] * 1e-6}]
+    dict set parameters supply_current $supply_current
     dict set parameters temp_nominal $corner_temp
     dict set parameters powerdown_current [expr {[figure $startup pd_idd_na startup] * 1e-9}]
     dict set parameters startup_delay [expr {[figure $startup settle_ramp_us startup] * 1e-6}]
     dict set parameters enable_delay [expr {[figure $startup settle_enable_us startup] * 1e-6}]
 
-    # the model, and the transistors at the same temperatures and codes
+    # the model at the same temperatures and codes
     lassign [run_model $run $parameters $supply $temps 70] model_vrefs idds
     set model_values {}
     set circuit_values {}
     foreach temp $temps {
-        set swept [transistors $run $temp]
+        set swept [dict get $tables $temp]
         foreach code $compared_codes {
             set key [list [expr {double($temp)}] $code]
             if {![dict exists $model_vrefs $key]} {

@@ -186,6 +186,120 @@ test read_model_output-2.4 {no output fails} -body {
     model::read_model_output ""
 } -returnCodes error -result {read_model_output: no vref line}
 
+# code_points
+
+test code_points-1.1 {each segment row lands on its code, past the early row at code 0} -body {
+    set points [model::code_points [measure::read_table [file join $cases model_segments.dat] 10] {0 1 2 4 8 16 32}]
+    list [dict get $points 0 node_vref] [dict get $points 4 node_vref] [dict get $points 32 node_vref] \
+        [dict get $points 0 node_b] [dict get $points 0 node_e2] [dict get $points 1 node_t0]
+} -match approx -result {0.93871454 0.94954627 1.02536961 0.56780332 0.51276071 0.51275775}
+
+test code_points-1.2 {code 8 is segment 4, not row 8} -body {
+    set points [model::code_points [measure::read_table [file join $cases model_segments.dat] 10] {0 1 2 4 8 16 32}]
+    list [dict get $points 8 node_vref] [dict get $points 16 node_a] [dict get $points 16 node_e2]
+} -match approx -result {0.96037802 0.56780417 0.51276069}
+
+test code_points-1.3 {rows are found by their segment in either order} -body {
+    set points [model::code_points [measure::read_table [file join $cases model_segments_swapped.dat] 10] {0 1 2 4 8 16 32}]
+    list [dict get $points 2 node_vref] [dict get $points 4 node_vref]
+} -match approx -result {0.94413038 0.94954627}
+
+test code_points-2.1 {a segment missing fails} -body {
+    model::code_points [measure::read_table [file join $cases model_segments_short.dat] 10] {0 1 2 4 8 16 32}
+} -returnCodes error -result {code_points: 0 rows of segment 6, one expected}
+
+test code_points-2.2 {a segment twice fails} -body {
+    model::code_points [measure::read_table [file join $cases model_segments_twice.dat] 10] {0 1 2 4 8 16 32}
+} -returnCodes error -result {code_points: 2 rows of segment 0, one expected}
+
+test code_points-2.3 {a table of the core sweep fails} -body {
+    model::code_points {{0 1} {0.5 0.5} {0 1} {0.5 0.5} {0 1} {0.5 0.5}} {0 1}
+} -returnCodes error -result {code_points: 6 columns, 10 expected}
+
+test code_points-2.4 {a garbled code fails} -body {
+    model::code_points [measure::read_table [file join $cases model_segments.dat] 10] {0 1 2 4 8 16 3x}
+} -returnCodes error -result {code_points code: not an integer: "3x"}
+
+# sweep_legs and degrees
+
+test sweep_legs-1.1 {at 27 C one leg goes down and one up} -body {
+    model::sweep_legs {0 27 70} 27
+} -result {{27 0} {27 70}}
+
+test sweep_legs-1.2 {at 0 C the legs chain up through 27 C, whatever the order of the temperatures} -body {
+    list [model::sweep_legs {0 27 70} 0] [model::sweep_legs {70 0 27} 0.0]
+} -result {{{0 27} {27 70}} {{0 27} {27 70}}}
+
+test sweep_legs-1.3 {at 70 C the legs chain down through 27 C, whatever the order of the temperatures} -body {
+    list [model::sweep_legs {0 27 70} 70] [model::sweep_legs {27 70 0} 70]
+} -result {{{70 27} {27 0}} {{70 27} {27 0}}}
+
+test sweep_legs-1.4 {a start between the temperatures that is none of them} -body {
+    model::sweep_legs {0 27 70} 25
+} -result {{25 0} {25 27} {27 70}}
+
+test sweep_legs-2.1 {a temperature off the whole degrees fails} -body {
+    model::sweep_legs {0 27.5 70} 0
+} -returnCodes error -result {sweep_legs: 27.5 C is not a whole degree}
+
+test sweep_legs-2.2 {no temperature fails} -body {
+    model::sweep_legs {} 27
+} -returnCodes error -result {sweep_legs: 1 samples, need at least 2}
+
+test sweep_legs-2.3 {a garbled start fails} -body {
+    model::sweep_legs {0 27 70} warm
+} -returnCodes error -result {sweep_legs: not a number: "warm"}
+
+test degrees-1.1 {up and down, both ends included} -body {
+    list [model::degrees 27 30] [model::degrees 27 25] [model::degrees 5 5]
+} -result {{27 28 29 30} {27 26 25} 5}
+
+test degrees-2.1 {a fraction of a degree fails} -body {
+    model::degrees 27 27.5
+} -returnCodes error -result {degrees last: not an integer: "27.5"}
+
+# state_written, nodeset_lines and supply_current
+
+test state_written-1.1 {the state is written right after the sweep} -body {
+    set control [model::state_written [seeded::sweep_control "save all" temp 27 30 leg_30.dat] leg_30.raw]
+    set lines [split $control \n]
+    set at [lsearch -exact $lines "dc temp 27 30 1"]
+    list [lrange $lines 1 2] [lrange $lines $at+1 $at+2] [llength [lsearch -all -exact $lines "write leg_30.raw"]]
+} -result {{{save v(vref) i(Vs100)} {save all}} {{set filetype=ascii} {write leg_30.raw}} 1}
+
+test state_written-2.1 {a control without a dc sweep fails} -body {
+    model::state_written ".control\nop\n.endc" leg.raw
+} -returnCodes error -result {state_written: 0 dc lines, one expected}
+
+test state_written-2.2 {a control with two dc sweeps fails} -body {
+    model::state_written ".control\ndc temp 27 0 -1\ndc temp 27 70 1\n.endc" leg.raw
+} -returnCodes error -result {state_written: 2 dc lines, one expected}
+
+test nodeset_lines-1.1 {node voltages of the last point, without device internals or currents} -body {
+    model::nodeset_lines [measure::read_raw_final [file join $cases model_leg.raw]]
+} -result ".nodeset v(vref)=1.025364\n.nodeset v(xdut.xcore.e2)=0.0123"
+
+test nodeset_lines-2.1 {a point without node voltages fails} -body {
+    model::nodeset_lines {temp-sweep 28.0 i(vsup) -6.7e-7}
+} -returnCodes error -result {nodeset_lines: no node voltage}
+
+test nodeset_lines-2.2 {a garbled voltage fails} -body {
+    model::nodeset_lines {v(vref) 1.02x}
+} -returnCodes error -result {nodeset_lines v(vref): not a number: "1.02x"}
+
+test supply_current-1.1 {the current into the supply source counts as drawn} -body {
+    list [model::supply_current [measure::read_raw_final [file join $cases model_leg.raw]]] \
+        [model::supply_current {i(vsup) 4.56e-7}]
+} -match approx -result {6.701e-7 4.56e-7}
+
+test supply_current-2.1 {a point without the supply current fails} -body {
+    model::supply_current {v(vref) 1.0253}
+} -returnCodes error -result {supply_current: no i(vsup)}
+
+test supply_current-2.2 {a garbled current fails} -body {
+    model::supply_current {i(vsup) nan}
+} -returnCodes error -result {supply_current i(vsup): not a number: "nan"}
+
 # header_at and set_param
 
 test header_at-1.1 {the temperature line is replaced} -body {
