@@ -26,7 +26,7 @@ With the 1 ms ramp, the run stopped on Q1 some 30 us after enable fell. Nodes A 
 Tolerances too coarse for a nanoamp circuit
 -------------------------------------------
 
-The idle bench stalled at 66 us with the default absolute current tolerance of 1 pA, a hundredth of a unit current, and power-up runs stalled on Q1 within the first 2 us of the supply ramp, at times that moved with the time grid. The default charge tolerance of 10 fC is the charge of 10 fF at 1 V, the size of the circuit's own node capacitances. ``abstol=1e-14``, ``chgtol=1e-18``, ``gmin=1e-14``, ``rshunt=1e14`` (10 fA a volt on every node) and ``trtol=1`` are set for every run in the sign-off configuration.
+The idle bench stalled at 66 us with the default absolute current tolerance of 1 pA, a hundredth of a unit current, and power-up runs stalled on Q1 within the first 2 us of the supply ramp, at times that moved with the time grid. The default charge tolerance of 10 fC is the charge of 10 fF at 1 V, the size of the circuit's own node capacitances. ``abstol=1e-14``, ``chgtol=1e-18``, ``gmin=1e-14``, ``rshunt=1e14`` (10 fA a volt on every node) and ``trtol=1`` were set for every run in the sign-off configuration. The charge tolerance and trtol have since been relaxed to cut the sign-off's time, with these two values kept as the fallback for a run that stalls (see Stalls at the supply's return below).
 
 Operating point does not converge
 ---------------------------------
@@ -163,7 +163,7 @@ In the first extraction the start-up nets ran on trunks at the left edge of the 
 Solver stalls on the extracted core
 -----------------------------------
 
-At ff, 2.0 V and a 1 ms ramp the startup bench on the extracted core had run for 16 minutes when it was stopped, where the schematic takes 1.6 minutes. The first 100 us of it took 49 s for 82 timepoints, 41 s of them in the factorisation of ngspice's default solver, SPARSE 1.3, against 0.05 s on the schematic. rshunt puts 1e-14 S on every node, below the default pivot tolerance of 1e-13. With ``pivtol=1e-20`` the same 100 us took 3.4 s and the whole bench 2 min 49 s. KLU, tried first, ran that bench in 2 min 20 s but took more than 15 minutes on the idle bench, which SPARSE runs in 68 s, and called the operating points of the loop, linereg, sinks and noise benches singular. Every run now uses SPARSE with ``pivtol=1e-20``.
+At ff, 2.0 V and a 1 ms ramp the startup bench on the extracted core had run for 16 minutes when it was stopped, where the schematic takes 1.6 minutes. The first 100 us of it took 49 s for 82 timepoints, 41 s of them in the factorisation of ngspice's default solver, SPARSE 1.3, against 0.05 s on the schematic. rshunt puts 1e-14 S on every node, below the default pivot tolerance of 1e-13. With ``pivtol=1e-20`` the same 100 us took 3.4 s and the whole bench 2 min 49 s. KLU, tried first, ran that bench in 2 min 20 s but took more than 15 minutes on the idle bench, which SPARSE runs in 68 s, and called the operating points of the loop, linereg, sinks and noise benches singular. Every run then used SPARSE with ``pivtol=1e-20``. Once the shorted dummies were dropped (next entry), KLU ran the transient and dc benches again, and it is now the solver of every deck except four (see KLU on four decks below).
 
 Operating point lost on the extracted core
 ------------------------------------------
@@ -210,3 +210,23 @@ Code sweep stopped on some mismatch samples
 -------------------------------------------
 
 ``make mc SEED=7`` on a fresh clone gave no value for 3 of its 30 samples (2, 4 and 19). On the extracted core the dc sweep over the codes stopped at one code step (codes 10, 16 and 4), where ngspice reported trouble in a Q2 unit, and dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed. Seed 1, which the sign-off runs, had no such sample. Neither 500 iterations a point (``itl2``), nor a sweep in Gray code order, which changes one bit a step, nor a sweep down from mid code got past the step. An operating point of the failing code, seeded from the settled state, failed too while the trim gates and nodes were held at their mid-code values, and converged in about 30 iterations without them. ``scripts/seeded.tcl`` now falls back, when a code sweep fails, to one operating point a code, each seeded from the settled state without the trim path (the trim pins, the gate drivers of coab_trim and nodes t0 to t6). That run took 7.7 minutes for the 64 codes of sample 2, against about 30 s for a sweep, so it serves only where the sweep fails.
+
+Body capacitance counted twice
+------------------------------
+
+Magic puts each rhigh body's capacitance to the substrate on the body's own node, 1664.8 fF over the 751 bodies, about 2.2 fF for a 1 by 19.4 um unit, and ``scripts/extracted.tcl`` joined that node to a resistor terminal. The kit's rhigh model also carries the body's area and perimeter capacitance to its bulk on vss, 2.9 fF for the same unit in a .ac run of one resistor, so the resistor nodes carried about twice their capacitance to the substrate. The script now drops Magic's capacitors between a body and vss and leaves that capacitance to the model. The netlist keeps 2462.8 fF of Magic's 4371.1 fF, more than the half that the sign-off's pex check asks for. It also merges capacitors in parallel, 6017 into 3388, which took 17% off the CPU time of the main bench at tt with every figure unchanged to six digits.
+
+Latch set during a fast ramp at ff
+----------------------------------
+
+With each rhigh body's capacitance to the substrate counted once in the extracted netlist, the latch set 0.1 us after a 1 us ramp to 3.3 V at ff, with the core at 6.7 nA. The core fell back towards zero, and the alive monitor restarted it 70 us later, so second_pulse read 1 (startup bench). The drawn wiring lifts isense to about 0.6 V during the ramp, mostly through 7.6 fF to qb and 4.6 fF to qs, and the set device XMs1 (2/0.5 um) conducts there at ff. With the doubled capacitance on the resistor nodes, nodes a and b rose more slowly, isense stayed 12 mV lower and the latch held (1.2 us into the run qb sat at 1.56 V against 0 V). XMs1 is now 1/1 um, a quarter as strong. In 20 us runs of the start-up at ff the latch then stayed reset through a 1 us ramp to 3.6 V and a 0.3 us ramp to 3.3 V, with qb at 3.0 V 1.5 us into the run. The slower set adds 3 to 22 us to the start-up at 2.0 V (at most 468.9 us, ff with a 1 us ramp) and lifts the largest overshoot from 6.4% to 7.9% (ss, 3.3 V).
+
+Stalls at the supply's return
+-----------------------------
+
+To cut the sign-off's time the charge tolerance went from 1e-18 to ngspice's default of 1e-14, which takes a third of the time points in a start-up. The startup bench at ss with a 1 us ramp to 3.3 V then stopped with 'timestep too small' on an npn13G2 unit 2.6 us into the run, on every grid, and 15 of the 48 dip runs (tt, ss and ff) stopped in the same way as the supply returned from the sag. With the old extracted netlist every dip run at tt stopped there. At 1e-15 the three dip runs that had stalled at tt, ss and ff ran through, at 1e-15 with trtol 3 one of them stalled again, and trtol 7 stalled 6 us into the power-up. Every run now uses ``chgtol=1e-15`` and ``trtol=2``. A transient or settling run that stalls is run again with ``chgtol=1e-18`` and ``trtol=1``, the tolerances that first cured the stalls in the supply ramp, and then on finer grids as before.
+
+KLU on four decks
+-----------------
+
+KLU cut the CPU time of a dip run by about 17% against SPARSE (tt, 0.4 V sag, 1 us return, extracted core), but four decks do not run under it. The idle bench had not finished after 4 minutes, where SPARSE takes 39 s. The model's characterisation decks of the core and the amplifier found their operating points singular, because KLU has no absolute pivot tolerance and rshunt puts 1e-14 S on every node. The noise bench stopped with an error in .noise. These four decks set ``.option sparse``.
