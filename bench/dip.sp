@@ -17,7 +17,10 @@ Rs100 s100 ibn100 100
 Rs200 s200 ibn200 100
 
 Xdut vdd 0 en pd trim0 trim1 trim2 trim3 trim4 trim5 vref ibn100 ibn200 coab
-.tran 1u {tend} 0 20u
+
+* the first step follows the 0.2 us print step; from a 1 us step every run at ss stalled in the
+* power-up ramp
+.tran 0.2u {tend} 0 20u
 
 .control
 save v(vref) v(vdd) v(xdut.xcore.armed) i(Vs100)

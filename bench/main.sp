@@ -13,6 +13,9 @@ Rs200 s200 ibn200 100
 
 Xdut vdd 0 en pd trim0 trim1 trim2 trim3 trim4 trim5 vref ibn100 ibn200 coab
 
+* the figures are settled averages, so the power-up may take ngspice's default charge tolerance
+.option chgtol=1e-14
+
 .control
 save v(vref) i(Vs100) i(Vs200)
 tran 1u 1.5m 0 2u

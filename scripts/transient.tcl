@@ -79,16 +79,16 @@ proc transient::run {deck post run} {
     set name [file rootname [file tail $deck]]
 
     # the kit's npn13G2 can stall the solver at a step that depends on the time grid and
-    # the tolerances, so a stalled run is done again at the fallback tolerances and then
-    # with a smaller largest step; the deck is written as run.sp and logs to run.log, the
-    # names that the posts of plain decks read
+    # the tolerances, so a stalled run is done again at finer tolerances, which follow the
+    # deck's own options and so override them, and then with a smaller largest step; the
+    # deck is written as run.sp and logs to run.log, the names that the posts of plain decks read
     set problems {}
     foreach attempt [twophase::attempts {1 4 10}] {
         lassign $attempt divisor tolerances
         foreach stale [glob -nocomplain -directory $run *.dat] {
             file delete $stale
         }
-        set body [scale_step "[twophase::tolerance_line $tolerances]\n$circuit\n$control" $divisor]
+        set body [scale_step "$circuit\n[twophase::tolerance_line $tolerances]\n$control" $divisor]
         set failed [catch {twophase::run_plain $body $run run} figures]
 
         # a deck that leaves every figure to its post prints none

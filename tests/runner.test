@@ -74,9 +74,9 @@ test stalled-1.2 {a finished run and another error} -body {
 
 # fallback tolerances
 
-test attempts-1.1 {the sign-off's tolerances first, then the fallback on every grid} -body {
+test attempts-1.1 {the sign-off's tolerances first, the middle step, then the fallback on every grid} -body {
     twophase::attempts {1 4 10}
-} -result {{1 {}} {1 {chgtol 1e-18 trtol 1}} {4 {chgtol 1e-18 trtol 1}} {10 {chgtol 1e-18 trtol 1}}}
+} -result {{1 {}} {1 {chgtol 1e-16 trtol 1}} {1 {chgtol 1e-18 trtol 1}} {4 {chgtol 1e-18 trtol 1}} {10 {chgtol 1e-18 trtol 1}}}
 
 test attempts-2.1 {no grid} -body {
     twophase::attempts {}
