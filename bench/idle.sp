@@ -21,9 +21,6 @@ Xtrim vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 t0 t1 t2 t3 t4 t5 t6 coab_trim
 Xbank 0 on_b ibank ibcas ibn100 ibn200 coab_bank
 Vsu vss_su 0 0
 
-* the figures are settled averages, so the power-up may take ngspice's default charge tolerance
-.option chgtol=1e-14
-
 .control
 save i(Vsup) i(Vsu) i(Vs100)
 tran 0.2u 2m 0 5u
