@@ -106,7 +106,7 @@ The logic that sees these pins (the control gates, the trim drivers and the star
 Electrical characteristics
 --------------------------
 
-Every figure comes from the whole circuit on transistors, with coab_core extracted from its layout and the other four blocks from their schematics, as the whole sign-off printed it (``signoff run signoff/coab.toml`` under ``.ci/run`` on a clean clone, 2026-12-26, on the commit that gave the model's trim a bench of its own). Min and max are over the corners tt (3.3 V, 27 C), ss (2.0 V, 0 C, resistors, capacitors and npn13G2 at their worst case) and ff (3.6 V, 70 C, at their best case), and over the conditions given. Typ is tt. Rows marked mismatch are over 30 mismatch samples (seed 1) at tt. The last row compares the real-number model with the transistors (see Real-number model).
+Every figure comes from the whole circuit on transistors, with coab_core extracted from its layout and the other four blocks from their schematics, as the whole sign-off printed it (``signoff run signoff/coab.toml`` in the CI run of 4d6e3fc on a clean clone, 2026-12-26). Min and max are over the corners tt (3.3 V, 27 C), ss (2.0 V, 0 C, resistors, capacitors and npn13G2 at their worst case) and ff (3.6 V, 70 C, at their best case), and over the conditions given. Typ is tt. Rows marked mismatch are over 30 mismatch samples (seed 1) at tt. The last row compares the real-number model with the transistors (see Real-number model).
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - 30 samples, tt
      - 
      - 
-     - 0.135
+     - 0.122
      - %
    * - Temperature coefficient, box, 0 to 70 C
      - after the 27 C trim
@@ -144,9 +144,9 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - ppm/C
    * - Temperature coefficient, box, 0 to 70 C, mismatch
      - 30 samples, tt, each after its own trim
-     - 0.6
+     - 1.1
      - 
-     - 69.4
+     - 70.5
      - ppm/C
    * - Trim span below mid code
      - 27 C
@@ -168,15 +168,15 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - %
    * - Trim step, mismatch, carries included
      - 30 samples, tt, 27 C
-     - 0.260
+     - 0.263
      - 
      - 0.285
      - %
    * - Untrimmed VREF error, mean and 3 sigma, as a share of the trim span on its side
      - 30 samples, tt, 27 C
-     - -37.7
+     - -36.5
      - 
-     - 51.6
+     - 51.9
      - %
    * - Line regulation
      - 2.0 to 3.6 V
@@ -193,8 +193,8 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
    * - Supply current in power-down
      - en low, second half of 1 ms, 2.0 to 3.6 V
      - 0.82
-     - 0.91
-     - 1.27
+     - 0.90
+     - 1.19
      - nA
    * - Start-up branch current, settled
      - 
@@ -204,38 +204,38 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - nA
    * - Start-up time, 1 us ramp to 3.3 V
      - from VDD passing 2.0 V to VREF within 1%
-     - 160
+     - 165
      - 191
-     - 231
+     - 224
      - us
    * - Start-up time, 1 ms ramp to 3.3 V
      - as above
-     - 222
-     - 222
-     - 288
+     - 226
+     - 226
+     - 296
      - us
    * - Start-up time, 1 us or 1 ms ramp to 2.0 V
      - from VDD passing 1.99 V
-     - 178
-     - 397
-     - 454
+     - 184
+     - 403
+     - 469
      - us
    * - Start-up time from enable
      - 3.3 V, en low for 1 ms
-     - 156
-     - 179
-     - 215
+     - 161
+     - 180
+     - 212
      - us
    * - Start-up time from enable
      - 2.0 V, en low for 1 ms
-     - 333
-     - 333
-     - 407
+     - 339
+     - 339
+     - 431
      - us
    * - Start-up time from a 50 ns enable pulse
      - 3.3 V
-     - 131
-     - 157
+     - 136
+     - 159
      - 183
      - us
    * - Start-up pulses after the first
@@ -248,25 +248,25 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - 3.3 V and 2.0 V, both ramps and every enable
      - 0.01
      - 
-     - 6.35
+     - 7.93
      - %
    * - Restart after a 10 ms sag to 0 to 1.5 V
      - return in 1 us, from VDD passing 2.0 V
-     - 17
+     - 16
      - 
-     - 295
+     - 294
      - us
    * - Restart after a 10 ms sag to 0 to 1.5 V
      - return over 100 us to 10 ms
      - 0
      - 
-     - 347
+     - 346
      - us
    * - Core loop phase margin
      - 
-     - 88.7
-     - 89.3
-     - 90.1
+     - 88.9
+     - 89.6
+     - 90.3
      - deg
    * - Core loop crossover
      - 
@@ -295,17 +295,17 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
    * - VREF noise, 1 Hz to 10 kHz
      - tt, .noise
      - 
-     - 283
+     - 285
      - 
      - uVrms
    * - Model VREF against the transistors
      - 0, 27 and 70 C, codes 0, 32 and 63
      - 
-     - 0.037
-     - 0.138
+     - 0.038
+     - 0.139
      - mV
 
-The spread of VREF at mid code across corners (1.0254 to 1.0273 V) and of the sinks (68.6 to 170.1 nA) follows from the design. VREF is a bandgap that the trim centres, while the sinks are the PTAT core current, which also follows the sheet resistance of rhigh. The largest tempco under mismatch, 69.4 ppm/C, comes from a sample whose trimmed code sits away from its own zero-coefficient point. The noise misses the project's stretch goal of 100 uVrms.
+The spread of VREF at mid code across corners (1.0254 to 1.0272 V) and of the sinks (68.6 to 170.1 nA) follows from the design. VREF is a bandgap that the trim centres, while the sinks are the PTAT core current, which also follows the sheet resistance of rhigh. The largest tempco under mismatch, 70.5 ppm/C, comes from a sample whose trimmed code sits away from its own zero-coefficient point. The noise misses the project's stretch goal of 100 uVrms.
 
 Functional description
 ----------------------
@@ -321,6 +321,8 @@ Start-up
 At power-up and at every enable the latch starts reset. An injector pulls vgp down, a diode of 16 mirror units is switched onto vgp to limit each leg to a quarter of the injector current, and a 0.3/100 um PMOS feeds the amplifier's bias node inb. Two sense devices, one on each amplifier input, share the amplifier's tail. Once the input pair conducts, the detector rises, the latch sets and the injection ends, so the settled start-up branch carries only leakage. VREF is within 1% of its final value about 190 us after the supply passes 2.0 V at typical conditions, and within 500 us at every corner (see Electrical characteristics).
 
 An alive monitor keeps a 1 pF node at vdd through a PMOS copy of the mirror while the core carries current. During a supply sag it follows the supply down, because the compensation capacitor holds vgp a gate drive below vdd. If the core comes back dead, the node stays a threshold below the returning supply, and after a delay of tens of microseconds the monitor resets the latch and the detector, which starts the core again. A core that runs through the sag lifts the node before that and sees no injection.
+
+A sag to 1.0 V with a fall of about 1 us takes the core's current down to a few percent for 4 to 15 us, because the wiring of the cascode gate lags the supply. The core comes back by itself without an injection and carries 79% of its current at the end of a 10 ms sag at typical conditions. VREF cannot stay above a 1.0 V supply, so after such a sag it comes back from about 11% low at the rate of R2 and its load.
 
 Enable and power-down
 ~~~~~~~~~~~~~~~~~~~~~
@@ -346,7 +348,7 @@ VREF is the top of R2 (about 5.1 MOhm at mid code) in the mirror's output leg. I
 
 The sinks are outputs of an NMOS cascode and must be pulled up by their load to between 0.4 and 1.4 V. They are PTAT, so a circuit that needs a fixed current over temperature must take its bias elsewhere. Both sinks are off in power-down.
 
-The noise of VREF is 283 uVrms from 1 Hz to 10 kHz at typical conditions, mostly flicker noise below 100 Hz (see the noise density curve). A circuit that needs less must filter VREF with a resistor and capacitor of its own, keeping the resistor's DC current at zero.
+The noise of VREF is 285 uVrms from 1 Hz to 10 kHz at typical conditions, mostly flicker noise below 100 Hz (see the noise density curve). A circuit that needs less must filter VREF with a resistor and capacitor of its own, keeping the resistor's DC current at zero.
 
 Layout
 ------
@@ -506,15 +508,15 @@ The sinks are I and 2 I. The supply current is supply_current scaled by I over i
 
 The model bench obtains the parameters as follows.
 
-- bench/model_core.sp drives equal currents into nodes a, b and vref of coab_core with the mirror held off and the start-up parked, and coab_trim on the trim nodes. A sweep of the current gives delta-VBE and R1 against current, from which the core current I follows with the amplifier's offset. Operating points at that current give VBE3, delta-VBE, R1, R2 at code 0 and R2 with each segment in alone.
+- bench/model_core.sp drives equal currents into nodes a, b and vref of coab_core with the mirror held off and the start-up parked, and coab_trim on the trim nodes. A sweep of the current gives delta-VBE and R1 against current, from which the core current I follows with the amplifier's offset. One sweep at that current, over code 0 and each segment in alone, gives VBE3, delta-VBE, R1, R2 at code 0 and R2 with each segment.
 - bench/model_ota.sp biases coab_ota from ideal sources at the core's leg currents, with its inputs at VBE of Q1 and its output held a mirror gate drive (0.75 V) below vdd, where the settled circuit has 0.78 to 0.83 V at 27 C. The offset is the input at which the output carries no current, and its shift for 0.1 V more at the output gives the gain.
 - Each of these runs at 0, 27 and 70 C, and the three values of each quantity set its three coefficients. The model keeps the offset of 27 C at every temperature, and offset_per_volt comes from amplifier runs at 2.0 and 3.6 V at 27 C.
-- supply_current comes from the idle bench and powerdown_current, startup_delay and enable_delay from the startup bench (1 us ramp), as those benches print them at the corner.
+- supply_current is the supply current at the end of the bench's own settled run of the whole circuit at the corner, and powerdown_current, startup_delay and enable_delay come from the startup deck (1 us ramp), as the startup bench prints them at the corner.
 
 Parameters by corner
 ~~~~~~~~~~~~~~~~~~~~
 
-The model bench wrote these in the whole sign-off (2026-12-26, on the commit that gave the model's trim a bench of its own). Segments 1 to 4 are 2, 4, 8 and 16 times segment 0 within 0.01%, and R2's coefficients equal R1's within 3 ppm/K. The fitted vg0 is the extrapolation of VBE at a PTAT current over 0 to 70 C, not the silicon bandgap.
+The model bench wrote these in the CI run of 4d6e3fc (2026-12-26). Segments 1 to 4 are 2, 4, 8 and 16 times segment 0 within 0.01%, and R2's coefficients equal R1's within 3 ppm/K. The fitted vg0 is the extrapolation of VBE at a PTAT current over 0 to 70 C, not the silicon bandgap.
 
 .. list-table::
    :header-rows: 1
@@ -623,28 +625,28 @@ The model bench wrote these in the whole sign-off (2026-12-26, on the commit tha
      - 1.133
      - uA
    * - temp_nominal
-     - temperature of the idle and startup runs
+     - temperature of the settled and startup runs
      - 27
      - 0
      - 70
      - C
    * - powerdown_current
      - supply current in power-down
-     - 0.91
+     - 0.92
      - 0.82
-     - 1.27
+     - 1.26
      - nA
    * - startup_delay
      - VREF within 1% after a 1 us ramp
      - 191
      - 454
-     - 147
+     - 150
      - us
    * - enable_delay
      - VREF within 1% after enable
-     - 179
-     - 371
-     - 144
+     - 180
+     - 370
+     - 148
      - us
 
 Agreement
@@ -666,14 +668,14 @@ VREF of the model and of the whole circuit on transistors (coab_core extracted),
      - 0
      - 0.94669 / 0.94669
      - 0.93871 / 0.93871
-     - 0.92597 / 0.92595
+     - 0.92597 / 0.92594
      - 
    * - 
      - 32
      - 1.02520 / 1.02520
      - 1.02537 / 1.02537
      - 1.02574 / 1.02571
-     - 0.037
+     - 0.038
    * - 
      - 63
      - 1.10125 / 1.10125
@@ -684,7 +686,7 @@ VREF of the model and of the whole circuit on transistors (coab_core extracted),
      - 0
      - 0.94869 / 0.94869
      - 0.94092 / 0.94092
-     - 0.92851 / 0.92851
+     - 0.92851 / 0.92850
      - 
    * - 
      - 32
@@ -701,7 +703,7 @@ VREF of the model and of the whole circuit on transistors (coab_core extracted),
    * - ff
      - 0
      - 0.94797 / 0.94795
-     - 0.94012 / 0.94010
+     - 0.94013 / 0.94010
      - 0.92760 / 0.92750
      - 
    * - 
@@ -709,7 +711,7 @@ VREF of the model and of the whole circuit on transistors (coab_core extracted),
      - 1.02646 / 1.02645
      - 1.02677 / 1.02673
      - 1.02735 / 1.02724
-     - 0.138
+     - 0.139
    * - 
      - 63
      - 1.10251 / 1.10249
@@ -739,7 +741,7 @@ The model needs an event queue with real numbers (Icarus Verilog 13 with ``-g201
 Typical performance curves
 --------------------------
 
-Every curve comes from the whole circuit, with coab_core extracted from its layout (the netlist build/pex/coab_core.spice) and the other four blocks from their schematics. ``make datasheet`` ran the benches of bench/datasheet.toml on 2026-12-26, with the circuit of this release and drew the plots with doc/plots/curves.gp. Each plot names its ``signoff sim`` command.
+Every curve comes from the whole circuit, with coab_core extracted from its layout (the netlist build/pex/coab_core.spice) and the other four blocks from their schematics. ``make datasheet`` ran the benches of bench/datasheet.toml on 2026-12-26, on the circuit of 4d6e3fc, and drew the plots with doc/plots/curves.gp. Each plot names its ``signoff sim`` command.
 
 VREF against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -764,7 +766,7 @@ Start-up
 
 .. image:: plots/enable.png
 
-At tt and 3.3 V, VREF settles within 1% 191 us after a 1 us supply ramp passes 2.0 V, 222 us after a 1 ms ramp does, and 179 us after en rises at the end of 1 ms low, with no second start-up pulse. During the 1 ms with en low VREF is not driven and decays towards 0.36 V.
+At tt and 3.3 V, VREF settles within 1% 191 us after a 1 us supply ramp passes 2.0 V, 226 us after a 1 ms ramp does, and 180 us after en rises at the end of 1 ms low, with no second start-up pulse. During the 1 ms with en low VREF is not driven and decays towards 0.36 V.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -785,4 +787,4 @@ Noise
 
 .. image:: plots/noise.png
 
-The VREF noise density at tt, 3.3 V, 27 C from ``.noise``. It is 36 uV/sqrt(Hz) at 1 Hz, falls as flicker noise to about 4 uV/sqrt(Hz) near 100 Hz, and rolls off above a few kHz. The total from 1 Hz to 10 kHz is 283 uVrms.
+The VREF noise density at tt, 3.3 V, 27 C from ``.noise``. It is 36 uV/sqrt(Hz) at 1 Hz, falls as flicker noise to about 4 uV/sqrt(Hz) near 100 Hz, and rolls off above a few kHz. The total from 1 Hz to 10 kHz is 285 uVrms.

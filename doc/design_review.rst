@@ -125,8 +125,8 @@ Three cases from a second reading of the plan. All three held for the plan. D1 a
    * - D3
      - Trimming out a constant amplifier offset with a PTAT trim leaves a slope, about 85 ppm/C for a 3 sigma part at 1 mV sigma.
      - Tempco under mismatch
-     - The amplifier's offset sigma is 0.37 mV (input pair 40u/20u, sinks and loads sized for it), from a design-time run of the amplifier alone whose deck is not in the project. The tempco bench now runs under mismatch as well: it trims each sample at 27 C and sweeps it from 0 to 70 C, on operating points seeded from one settled run; the project's own rows tempco_mismatch and vref_trimmed_mismatch hold each of 30 samples to the limits of tempco and vref_trimmed.
-     - tempco, 30 mismatch samples at tt
+     - The amplifier's offset sigma is 0.37 mV (input pair 40u/20u, sinks and loads sized for it), from a design-time run of the amplifier alone whose deck is not in the project. The mismatch bench also trims each sample at 27 C and sweeps it from 0 to 70 C, on operating points seeded from one settled run; the project's own rows tempco_mismatch and vref_trimmed_mismatch hold each of 30 samples to the limits of tempco and vref_trimmed.
+     - mismatch, 30 samples at tt
      - Coefficient 1.5 to 56 ppm/C after each sample's own trim, trimmed VREF within 0.123% of the target.
 
 Start-up that reads the core's state
@@ -405,7 +405,7 @@ The trim bench runs at the crossing's temperature, not at the 27 C of the trim r
 Drawn core
 ----------
 
-The core was drawn by ``layout/coab_core.py``, checked by the sign-off's DRC and LVS, extracted by Magic and put back into the whole circuit for every row. The findings below came from that work; each was traced into the layout or the extracted netlist with the bench named. "Now" gives the whole sign-off on the extracted core (``signoff run`` of both configurations under ``.ci/run`` on a clean clone of the commit that added the 28 C check of the tempco bench, 2026-12-26).
+The core was drawn by ``layout/coab_core.py``, checked by the sign-off's DRC and LVS, extracted by Magic and put back into the whole circuit for every row. The findings below came from that work; each was traced into the layout or the extracted netlist with the bench named. "Now" gives the whole CI run of 4d6e3fc on a clean clone (``.ci/run``, both configurations, 2026-12-26), which carries the changes of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -418,28 +418,233 @@ The core was drawn by ``layout/coab_core.py``, checked by the sign-off's DRC and
    * - L1
      - The start-up nets ran on trunks at the left edge and crossed the whole core on Metal2: q carried 165 fF, isense 83 fF, armed and q shared 32 fF, isense and qb 18 fF. At ss with a 1 us ramp the latch set during the ramp and the monitor restarted the core 78 us later (second_pulse 1), and every injection lasted three to five times its schematic length, so VREF overshot by 19.6% (startup bench).
      - The start-up nets have their trunks right of the n-channel logic, and isense, q and qb a free track on each side in every channel and between the trunks. isense then carries 31 fF and qb 44 fF, with 7.6 fF between them.
-     - No second pulse at any corner; overshoot at most 6.35% (ss, 3.3 V, against 10%), schematic 2.5%.
+     - No second pulse at any corner; overshoot at most 7.93% (ss, 3.3 V, against 10%). With the body capacitance counted once, the latch set early at ff until its set device was made weaker (N2 below).
    * - L2
      - Magic gives each rhigh body a node that no terminal reaches, held by 1e15 ohm, and the main bench on that netlist had not finished after 25 minutes.
      - ``scripts/extracted.tcl`` joins each body node to the resistor terminal that it couples to most. The departure from Magic's netlist stands as a tool row on the pending list.
-     - The pex check passes on the project's netlist; the main bench takes about a minute at tt.
+     - The pex check passes on the project's netlist; the main bench takes 20 s at tt.
    * - L3
      - With the 42 shorted npn13G2 dummies of the ring and the four shorted PMOS dummies in the netlist, no operating point of the whole circuit converged at tt and ff (loop, linereg, sinks, noise and mismatch benches); with self-heating on, the units that Magic writes without parameters, one mismatch sample in 30 still failed.
      - The script drops instances whose terminals are all on one net, as LVS does, and puts the schematic's selft=0 on every npn13G2.
      - Every operating point of the loop, linereg, sinks, noise, trim and mismatch benches converges; the tempco bench sweeps from 27 C outward (see the design failures).
    * - L4
      - A 1.0 V sag with a 1 us fall takes the extracted core to 0.4 to 3.9% of its current, where the schematic keeps 72 to 79% (dip bench). The core comes back without an injection, within 17 to 146 us of the supply passing 2.0 V, and at that depth no run counts as a survivor. The cause has not been traced.
-     - None yet. The restart rows hold at that depth; the survivor rows hold VREF to 2% only after sags that leave half the current, which at 1.0 V no longer happens on the extracted core.
-     - restart_after_dip at most 294.9 us, restart_after_slow_dip at most 346.6 us; the survivor rows hold with no survivor at 1.0 V.
+     - Traced (T4 below): the wiring of the cascode gate vcp lags a fast fall, and the core comes back by itself. The restart rows hold at that depth; the survivor rows hold VREF to 2% only after sags that leave half the current, which at 1.0 V does not happen on the extracted core.
+     - restart_after_dip at most 294.1 us, restart_after_slow_dip at most 346.4 us; the survivor rows hold with no survivor at 1.0 V.
    * - L5
      - settle_low_supply has 9.1% margin on the extracted core: 454.4 us against 500 us at ss with a 1 us ramp to 2.0 V, where the schematic takes 368.3 us. The injection lasts from 0.65 to 263 us, against 0.5 to 182 us on the schematic, and VREF settles about as much later. At 2.0 V the detector and the latch run on the least current, so the wiring of isense, q and qb that remains after L1 delays the set most there (``signoff sim signoff/coab.toml startup --corner ss --at vdd=2.0 --at ramp=1u``, with and without ``--schematic``).
-     - None yet. Less capacitance on isense and qb, or a stronger set device, would shorten the injection.
-     - 454.4 us, 9.1% margin.
+     - None yet. Less capacitance on isense and qb would shorten the injection; a stronger set device would too, but it set the latch during a fast ramp at ff (N2 below).
+     - 468.8 us at ff and 454.2 us at ss, both with a 1 us ramp to 2.0 V, 6.2% margin. The weaker set device of N2 added 22 us at ff and 5 us at ss.
    * - L6
      - trim_step_mismatch has 5.1% margin: 0.2847% against 0.3% (sample 12 of 30), 0.2817% on the schematic. The step is set by resistor mismatch at the 31 to 32 carry (D2), which the layout does not change in simulation.
      - None; the trim unit was sized for it (D2).
-     - 0.2847%, 5.1% margin.
+     - 0.2852% (sample 13), 4.9% margin.
    * - L7
      - vref_trimmed_mismatch has 9.7% margin: 0.1354% against 0.15% (sample 11 of 30), 0.1231% on the schematic. A sample is trimmed to the code nearest the target, so its error can reach half a local step, about 0.13 to 0.14% with steps up to 0.28%.
      - None; the margin is set by the step size (D2), not by the layout.
-     - 0.1354%, 9.7% margin; tempco_mismatch 69.4 ppm/C against 80 (13% margin).
+     - 0.1222% (sample 11), 18.5% margin; tempco_mismatch 70.5 ppm/C (sample 22) against 80, 11.8% margin. The samples are other draws than those of the run above it (see the lean sign-off).
+
+Lean sign-off
+-------------
+
+The review of the signed-off design (5417beb) found, among others, T1 (the sign-off costs about 480 CPU-minutes), T4 (the extracted core dies in a 1.0 V sag that the schematic survives) and T5 (signoff's table says "met on the schematic" for every row). This section covers the repairs of those three and the findings made on the way. Nothing in the rows changed: every row keeps its corners, its ``at`` combinations, its 30 samples and its limit, every planted fault still fails its row, and every row still simulates the extracted core. T2, T3, T6 and the findings on the drawn blocks belong to later work and are not covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - Case
+     - Finding
+     - Fix or reason for none
+     - Run
+   * - T1
+     - The whole CI run of 5417beb took 71 minutes on 8 cores and about 480 CPU-minutes of bench runs: dip 156, startup 70, tempco 67, mismatch 61, model 50, the nine other benches 46 and the three circuit faults 26.
+     - Measured first, then cut where the CPU went (below): the solver and its tolerances, the extracted netlist, the settling passes, the mismatch bench that now also does the tempco bench's samples, and the model bench. Stalled runs, which the coarser tolerances made common, are run again at a middle tolerance before the old one.
+     - The whole CI run of 4d6e3fc on a clean clone with an empty HOME, 2026-12-26: 19.6 minutes and 116 CPU-minutes (README, CI).
+   * - T4
+     - A 10 ms sag to 1.0 V with a 1 us fall takes the extracted core to 0.79% of its current at tt and 3.85% at ff, where the schematic keeps 72.5% and 79.0%, so no run at 1.0 V counts as a survivor and survivor_vref_all holds nothing there.
+     - Not the netlist, and the drawn core does not die. It collapses for about 15 us after the fall (4 us at ff) and comes back by itself without an injection, ending the sag at the schematic's share (78.7% at tt, 93.5% at ff, with VREF at 0.9051 V and 0.8846 V on both netlists). The cascode gate vcp carries 86 fF of wiring to nets that do not follow the supply (inb 23.8 fF, vss 23.1 fF, va 7.9 fF, np 7.3 fF and others) and only 29.8 fF to vdd, and its only pull-down, XMps, gives 25 nA, so vcp is still at 0.66 V when the supply reaches 1.0 V and the cascodes turn off. The wiring of vgp (about 50 fF to ninj, vss, np and itail) adds the rest. Magic's netlist and both versions of the project's give vcp the same 120.9 fF, and the body capacitance counted twice (N1) plays no part. With the wiring capacitance of vcp and vgp moved onto vdd in a scratch netlist, the core kept 72.2% at tt and 78.5% at ff. The layout is left as it is: a core that runs through a 1.0 V sag still brings VREF back 11.4% low at tt and 13.1% low at ff after the return, as on the schematic, because VREF cannot stay above a 1.0 V supply, so survivor_vref_all is met at 1.0 V only because no run there counts as a survivor.
+     - ``signoff sim signoff/coab.toml dip --corner tt,ss,ff --at depth=1.0 --at rise=1u``, on the extracted core and with ``--schematic``, and the same on the netlist of N1. A bisection of the netlist in scratch decks (capacitance of one net at a time removed or moved onto vdd, dummies put back, junction parameters kept), 2026-12-26.
+   * - T5
+     - signoff's table (build/signoff/coab/spec/table.md) labels every row "met on the schematic", while each run simulated the extracted core.
+     - A configuration of kind models labels its rows so whatever its [[cell]] entries give. The README says beside its results table that each run's cells.spice shows what the run simulated, and that every run of signoff/coab.toml opens it with "coab_core, extracted by the project".
+     - The cells.spice of every run of the CI run of 4d6e3fc.
+   * - N1
+     - Magic puts each rhigh body's capacitance to the substrate on the body's node (1664.8 fF, about 2.2 fF for a 1 by 19.4 um unit), and the kit's rhigh model carries the same capacitance again to its bulk (2.9 fF for the unit), so the resistor nodes carried it twice.
+     - ``scripts/extracted.tcl`` drops Magic's capacitors between a body and vss and leaves them to the model. The netlist keeps 2462.8 fF of Magic's 4371.1 fF (the pex check asks for half). Parallel capacitors are merged, 6017 into 3388.
+     - The pex check of both configurations in the CI run of 4d6e3fc.
+   * - N2
+     - With N1, the latch set 0.1 us after a 1 us ramp to 3.3 V at ff with the core at 6.7 nA, and the monitor restarted the core 70 us later: second_pulse 1. The wiring lifts isense to about 0.6 V during the ramp (7.6 fF to qb, 4.6 fF to qs), and the doubled capacitance on nodes a and b had kept isense 12 mV lower.
+     - The set device XMs1 is 1/1 um in place of 2/0.5 um, in the schematic and the layout. In 20 us runs at ff the latch then stays reset through a 1 us ramp to 3.6 V and a 0.3 us ramp to 3.3 V. The slower set costs 22 us of start-up at ff and 2.0 V (468.8 us against 500) and 1.5 points of overshoot at ss and 3.3 V (7.93% against 10%).
+     - ``signoff sim signoff/coab.toml startup --corner tt,ss,ff`` before and after the change, 2026-12-26, and the startup rows in the CI run of 4d6e3fc.
+   * - N3
+     - At ngspice's default charge tolerance 15 of 48 dip runs and one startup run stopped with 'timestep too small' on an npn13G2 unit, and at ``chgtol=1e-15`` with ``trtol=2`` the first whole run had 20 of 48 dip runs stall, every run at ss among them, 2.65 us into the power-up.
+     - The dip and idle decks step from 0.2 us, as the startup deck does, which cured the power-up stalls. A stalled run is done again at ``chgtol=1e-16`` and ``trtol=1`` (about 1.5 times the CPU time) before the old ``1e-18`` and ``1`` (about 3 times) on finer grids. See the design failures.
+     - CI run of 4d6e3fc: 6 of the 48 dip runs and 1 of the 12 fault dip runs stalled, all in the supply's return, and each ran through at the middle tolerance.
+
+Where the CPU went
+~~~~~~~~~~~~~~~~~~
+
+Each measurement below ran on this machine while other runs shared it, so the figures compare runs made side by side, not runs of different days.
+
+- Solver. The main bench at tt spent 60 s loading the devices, 27 s factoring the matrix with SPARSE and 5 s solving it, and the kit's psp103 and r3_cmc models took about 40% of all its time. KLU factors the same matrix in half the time, and a dip run took 17% less CPU time with it. KLU does not run four decks, which keep ``.option sparse`` (design failures).
+- Time points. A start-up is where the time goes: in the main bench 85% of the time points fall in the first 100 us, and a dip run is two start-ups and a sag. The charge tolerance of 1e-18, set against stalls in the supply ramp, took three times the time points of ngspice's default of 1e-14, and trtol 2 in place of 1 saves another eighth. A larger largest step, gear of a higher order and a coarser reltol did not pay: a 50 us largest step in the dip's sag saved 9% and moved a figure read on the grid, maxord 3 and 4 changed nothing, and reltol 2e-4 and 1e-3 stalled.
+- Extracted netlist. Merging parallel capacitors took 17% off the main bench. Lumping couplings below 0.01 fF or 0.1 fF onto ground did not shorten a dip run (55 s merged, 68 s and 59 s lumped, run side by side), so the couplings are kept.
+- Settling passes. The power-up that seeds the operating point of the dc benches now takes at most 10 us a step in its quiet second half and runs at ngspice's default charge tolerance, which moved its end state by 0.1 uV and took a third off it. The main deck's power-up, whose figures are settled averages, runs at that tolerance too.
+- Mismatch and tempco. Both benches settled each of the 30 samples and swept its codes at 27 C. The mismatch bench now also sweeps the trimmed sample over temperature, through the procedure that the tempco bench uses, and prints tc_ppm and trim_error_pct for the own rows tempco_mismatch and vref_trimmed_mismatch, so the tempco bench runs at the three corners alone. On samples 1 to 5 of seed 1 every figure and table of the merged bench equals those of the two benches before (ccff1de).
+- Model bench. It ran the idle deck for the supply current, 21 operating points for the segments and three settled runs with a code sweep each. The supply current now comes from its own settled run at 2 ms, the segments from one sweep, and the three temperatures from one settled run at the corner's temperature with dc temperature sweeps a degree a step to the others and a code sweep at each end. On the netlist of ccff1de it took 136 to 161 s a corner against 222 to 237 s, with every figure equal within its noise except idd_ua, which moved by 3 pA because the idle bench averages from 1.8 to 2 ms.
+- Retries. In a run of every bench at tt on 5417beb (30 runs) no transient ran again on a finer grid; the retries of the whole CI run of 5417beb were not counted. In the CI run of 4d6e3fc 7 dip runs ran again once, at the middle tolerance, and 2 settling passes of 49 (loop at ss, mismatch sample 1) ran again at the sign-off's own tolerance after failing at ngspice's default.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench's deck, runner or options changed, so the table gives the figures at tt of every bench: before from ``signoff sim signoff/coab.toml`` of every bench at tt on 5417beb (and its model bench alone), after from the CI run of 4d6e3fc. A bench's noise is the largest change of its figures between two runs of 5417beb's circuit that differ only in the solver and its tolerances (SPARSE against KLU, chgtol 1e-18 against 1e-14), and for the dip bench between four sets of tolerances on the netlist of N1. Three changes of the circuit move figures by more than that. N1 takes about half the capacitance to the substrate off every resistor node, which speeds VREF (25 us of R2 against its load at tt) and raises the noise a little. N2 delays the latch set by a few microseconds, which lengthens every start-up. The re-extraction after N2 renumbered Magic's devices, and ngspice draws mismatch device by device in netlist order, so sample k of seed 1 is another draw than before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 12 12 20
+
+   * - Bench
+     - Figure (tt)
+     - Before
+     - After
+     - Noise
+     - Reason for a larger move
+   * - main
+     - vref, sink100_na, sink200_na
+     - 1.02542 V, 100.487, 200.974 nA
+     - 1.02542 V, 100.487, 200.974 nA
+     - 1e-5 relative
+     -
+   * - idle
+     - idd_ua, startup_na
+     - 0.669239, 0.00593
+     - 0.669239, 0.00593
+     - 0.00001 nA
+     -
+   * - startup, 3.3 V, 1 us
+     - settle_ramp_us, settle_enable_us, settle_short_enable_us, overshoot_pct
+     - 190.7, 179.4, 157.5, 0.018
+     - 190.6, 180.2, 159.3, 0.019
+     - 0.1 us
+     - N1 shortens and N2 lengthens each start-up by a few us
+   * - startup, 3.3 V, 1 ms
+     - the same
+     - 221.6, 179.4, 157.5, 0.473
+     - 225.6, 180.2, 159.3, 0.473
+     - 0.1 us
+     - as above
+   * - startup, 2.0 V, 1 us
+     - the same
+     - 396.7, 333.0, 238.4, 0.014
+     - 403.1, 338.7, 241.9, 0.015
+     - 0.1 us
+     - as above, more at 2.0 V where isense rises slowly
+   * - startup, 2.0 V, 1 ms
+     - the same
+     - 177.8, 333.1, 238.4, 0.013
+     - 183.8, 338.7, 241.9, 0.014
+     - 0.1 us
+     - as above
+   * - startup, all four
+     - extra_pulses, pd_idd_na
+     - 0, 0.90 to 0.92
+     - 0, 0.90 to 0.92
+     - 0.002 nA
+     -
+   * - loop
+     - pm_deg, crossover_khz, cl_peak_pct, dc_gain_db
+     - 89.32, 12.150, 4.60, 106.0
+     - 89.56, 12.167, 4.54, 107.6
+     - 1.6 dB in dc_gain_db; on the netlist of N1, 0.24 deg between SPARSE and KLU
+     - the margin moved with the solver on the netlist of N1 (89.32 with SPARSE, 89.56 with KLU); the operating point of a loop with 107 dB of gain lands anywhere within reltol, which dc_gain_db at 1 mHz shows most
+   * - loopstep
+     - overshoot_pct, settle_us, vref_settle_us
+     - 6.54, 86.35, 103.6
+     - 6.50, 86.52, 99.5
+     - 0.01 points, 0.05 us
+     - N1: VREF settles faster with less capacitance on R2
+   * - dip, 0 and 0.4 V
+     - settle_dip_us (1 us, 100 us, 1 ms return; 10 ms returns settle within the ramp)
+     - 270.4, 283.8, 302.5 (0 V); 264.4, 279.3, 284.3 (0.4 V)
+     - 272.4, 285.6, 305.4 (0 V); 266.5, 281.0, 288.0 (0.4 V)
+     - 0.5 us
+     - N2: the restart's injection ends a little later
+   * - dip, 1.0 and 1.5 V
+     - settle_dip_us (1 us, 100 us return)
+     - 65.8, 89.5 (1.0 V); 55.8, 96.1 (1.5 V)
+     - 64.4, 90.2 (1.0 V); 55.3, 95.8 (1.5 V)
+     - 0.5 us
+     - N1
+   * - dip, all 16
+     - injections, survivor figures; core_min_pct at 1.0 V; sag_vref_pct at 0.4 V
+     - 1 at 0 and 0.4 V, 0 else; all 0; 0.785; 71.54
+     - the same; all 0; 0.796; 72.05
+     - 0.01 points
+     - N1: less capacitance on the resistor nodes lets VREF fall further in the sag
+   * - tempco
+     - tc_ppm, trim_error_pct, trim_code
+     - 2.091, 0.03336, 31
+     - 2.094, 0.03336, 31
+     - 0.003 ppm/C
+     -
+   * - trim
+     - span_low_pct, span_high_pct, step_max_pct
+     - 8.4511, 8.1866, 0.26428
+     - 8.4511, 8.1866, 0.26428
+     - 1e-5 points
+     -
+   * - mismatch, samples 1 to 5
+     - span_use_pct
+     - 11.50, -6.07, 13.33, 16.03, -6.75
+     - 9.37, 2.90, 24.40, -0.21, -1.99
+     - none on one netlist
+     - other draws (above); the statistic of the 30 samples: mean and 3 sigma from -37.7 to 51.6 before, -36.5 to 51.9 after
+   * - mismatch, samples 1 to 5
+     - step_max_pct
+     - 0.2687, 0.2678, 0.2706, 0.2737, 0.2698
+     - 0.2687, 0.2682, 0.2749, 0.2669, 0.2655
+     - as above
+     - other draws; largest of 30: 0.2847 before, 0.2852 after
+   * - mismatch, samples 1 to 5
+     - tc_ppm (tempco bench before)
+     - 13.59, 29.60, 2.84, 17.10, 27.83
+     - 17.03, 7.88, 31.92, 35.84, 2.98
+     - as above
+     - other draws; largest of 30: 69.4 before, 70.5 after
+   * - mismatch, samples 1 to 5
+     - trim_error_pct (tempco bench before)
+     - 0.0856, 0.0302, 0.0726, 0.0295, 0.0247
+     - 0.0031, 0.0144, 0.0515, 0.0168, 0.1008
+     - as above
+     - other draws; largest of 30: 0.1354 before, 0.1222 after
+   * - linereg
+     - pct_per_v
+     - 0.009630
+     - 0.009630
+     - 1e-8
+     -
+   * - sinks, 2.0 V
+     - dev100_pct, dev200_pct
+     - 0.04665, 0.04669
+     - 0.04664, 0.04668
+     - 1e-5 points
+     -
+   * - noise
+     - vref_uvrms
+     - 283.25
+     - 285.30
+     - 0.01
+     - N1, which alone gave the same 285.30
+   * - model
+     - vref_error_mv, startup_us, enable_us, idd_ua
+     - 0.0371, 190.7, 179.4, 0.669239
+     - 0.0381, 190.6, 180.2, 0.669237
+     - 5e-5 mV
+     - vref_error_mv moved with N1 (0.038088 on the netlist of N1 with the old bench); idd_ua is now the settled run's value at 2 ms, not the idle bench's average from 1.8 to 2 ms; startup_us and enable_us follow the startup bench
+   * - model_trim
+     - trim_step_pct, span_low_pct, span_high_pct
+     - 0.26416, 8.4511, 8.1870
+     - 0.26416, 8.4511, 8.1870
+     - 1e-5 points
+     -

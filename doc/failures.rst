@@ -219,14 +219,16 @@ Magic puts each rhigh body's capacitance to the substrate on the body's own node
 Latch set during a fast ramp at ff
 ----------------------------------
 
-With each rhigh body's capacitance to the substrate counted once in the extracted netlist, the latch set 0.1 us after a 1 us ramp to 3.3 V at ff, with the core at 6.7 nA. The core fell back towards zero, and the alive monitor restarted it 70 us later, so second_pulse read 1 (startup bench). The drawn wiring lifts isense to about 0.6 V during the ramp, mostly through 7.6 fF to qb and 4.6 fF to qs, and the set device XMs1 (2/0.5 um) conducts there at ff. With the doubled capacitance on the resistor nodes, nodes a and b rose more slowly, isense stayed 12 mV lower and the latch held (1.2 us into the run qb sat at 1.56 V against 0 V). XMs1 is now 1/1 um, a quarter as strong. In 20 us runs of the start-up at ff the latch then stayed reset through a 1 us ramp to 3.6 V and a 0.3 us ramp to 3.3 V, with qb at 3.0 V 1.5 us into the run. The slower set adds 3 to 22 us to the start-up at 2.0 V (at most 468.9 us, ff with a 1 us ramp) and lifts the largest overshoot from 6.4% to 7.9% (ss, 3.3 V).
+With each rhigh body's capacitance to the substrate counted once in the extracted netlist, the latch set 0.1 us after a 1 us ramp to 3.3 V at ff, with the core at 6.7 nA. The core fell back towards zero, and the alive monitor restarted it 70 us later, so second_pulse read 1 (startup bench). The drawn wiring lifts isense to about 0.6 V during the ramp, mostly through 7.6 fF to qb and 4.6 fF to qs, and the set device XMs1 (2/0.5 um) conducts there at ff. With the doubled capacitance on the resistor nodes, nodes a and b rose more slowly, isense stayed 12 mV lower and the latch held (1.2 us into the run qb sat at 1.56 V against 0 V). XMs1 is now 1/1 um, a quarter as strong. In 20 us runs of the start-up at ff the latch then stayed reset through a 1 us ramp to 3.6 V and a 0.3 us ramp to 3.3 V, with qb at 3.0 V 1.5 us into the run. The slower set adds up to 22 us to the start-up at 2.0 V (468.8 us at ff with a 1 us ramp, against 500) and lifts the largest overshoot from 6.4% to 7.9% (ss, 3.3 V).
 
 Stalls at the supply's return
 -----------------------------
 
 To cut the sign-off's time the charge tolerance went from 1e-18 to ngspice's default of 1e-14, which takes a third of the time points in a start-up. The startup bench at ss with a 1 us ramp to 3.3 V then stopped with 'timestep too small' on an npn13G2 unit 2.6 us into the run, on every grid, and 15 of the 48 dip runs (tt, ss and ff) stopped in the same way as the supply returned from the sag. With the old extracted netlist every dip run at tt stopped there. At 1e-15 three dip runs that had stalled ran through, at 1e-15 with trtol 3 one of them stalled again, and trtol 7 stalled 6 us into the power-up. The sign-off took ``chgtol=1e-15`` and ``trtol=2``, with a stalled run done again at ``chgtol=1e-18`` and ``trtol=1``, the tolerances that first cured the stalls in the supply ramp.
 
-In the first whole run on those settings 20 of the 48 dip runs stalled and ran again, and they took 73 CPU-minutes where the others would have taken about 47. All 16 dip runs at ss stopped 2.65 us into the power-up, on a Q2 unit. The dip deck stepped from a 1 us print step, the startup deck from 0.2 us, and no startup run stalled. With a 0.2 us print step both ss runs tried ran through, and the dip and idle decks now step from 0.2 us. The other four stalled in the supply's return (tt and ff), and a 0.2 us print step or a largest step of 5 us did not cure them. ``chgtol=1e-16`` with ``trtol=1`` ran both runs tried, at about 1.5 times the CPU time of the sign-off's own tolerances against 3 times at 1e-18. A stalled run is now done again at 1e-16 first, and at 1e-18 on the three grids after that.
+In the first whole run on those settings 20 of the 48 dip runs stalled and ran again, and they took 73 CPU-minutes where the others would have taken about 47. All 16 dip runs at ss stopped 2.65 us into the power-up, on a Q2 unit. The dip deck stepped from a 1 us print step, the startup deck from 0.2 us, and no startup run stalled. With a 0.2 us print step both ss runs tried ran through, and the dip and idle decks now step from 0.2 us. The other four stalled in the supply's return (tt and ff), and a 0.2 us print step or a largest step of 5 us did not cure them. ``chgtol=1e-16`` with ``trtol=1`` ran both runs tried, at about 1.5 times the CPU time of the sign-off's own tolerances against 3 times at 1e-18. A stalled run is now done again at 1e-16 first, and at 1e-18 on the three grids after that. In the whole CI run of 4d6e3fc 6 of the 48 dip runs (tt, ss and ff) and one dip run of the planted faults stalled in the supply's return, and each ran through at 1e-16.
+
+The settling passes of the dc benches, whose end state only seeds an operating point, run at 1e-14 first, and so does the main deck's power-up, whose figures are settled averages. The idle deck at 1e-14 stalled at tt and ff in one whole run and stays at the sign-off's own tolerance. Two of the 49 settling passes of the CI run of 4d6e3fc failed at 1e-14 and ran at 1e-15.
 
 KLU on four decks
 -----------------

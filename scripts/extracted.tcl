@@ -22,6 +22,16 @@ proc extracted::lookup {table key default} {
     return $default
 }
 
+# name, nets, value as written and value of one capacitor line
+proc extracted::capacitor {line} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != 4} {
+        error "extracted: capacitor line is not NAME A B VALUE: $line"
+    }
+    lassign $fields name first second token
+    return [list $name $first $second $token [measure::number $token "extracted: capacitor $name"]]
+}
+
 proc extracted::fold {text} {
     set lines [split [string map [list "\n+" " "] $text] \n]
 
@@ -52,12 +62,7 @@ proc extracted::fold {text} {
     set coupling [dict create]
     foreach line $lines {
         if {[regexp -nocase {^C} $line]} {
-            set fields [regexp -all -inline {\S+} $line]
-            if {[llength $fields] != 4} {
-                error "extracted: capacitor line is not NAME A B VALUE: $line"
-            }
-            lassign $fields name first second token
-            set value [measure::number $token "extracted: capacitor $name"]
+            lassign [capacitor $line] name first second token value
             lappend capacitors [list $name $first $second $token $value]
             foreach {body net} [list $first $second $second $first] {
                 if {[dict exists $floating $body] && ![dict exists $floating $net] && $net ne "vss"} {
@@ -143,12 +148,7 @@ proc extracted::merge_parallel {text} {
     set merged 0
     foreach line $lines {
         if {[regexp -nocase {^C} $line]} {
-            set fields [regexp -all -inline {\S+} $line]
-            if {[llength $fields] != 4} {
-                error "extracted: capacitor line is not NAME A B VALUE: $line"
-            }
-            lassign $fields name a b token
-            set value [measure::number $token "extracted: capacitor $name"]
+            lassign [capacitor $line] name a b - value
             set pair [lsort [list $a $b]]
             if {[dict exists $total $pair]} {
                 dict set total $pair [expr {[dict get $total $pair] + $value}]

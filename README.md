@@ -1,6 +1,6 @@
 # Coab
 
-Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.67 uA (idle bench at tt, extracted core, in the whole sign-off of 2026-12-26). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
+Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.67 uA (idle bench at tt, extracted core, in the CI run of 4d6e3fc). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual: pins, operating conditions, electrical characteristics over the corners, start-up, enable, trim and the sinks, application notes, the layout and the real-number model, with typical performance curves. [doc/design_review.rst](doc/design_review.rst) keeps the review of the plan and its findings, and [doc/failures.rst](doc/failures.rst) the design failures with their causes and fixes.
 
@@ -8,7 +8,9 @@ R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 tr
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole sign-off printed them: `signoff run signoff/coab.toml` under `.ci/run` on a clean clone of the commit that gave the model's trim a bench of its own, 2026-12-26, which ended SIGNOFF PASS with all four planted faults caught. Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists, except the two model rows, which compare the real-number model with that circuit or judge the model itself. The stretch rows are goals beyond the limits, and the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0272 V), and ended SIGNOFF PASS.
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole CI run of 4d6e3fc printed them: `.ci/run` on a clean clone with an empty HOME, 2026-12-26, in which both configurations ended SIGNOFF PASS with all four planted faults caught. Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists, except the two model rows, which compare the real-number model with that circuit or judge the model itself. The stretch rows are goals beyond the limits, and the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0272 V).
+
+signoff's own table, build/signoff/coab/spec/table.md, says "met on the schematic" for every row, because a configuration of kind models labels its rows so whatever netlist its [[cell]] entry gives. What a row simulated is in the cells.spice of each of its runs (build/signoff/coab/spec/BENCH/WHERE/cells.spice), and every run of signoff/coab.toml opens it with the line "coab_core, extracted by the project". The Core column below says the same.
 
 | Row | What | Limit | Worst | Where | Status | Core |
 |---|---|---|---|---|---|---|
@@ -18,40 +20,44 @@ Worst figure of each row over the corners (tt, ss, ff), the conditions of its be
 | vref_corners | VREF, mid trim code, every corner | at least 0.95, at most 1.13 V | 1.025 V | tt | met | extracted |
 | sink100_corners | 100 nA sink at 0.8 V, every corner | at least 55, at most 200 nA | 68.55 nA | ss | met | extracted |
 | sink200_corners | 200 nA sink at 0.8 V, every corner | at least 110, at most 400 nA | 137.1 nA | ss | met | extracted |
-| vref_trimmed | VREF after the 27 C trim, distance from its target | at most 0.15 % | 0.09995% | ff | met | extracted |
+| vref_trimmed | VREF after the 27 C trim, distance from its target | at most 0.15 % | 0.09999% | ff | met | extracted |
 | supply_current | supply current, enabled, delivered bias excluded | at most 3 uA | 0.6692 uA | tt | met | extracted |
 | startup_leakage | settled start-up branch current | at most 2 nA | 0.03297 nA | ff | met | extracted |
-| settle_after_ramp | VREF within 1% of final, from VDD passing 2.0 V | at most 500 us | 287.6 us | ff ramp=1m vdd=3.3 | met | extracted |
-| settle_after_enable | VREF within 1% of final, from the enable edge | at most 500 us | 214.6 us | ss ramp=1m vdd=3.3 | met | extracted |
+| settle_after_ramp | VREF within 1% of final, from VDD passing 2.0 V | at most 500 us | 296.4 us | ff ramp=1m vdd=3.3 | met | extracted |
+| settle_after_enable | VREF within 1% of final, from the enable edge | at most 500 us | 212.2 us | ss ramp=1u vdd=3.3 | met | extracted |
 | second_pulse | start-up pulses after the first, per power-up or enable | at most 0 | 0 | tt ramp=1u vdd=3.3 | met | extracted |
-| loop_stability | phase margin of the core loop | at least 45 deg | 88.67 deg | ss | met | extracted |
-| tempco | box-method coefficient, 0 to 70 C, after a 27 C trim | at most 80 ppm/C | 3.544 ppm/C | ss | met | extracted |
+| loop_stability | phase margin of the core loop | at least 45 deg | 88.93 deg | ss | met | extracted |
+| tempco | box-method coefficient, 0 to 70 C, after a 27 C trim | at most 80 ppm/C | 3.543 ppm/C | ss | met | extracted |
 | trim_span_low | trim span below the mid code | at least 8 % | 8.429% | ss temp=27 | met | extracted |
 | trim_span_high | trim span above the mid code | at least 8 % | 8.165% | ss temp=27 | met | extracted |
 | trim_step | largest trim step | at most 0.3 % | 0.2643% | tt temp=27 | met | extracted |
 | line_regulation | VREF change over 2.0 to 3.6 V | at most 0.3 %/V | 0.01326 %/V | ff | met | extracted |
-| sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05543% | ss vdd=2.0 | met | extracted |
-| sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.0554% | ss vdd=2.0 | met | extracted |
-| noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 283.3 uVrms | tt | missed (stretch, not a limit) | extracted |
-| model_agreement | model VREF against the transistors at 0, 27 and 70 C, codes 0, 32 and 63 | at most 1.5 mV | 0.1383 mV | ff | met | model against extracted |
-| restart_after_dip | VREF within 1% of final after a 10 ms sag to 0 to 1.5 V with a 1 us return, from VDD passing 2.0 V | at most 500 us | 294.9 us | ss depth=0.0 rise=1u vdd=3.3 | met | extracted |
-| restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 346.6 us | ss depth=0.0 rise=1m vdd=3.3 | met | extracted |
+| sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05544% | ss vdd=2.0 | met | extracted |
+| sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05539% | ss vdd=2.0 | met | extracted |
+| noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 285.3 uVrms | tt | missed (stretch, not a limit) | extracted |
+| model_agreement | model VREF against the transistors at 0, 27 and 70 C, codes 0, 32 and 63 | at most 1.5 mV | 0.1393 mV | ff | met | model against extracted |
+| restart_after_dip | VREF within 1% of final after a 10 ms sag to 0 to 1.5 V with a 1 us return, from VDD passing 2.0 V | at most 500 us | 294.1 us | ss depth=0.0 rise=1u vdd=3.3 | met | extracted |
+| restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 346.4 us | ss depth=0.0 rise=1m vdd=3.3 | met | extracted |
 | survivor_injection | start-up injections after a sag that left the core at least half its current | at most 0 | 0 | tt depth=0.0 rise=1u vdd=3.3 | met | extracted |
 | survivor_vref | VREF deviation after the return of such a sag, where VREF also held through it | at most 2 % | 0% | tt depth=0.0 rise=1u vdd=3.3 | met | extracted |
-| survivor_vref_all | VREF deviation after the return of every sag that left the core at least half its current | at most 2 % | 0% | tt depth=0.0 rise=1u vdd=3.3 | met | extracted |
-| settle_low_supply | VREF within 1% of final after a power-up to 2.0 V | at most 500 us | 454.4 us | ss ramp=1u vdd=2.0 | met | extracted |
-| startup_overshoot | VREF peak above final after a power-up or an enable | at most 10 % | 6.347% | ss ramp=1m vdd=3.3 | met | extracted |
-| short_enable | VREF within 1% of final after en is low for 50 ns | at most 500 us | 182.7 us | ss ramp=1m vdd=3.3 | met | extracted |
-| loop_step | core current overshoot after a small step into vgp | at most 23 % | 6.554% | ff | met | extracted |
-| trim_covers_mismatch | untrimmed VREF error as a share of the trim span on its side, mean and 3 sigma | at least -100, at most 100 % | 51.61% | tt temp=27, 3sigma of 30 samples | met | extracted |
-| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.2847% | tt temp=27 sample 12 | met | extracted |
-| tempco_stretch | box-method coefficient, stretch | at most 40 ppm/C | 3.544 ppm/C | ss | met (stretch) | extracted |
-| tempco_mismatch | box-method coefficient of each mismatch sample after its own 27 C trim | at most 80 ppm/C | 69.44 ppm/C | tt sample 14 | met | extracted |
-| vref_trimmed_mismatch | VREF of each mismatch sample after its 27 C trim, distance from the target | at most 0.15 % | 0.1354% | tt sample 11 | met | extracted |
+| survivor_vref_all | VREF deviation after the return of every sag that left the core at least half its current | at most 2 % | 0% | tt depth=0.0 rise=1u vdd=3.3 | met, with no survivor at 1.0 V (below) | extracted |
+| settle_low_supply | VREF within 1% of final after a power-up to 2.0 V | at most 500 us | 468.8 us | ff ramp=1u vdd=2.0 | met | extracted |
+| startup_overshoot | VREF peak above final after a power-up or an enable | at most 10 % | 7.928% | ss ramp=1m vdd=3.3 | met | extracted |
+| short_enable | VREF within 1% of final after en is low for 50 ns | at most 500 us | 182.8 us | ss ramp=1u vdd=3.3 | met | extracted |
+| loop_step | core current overshoot after a small step into vgp | at most 23 % | 6.526% | ff | met | extracted |
+| trim_covers_mismatch | untrimmed VREF error as a share of the trim span on its side, mean and 3 sigma | at least -100, at most 100 % | 51.90% | tt temp=27, 3sigma of 30 samples | met | extracted |
+| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.2852% | tt temp=27 sample 13 | met | extracted |
+| tempco_stretch | box-method coefficient, stretch | at most 40 ppm/C | 3.543 ppm/C | ss | met (stretch) | extracted |
+| tempco_mismatch | box-method coefficient of each mismatch sample after its own 27 C trim | at most 80 ppm/C | 70.55 ppm/C | tt temp=27 sample 22 | met | extracted |
+| vref_trimmed_mismatch | VREF of each mismatch sample after its 27 C trim, distance from the target | at most 0.15 % | 0.1222% | tt temp=27 sample 11 | met | extracted |
 | model_trim_step | largest step of the model's VREF between adjacent trim codes at 27 C | at most 0.3 % | 0.2642% | tt | met | model |
 | core_vref | VREF, mid trim code, whole circuit with the drawn core extracted (signoff/coab_core.toml) | at least 0.95, at most 1.13 V | 1.025 V | tt (1.0254 to 1.0272 V over tt, ss, ff) | met | extracted |
 
-The mismatch rows run 30 samples (seed 1). Outside CI, `make mc SEED=7 SAMPLES=100` on the schematic, before the core was drawn, gave 60.2% for trim_covers_mismatch (mean plus 3 sigma of 100 samples) and 0.2833% for trim_step_mismatch; the design review has the run. `make mc SEED=7 JOBS=4` on a fresh clone of this release, with the extracted core, ran all 30 samples in 25 minutes. Its untrimmed error, mean and 3 sigma, reached 58.6% of the trim span on the low side, and its largest trim step was 0.286%. Three of its samples (2, 4 and 19) took the fallback of one operating point a code (see the design failures).
+The mismatch rows run 30 samples (seed 1), and the mismatch bench now trims each sample and sweeps it over temperature as well, for tempco_mismatch and vref_trimmed_mismatch. Outside CI, `make mc SEED=7 SAMPLES=100` on the schematic, before the core was drawn, gave 60.2% for trim_covers_mismatch (mean plus 3 sigma of 100 samples) and 0.2833% for trim_step_mismatch; the design review has the run. `make mc SEED=7 JOBS=4` on a fresh clone of 5417beb, with the extracted core and before the mismatch bench swept temperature, ran all 30 samples in 25 minutes. Its untrimmed error, mean and 3 sigma, reached 58.6% of the trim span on the low side, and its largest trim step was 0.286%. Three of its samples (2, 4 and 19) took the fallback of one operating point a code (see the design failures).
+
+A sag to 1.0 V with a 1 us fall takes the drawn core's current down to 0.8% at tt and 3.9% at ff for 4 to 15 us, because the wiring of the cascode gate vcp lags the fall. The core comes back by itself without an injection and ends the sag at the schematic's share of its current (79% at tt), but no run at 1.0 V counts as a survivor, so survivor_vref_all holds nothing at that depth. A core that runs through such a sag brings VREF back about 11 to 13% low after the return, on the schematic too, because VREF cannot stay above a 1.0 V supply. The design review (T4) has the runs.
+
+signoff/pending holds the tool row magic_netlist (see Layout) and one row for each configuration not built yet: coab_ota, coab_trim, coab_bank, coab_ctrl and the macro coab_macro. Their locked limits are already in signoff/, and each will be signed off once its block is drawn.
 
 ## Layout
 
@@ -67,19 +73,21 @@ Only coab_core is drawn, 344.9 by 326.0 um (112,440 um², the area that the sign
 | Mirror | One row of 1/16 um units: a dummy, a unit each of the amplifier's tail (itail), its bias (inb) and the bank's cascode bias (ibcas), then legs a, b, out and the bank reference k interdigitated as abokkobaabokkoba, then the cascode bias unit (np), a second inb and itail unit, and a dummy. The cascode row above follows the same order, with a gap where a leg has no cascode. |
 | Start-up | Its MOS devices to the right of the mirror and cascode rows; the six 0.3/200 um delay devices, the bias devices and the MIM capacitors (latch, monitor, detector) in the top tier, about 100 um from the npn array. The start-up nets have their Metal3 trunks right of the n-channel logic, and the latch and detector nets (isense, q, qb) a free track on each side. |
 
-`make layout` writes build/gds/coab_core.gds and the picture above. `make extract` runs Magic's extraction through `signoff extract` (configuration layout/magic.toml), then `scripts/extracted.tcl`, which writes the netlist that both configurations simulate, build/pex/coab_core.spice, named by the key `extracted` of their [[cell]] entry. The sign-off's pex check matches it to the schematic and to Magic's capacitance. The script makes three changes to Magic's netlist.
+`make layout` writes build/gds/coab_core.gds and the picture above. `make extract` runs Magic's extraction through `signoff extract` (configuration layout/magic.toml), then `scripts/extracted.tcl`, which writes the netlist that both configurations simulate, build/pex/coab_core.spice, named by the key `extracted` of their [[cell]] entry. The sign-off's pex check matches it to the schematic and to Magic's capacitance. The script makes five changes to Magic's netlist.
 
-- Magic gives every rhigh body a node that no device terminal reaches, with the body's capacitance on it and 1e15 ohm to ground, 751 such nodes in all. With them the main bench at tt had not finished after 25 minutes, against 25 s on the schematic. Each body node is joined to the net that it couples to most apart from vss, which must be a terminal of a resistor, and a body with no such coupling to vss. Capacitors that a join shorts are dropped. The kit's rhigh model also carries each body's area and perimeter capacitance, so the bodies' capacitance to the substrate is counted twice.
+- Magic gives every rhigh body a node that no device terminal reaches, with the body's capacitance on it and 1e15 ohm to ground, 751 such nodes in all. With them the main bench at tt had not finished after 25 minutes, against 25 s on the schematic. Each body node is joined to the net that it couples to most apart from vss, which must be a terminal of a resistor, and a body with no such coupling to vss. Capacitors that a join shorts are dropped.
+- Magic's capacitance from each body to vss (1664.8 fF, about 2.2 fF for a 1 by 19.4 um unit) is dropped, because the kit's rhigh model carries the body's area and perimeter capacitance to its bulk (2.9 fF for the same unit). With both, the resistor nodes carried that capacitance twice. The netlist keeps 2462.8 fF of Magic's 4371.1 fF.
+- Capacitors in parallel are merged, 6017 into 3388, which took 17% off the main bench.
 - Dummies with every terminal on one net (42 npn13G2, 18 rhigh and 4 PMOS) are dropped, as LVS drops them. With them in the netlist no operating point of the whole circuit converged.
 - Self-heating is switched off on every npn13G2 (selft=0), as in the schematic, because Magic writes only an instance's geometry. With it on, the operating point of one mismatch sample in 30 did not converge.
 
 This departure from Magic's own netlist stands on the pending list as a tool row.
 
-DRC is the kit's KLayout deck as `signoff run` runs it, in three passes: the front-end and back-end passes of ihp-sg13g2.drc and the maximal deck sg13g2_maximal.drc. The two rules that the specification names are in it. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is in the front-end pass, and the wide-line spacing is M1.e and M1.f on Metal1, M2.e to M5.f on Metal2 to Metal5, and TM2.bR on TopMetal2, in the back-end pass. In the whole sign-off of 2026-12-26 (`signoff run signoff/coab_core.toml`) all three passes found no error in coab_core, and LVS matched it to its schematic.
+DRC is the kit's KLayout deck as `signoff run` runs it, in three passes: the front-end and back-end passes of ihp-sg13g2.drc and the maximal deck sg13g2_maximal.drc. The two rules that the specification names are in it. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is in the front-end pass, and the wide-line spacing is M1.e and M1.f on Metal1, M2.e to M5.f on Metal2 to Metal5, and TM2.bR on TopMetal2, in the back-end pass. In the CI run of 4d6e3fc (`signoff run signoff/coab_core.toml`) all three passes found no error in coab_core, and LVS matched it to its schematic.
 
 ## Model
 
-model/coab.sv is a real-number SystemVerilog model of the whole circuit, whose ports, equations and parameters the datasheet gives. The model bench (scripts/model.tcl, `make model CORNER=tt`) characterises the npn groups, R1, R2 with each trim segment and the amplifier at the corner, takes the supply current and start-up delays from the idle and startup benches, runs the model in Icarus and compares it with the whole circuit on transistors at 0, 27 and 70 C, at codes 0, 32 and 63. It takes about 9 minutes a corner on one thread, and agrees with the transistors within 0.14 mV at every corner. The bench model_trim runs the same characterisation and the model at 27 C alone, in about 11 s, and the own row model_trim_step holds the model's largest trim step to 0.3%. The planted fault trim_bits_swapped, which swaps the drivers of trim bits 3 and 4 in coab_trim, moves that step to 3.95 to 3.96% at tt, ss and ff and fails the row.
+model/coab.sv is a real-number SystemVerilog model of the whole circuit, whose ports, equations and parameters the datasheet gives. The model bench (scripts/model.tcl, `make model CORNER=tt`) characterises the npn groups, R1, R2 with each trim segment and the amplifier at the corner, takes the start-up delays from the startup deck and the supply current from its own settled run, runs the model in Icarus and compares it with the whole circuit on transistors at 0, 27 and 70 C, at codes 0, 32 and 63. The transistors run once settled at the corner's temperature with a code sweep, then in dc temperature sweeps a degree a step out to the other two temperatures, with a code sweep at each. The bench took 149 s of CPU a corner in the CI run of 4d6e3fc, and the model agrees with the transistors within 0.14 mV at every corner. The bench model_trim runs the same characterisation and the model at 27 C alone, in about 6 s, and the own row model_trim_step holds the model's largest trim step to 0.3%. The planted fault trim_bits_swapped, which swaps the drivers of trim bits 3 and 4 in coab_trim, moves that step to 3.95 to 3.96% at tt, ss and ff and fails the row.
 
 ## Use
 
@@ -92,15 +100,13 @@ make layout                       # build/gds/coab_core.gds and doc/coab_core_la
 make extract                      # build/pex/coab_core.spice, the extracted core that the sign-off simulates
 make pex-sim CORNER=ss VDD=2.0 TEMP=0   # the main bench with the extracted core
 make model CORNER=ss              # the real-number model against the transistors at one corner
-make datasheet                    # the typical performance curves in doc/plots, about 17 minutes
+make datasheet                    # the typical performance curves in doc/plots, about 7 minutes
 make mc SEED=7 JOBS=4             # mismatch bench, 30 samples from seed 7 on 4 cores
 make unit                         # tests of the measurement scripts and the model's own testbench
 make test                         # unit tests, then signoff run on every configuration, then the pending list
 make crossings                    # the shortest bench of each block at every crossing, then a table of the figures
 make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at one crossing
 ```
-
-`make test` is what CI runs (`.ci/run`). It builds the layout, extracts it and runs both configurations. The whole run took 55 minutes on 8 cores on 2026-12-26, 42.5 of them in the specification rows of signoff/coab.toml on the extracted core and 11 in its three planted circuit faults. That is over the 30 minutes that CI aims at. Of the 5.5 CPU-hours of bench runs in the specification rows of that run, the dip bench took 33%, the tempco bench 19%, the startup bench 15%, the mismatch bench 13% and the model bench 10%. The tempco, trim and mismatch benches take one settled run and then dc sweeps, which brought the tempco bench from about 500 s to under 100 s a sample.
 
 `make sim` prints the figures of the main bench and fails only when the bench did not run (a crashed deck, a failed post or no figure line). It ignores the exit status of `signoff sim`, which at a corner other than tt counts the misses of the rows that hold at tt alone. The verdicts of the rows are still printed, and the log is build/sim.log.
 
@@ -115,15 +121,35 @@ make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at 
 | tt_0c | tt | 0 C | 3.3 V | typical |
 | tt_70c | tt | 70 C | 3.3 V | typical |
 
+## CI
+
+`make test` is what CI runs (`.ci/run`): the unit tests, the layout and its extraction, then `signoff run` on both configurations with their planted faults, then the pending list. The whole `.ci/run` of 4d6e3fc on a clean clone with an empty HOME, 2026-12-26, took 19.6 minutes on 8 cores and 116 CPU-minutes, the user and system time of every process under it as `/usr/bin/time` counted them. The project's budget is 150 CPU-minutes and 25 minutes on 8 cores, of which 30 CPU-minutes are kept for the drawn blocks still to come, so the sign-off aims at 120 CPU-minutes and 20 minutes. An earlier run of the same benches (8365934, whose idle deck differed) took 17.1 minutes and 105 CPU-minutes, which gives an idea of the machine's spread.
+
+The table sums the bench runs of that run and of the whole CI run of 5417beb (2026-12-26, 71 minutes), the last before the sign-off was cut. Each run's CPU time is taken from the first to the last file time of its run folder, one thread a run; for 5417beb the sums come from its review (T1 in the design review).
+
+| Bench | Runs | CPU-minutes before | Seconds a run before | CPU-minutes now | Seconds a run now |
+|---|---|---|---|---|---|
+| dip | 48 | 156 | 194 | 45.0 | 56 |
+| startup | 12 | 70 | 351 | 17.5 | 87 |
+| tempco | 33 before, 3 now | 67 | 121 | 1.9 | 39 |
+| mismatch | 30 | 61 | 122 | 19.4 | 39 |
+| model | 3 | 50 | 991 | 7.4 | 149 |
+| main, idle, loop, loopstep, trim, linereg, sinks, noise, model_trim | 25 | 46 | 100 to 160 | 11.1 | 6 to 55 |
+| the three circuit faults (idle, dip, model_trim) | 18 | 26 | | 11.1 | 6 to 82 |
+| core, in signoff/coab_core.toml | 3 | | | 1.1 | 22 |
+| all bench runs | | about 480 | | 114.7 | |
+
+The spec rows of signoff/coab.toml took 13.4 minutes of that run, its faults 5.2 and signoff/coab_core.toml 0.6. signoff gives each planted fault an equal share of the cores, so the twelve dip runs of monitor_reset_tied run two at a time. What was cut, and what each cut moved, is in the design review (Lean sign-off).
+
 ## Contents
 
 | Path | Content |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level `coab` |
 | bench/ | ngspice decks, one a bench, the model's characterisation decks, and the crossings and datasheet configurations |
-| scripts/ | Tcl measurements, the two-pass runner, the transient runner (repeats a stalled run on a finer grid), the seeded runner (one settled run, then dc sweeps over the trim codes or temperature), the tempco bench, the model bench and the collector of the datasheet curves |
+| scripts/ | Tcl measurements, the two-pass runner, the transient runner (repeats a stalled run at finer tolerances, then on a finer grid), the seeded runner (one settled run, then dc sweeps over the trim codes or temperature), the tempco bench, the model bench and the collector of the datasheet curves |
 | model/ | the real-number SystemVerilog model and its self-checking testbench |
 | layout/ | the layout script of coab_core, its picture script and the configuration that extracts it |
 | tests/ | tcltest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, including those of the blocks still to draw, the two configurations and the pending list |
 | doc/ | the datasheet, the design review, the design failures, the layout picture, and the typical performance curves with the gnuplot script that draws them (doc/plots/) |
