@@ -467,8 +467,8 @@ The review of the signed-off design (5417beb) found, among others, T1 (the sign-
      - ``signoff sim signoff/coab.toml dip --corner tt,ss,ff --at depth=1.0 --at rise=1u``, on the extracted core and with ``--schematic``, and the same on the netlist of N1. A bisection of the netlist in scratch decks (capacitance of one net at a time removed or moved onto vdd, dummies put back, junction parameters kept), 2026-12-26.
    * - T5
      - signoff's table (build/signoff/coab/spec/table.md) labels every row "met on the schematic", while each run simulated the extracted core.
-     - A configuration of kind models labels its rows so whatever its [[cell]] entries give. The README says beside its results table that each run's cells.spice shows what the run simulated, and that every run of signoff/coab.toml opens it with "coab_core, extracted by the project".
-     - The cells.spice of every run of the CI run of 4d6e3fc.
+     - A configuration of kind models labels its rows so whatever its [[cell]] entries give. The README says beside its results table that each run's cells.spice shows what the run simulated, and that its second line reads "coab_core, extracted by the project" in every run of signoff/coab.toml.
+     - The cells.spice of the 121 runs of signoff/coab.toml in the CI run of 4d6e3fc, each with that line.
    * - N1
      - Magic puts each rhigh body's capacitance to the substrate on the body's node (1664.8 fF, about 2.2 fF for a 1 by 19.4 um unit), and the kit's rhigh model carries the same capacitance again to its bulk (2.9 fF for the unit), so the resistor nodes carried it twice.
      - ``scripts/extracted.tcl`` drops Magic's capacitors between a body and vss and leaves them to the model. The netlist keeps 2462.8 fF of Magic's 4371.1 fF (the pex check asks for half). Parallel capacitors are merged, 6017 into 3388.

@@ -10,7 +10,7 @@ R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 tr
 
 Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole CI run of 4d6e3fc printed them: `.ci/run` on a clean clone with an empty HOME, 2026-12-26, in which both configurations ended SIGNOFF PASS with all four planted faults caught. Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists, except the two model rows, which compare the real-number model with that circuit or judge the model itself. The stretch rows are goals beyond the limits, and the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0272 V).
 
-signoff's own table, build/signoff/coab/spec/table.md, says "met on the schematic" for every row, because a configuration of kind models labels its rows so whatever netlist its [[cell]] entry gives. What a row simulated is in the cells.spice of each of its runs (build/signoff/coab/spec/BENCH/WHERE/cells.spice), and every run of signoff/coab.toml opens it with the line "coab_core, extracted by the project". The Core column below says the same.
+signoff's own table, build/signoff/coab/spec/table.md, says "met on the schematic" for every row, because a configuration of kind models labels its rows so whatever netlist its [[cell]] entry gives. What a row simulated is in the cells.spice of each of its runs (build/signoff/coab/spec/BENCH/WHERE/cells.spice), whose second line reads "coab_core, extracted by the project" in every run of signoff/coab.toml (121 of 121 in the CI run of 4d6e3fc). The Core column below says the same.
 
 | Row | What | Limit | Worst | Where | Status | Core |
 |---|---|---|---|---|---|---|
