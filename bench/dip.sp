@@ -20,7 +20,7 @@ Xdut vdd 0 en pd trim0 trim1 trim2 trim3 trim4 trim5 vref ibn100 ibn200 coab
 
 * the first step follows the 0.2 us print step; from a 1 us step every run at ss stalled in the
 * power-up ramp
-.tran 0.2u {tend} 0 20u
+.tran 0.2u {tend} 0 50u
 
 .control
 save v(vref) v(vdd) v(xdut.xcore.armed) i(Vs100)
