@@ -106,7 +106,7 @@ The logic that sees these pins (the control gates, the trim drivers and the star
 Electrical characteristics
 --------------------------
 
-Every figure comes from the whole circuit on transistors, with coab_core extracted from its layout and the other four blocks from their schematics, as the whole sign-off printed it (``signoff run signoff/coab.toml`` in the CI run of 4d6e3fc on a clean clone, 2026-12-26). Min and max are over the corners tt (3.3 V, 27 C), ss (2.0 V, 0 C, resistors, capacitors and npn13G2 at their worst case) and ff (3.6 V, 70 C, at their best case), and over the conditions given. Typ is tt. Rows marked mismatch are over 30 mismatch samples (seed 1) at tt. The last row compares the real-number model with the transistors (see Real-number model).
+Every figure comes from the whole circuit on transistors, with coab_core extracted from its layout and the other four blocks from their schematics, as the whole sign-off printed it (``signoff run signoff/coab.toml`` in the CI run of d6451f4 on a clean clone, 2026-12-26). Min and max are over the corners tt (3.3 V, 27 C), ss (2.0 V, 0 C, resistors, capacitors and npn13G2 at their worst case) and ff (3.6 V, 70 C, at their best case), and over the conditions given. Typ is tt. Rows marked mismatch are over 30 mismatch samples (seed 1) at tt. The last row compares the real-number model with the transistors (see Real-number model).
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +516,7 @@ The model bench obtains the parameters as follows.
 Parameters by corner
 ~~~~~~~~~~~~~~~~~~~~
 
-The model bench wrote these in the CI run of 4d6e3fc (2026-12-26). Segments 1 to 4 are 2, 4, 8 and 16 times segment 0 within 0.01%, and R2's coefficients equal R1's within 3 ppm/K. The fitted vg0 is the extrapolation of VBE at a PTAT current over 0 to 70 C, not the silicon bandgap.
+The model bench wrote these in the CI run of d6451f4 (2026-12-26). Segments 1 to 4 are 2, 4, 8 and 16 times segment 0 within 0.01%, and R2's coefficients equal R1's within 3 ppm/K. The fitted vg0 is the extrapolation of VBE at a PTAT current over 0 to 70 C, not the silicon bandgap.
 
 .. list-table::
    :header-rows: 1

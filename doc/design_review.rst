@@ -405,7 +405,7 @@ The trim bench runs at the crossing's temperature, not at the 27 C of the trim r
 Drawn core
 ----------
 
-The core was drawn by ``layout/coab_core.py``, checked by the sign-off's DRC and LVS, extracted by Magic and put back into the whole circuit for every row. The findings below came from that work; each was traced into the layout or the extracted netlist with the bench named. "Now" gives the whole CI run of 4d6e3fc on a clean clone (``.ci/run``, both configurations, 2026-12-26), which carries the changes of the next section.
+The core was drawn by ``layout/coab_core.py``, checked by the sign-off's DRC and LVS, extracted by Magic and put back into the whole circuit for every row. The findings below came from that work; each was traced into the layout or the extracted netlist with the bench named. "Now" gives the whole CI run of d6451f4 on a clean clone (``.ci/run``, both configurations, 2026-12-26), which carries the changes of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -460,7 +460,7 @@ The review of the signed-off design (5417beb) found, among others, T1 (the sign-
    * - T1
      - The whole CI run of 5417beb took 71 minutes on 8 cores and about 480 CPU-minutes of bench runs: dip 156, startup 70, tempco 67, mismatch 61, model 50, the nine other benches 46 and the three circuit faults 26.
      - Measured first, then cut where the CPU went (below): the solver and its tolerances, the extracted netlist, the settling passes, the mismatch bench that now also does the tempco bench's samples, and the model bench. Stalled runs, which the coarser tolerances made common, are run again at a middle tolerance before the old one.
-     - The whole CI run of 4d6e3fc on a clean clone with an empty HOME, 2026-12-26: 19.6 minutes and 116 CPU-minutes (README, CI).
+     - The whole CI run of d6451f4 on a clean clone with an empty HOME, 2026-12-26: 20.1 minutes and 119.6 CPU-minutes, at the aim of 20 minutes and 120 CPU-minutes, with runs of nearly the same code between 17.1 and 20.0 minutes (README, CI).
    * - T4
      - A 10 ms sag to 1.0 V with a 1 us fall takes the extracted core to 0.79% of its current at tt and 3.85% at ff, where the schematic keeps 72.5% and 79.0%, so no run at 1.0 V counts as a survivor and survivor_vref_all holds nothing there.
      - Not the netlist, and the drawn core does not die. It collapses for about 15 us after the fall (4 us at ff) and comes back by itself without an injection, ending the sag at the schematic's share (78.7% at tt, 93.5% at ff, with VREF at 0.9051 V and 0.8846 V on both netlists). The cascode gate vcp carries 86 fF of wiring to nets that do not follow the supply (inb 23.8 fF, vss 23.1 fF, va 7.9 fF, np 7.3 fF and others) and only 29.8 fF to vdd, and its only pull-down, XMps, gives 25 nA, so vcp is still at 0.66 V when the supply reaches 1.0 V and the cascodes turn off. The wiring of vgp (about 50 fF to ninj, vss, np and itail) adds the rest. Magic's netlist and both versions of the project's give vcp the same 120.9 fF, and the body capacitance counted twice (N1) plays no part. With the wiring capacitance of vcp and vgp moved onto vdd in a scratch netlist, the core kept 72.2% at tt and 78.5% at ff. The layout is left as it is: a core that runs through a 1.0 V sag still brings VREF back 11.4% low at tt and 13.1% low at ff after the return, as on the schematic, because VREF cannot stay above a 1.0 V supply, so survivor_vref_all is met at 1.0 V only because no run there counts as a survivor.
@@ -468,19 +468,19 @@ The review of the signed-off design (5417beb) found, among others, T1 (the sign-
    * - T5
      - signoff's table (build/signoff/coab/spec/table.md) labels every row "met on the schematic", while each run simulated the extracted core.
      - A configuration of kind models labels its rows so whatever its [[cell]] entries give. The README says beside its results table that each run's cells.spice shows what the run simulated, and that its second line reads "coab_core, extracted by the project" in every run of signoff/coab.toml.
-     - The cells.spice of the 121 runs of signoff/coab.toml in the CI run of 4d6e3fc, each with that line.
+     - The cells.spice of the 121 runs of signoff/coab.toml in the CI run of d6451f4, each with that line.
    * - N1
      - Magic puts each rhigh body's capacitance to the substrate on the body's node (1664.8 fF, about 2.2 fF for a 1 by 19.4 um unit), and the kit's rhigh model carries the same capacitance again to its bulk (2.9 fF for the unit), so the resistor nodes carried it twice.
      - ``scripts/extracted.tcl`` drops Magic's capacitors between a body and vss and leaves them to the model. The netlist keeps 2462.8 fF of Magic's 4371.1 fF (the pex check asks for half). Parallel capacitors are merged, 6017 into 3388.
-     - The pex check of both configurations in the CI run of 4d6e3fc.
+     - The pex check of both configurations in the CI run of d6451f4.
    * - N2
      - With N1, the latch set 0.1 us after a 1 us ramp to 3.3 V at ff with the core at 6.7 nA, and the monitor restarted the core 70 us later: second_pulse 1. The wiring lifts isense to about 0.6 V during the ramp (7.6 fF to qb, 4.6 fF to qs), and the doubled capacitance on nodes a and b had kept isense 12 mV lower.
      - The set device XMs1 is 1/1 um in place of 2/0.5 um, in the schematic and the layout. In 20 us runs at ff the latch then stays reset through a 1 us ramp to 3.6 V and a 0.3 us ramp to 3.3 V. The slower set costs 22 us of start-up at ff and 2.0 V (468.8 us against 500) and 1.5 points of overshoot at ss and 3.3 V (7.93% against 10%).
-     - ``signoff sim signoff/coab.toml startup --corner tt,ss,ff`` before and after the change, 2026-12-26, and the startup rows in the CI run of 4d6e3fc.
+     - ``signoff sim signoff/coab.toml startup --corner tt,ss,ff`` before and after the change, 2026-12-26, and the startup rows in the CI run of d6451f4.
    * - N3
      - At ngspice's default charge tolerance 15 of 48 dip runs and one startup run stopped with 'timestep too small' on an npn13G2 unit, and at ``chgtol=1e-15`` with ``trtol=2`` the first whole run had 20 of 48 dip runs stall, every run at ss among them, 2.65 us into the power-up.
      - The dip and idle decks step from 0.2 us, as the startup deck does, which cured the power-up stalls. A stalled run is done again at ``chgtol=1e-16`` and ``trtol=1`` (about 1.5 times the CPU time) before the old ``1e-18`` and ``1`` (about 3 times) on finer grids. See the design failures.
-     - CI run of 4d6e3fc: 6 of the 48 dip runs and 1 of the 12 fault dip runs stalled, all in the supply's return, and each ran through at the middle tolerance.
+     - CI run of d6451f4: 7 of the 48 dip runs and 1 of the 12 fault dip runs stalled, all in the supply's return, and each ran through at the middle tolerance.
 
 Where the CPU went
 ~~~~~~~~~~~~~~~~~~
@@ -488,17 +488,17 @@ Where the CPU went
 Each measurement below ran on this machine while other runs shared it, so the figures compare runs made side by side, not runs of different days.
 
 - Solver. The main bench at tt spent 60 s loading the devices, 27 s factoring the matrix with SPARSE and 5 s solving it, and the kit's psp103 and r3_cmc models took about 40% of all its time. KLU factors the same matrix in half the time, and a dip run took 17% less CPU time with it. KLU does not run four decks, which keep ``.option sparse`` (design failures).
-- Time points. A start-up is where the time goes: in the main bench 85% of the time points fall in the first 100 us, and a dip run is two start-ups and a sag. The charge tolerance of 1e-18, set against stalls in the supply ramp, took three times the time points of ngspice's default of 1e-14, and trtol 2 in place of 1 saves another eighth. A larger largest step, gear of a higher order and a coarser reltol did not pay: a 50 us largest step in the dip's sag saved 9% and moved a figure read on the grid, maxord 3 and 4 changed nothing, and reltol 2e-4 and 1e-3 stalled.
+- Time points. A start-up is where the time goes: in the main bench 85% of the time points fall in the first 100 us, and a dip run is two start-ups and a sag. The charge tolerance of 1e-18, set against stalls in the supply ramp, took three times the time points of ngspice's default of 1e-14, and trtol 2 in place of 1 saves another eighth. A 50 us largest step in place of 20 us saves 9% of a dip run, because the sag and the settled windows are quiet, and the dip deck takes it. It moves only figures read on a time point in a quiet window, such as sag_vref_pct by up to 0.1 point at slow returns. Gear of a higher order and a coarser reltol did not pay: maxord 3 and 4 changed nothing, and reltol 2e-4 and 1e-3 stalled.
 - Extracted netlist. Merging parallel capacitors took 17% off the main bench. Lumping couplings below 0.01 fF or 0.1 fF onto ground did not shorten a dip run (55 s merged, 68 s and 59 s lumped, run side by side), so the couplings are kept.
 - Settling passes. The power-up that seeds the operating point of the dc benches now takes at most 10 us a step in its quiet second half and runs at ngspice's default charge tolerance, which moved its end state by 0.1 uV and took a third off it. The main deck's power-up, whose figures are settled averages, runs at that tolerance too.
 - Mismatch and tempco. Both benches settled each of the 30 samples and swept its codes at 27 C. The mismatch bench now also sweeps the trimmed sample over temperature, through the procedure that the tempco bench uses, and prints tc_ppm and trim_error_pct for the own rows tempco_mismatch and vref_trimmed_mismatch, so the tempco bench runs at the three corners alone. On samples 1 to 5 of seed 1 every figure and table of the merged bench equals those of the two benches before (ccff1de).
 - Model bench. It ran the idle deck for the supply current, 21 operating points for the segments and three settled runs with a code sweep each. The supply current now comes from its own settled run at 2 ms, the segments from one sweep, and the three temperatures from one settled run at the corner's temperature with dc temperature sweeps a degree a step to the others and a code sweep at each end. On the netlist of ccff1de it took 136 to 161 s a corner against 222 to 237 s, with every figure equal within its noise except idd_ua, which moved by 3 pA because the idle bench averages from 1.8 to 2 ms.
-- Retries. In a run of every bench at tt on 5417beb (30 runs) no transient ran again on a finer grid; the retries of the whole CI run of 5417beb were not counted. In the CI run of 4d6e3fc 7 dip runs ran again once, at the middle tolerance, and 2 settling passes of 49 (loop at ss, mismatch sample 1) ran again at the sign-off's own tolerance after failing at ngspice's default.
+- Retries. In a run of every bench at tt on 5417beb (30 runs) no transient ran again on a finer grid; the retries of the whole CI run of 5417beb were not counted. In the CI run of d6451f4 8 dip runs ran again once, at the middle tolerance, and 2 settling passes of 49 (loop at ss, mismatch sample 1) ran again at the sign-off's own tolerance after failing at ngspice's default.
 
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every bench's deck, runner or options changed, so the table gives the figures at tt of every bench: before from ``signoff sim signoff/coab.toml`` of every bench at tt on 5417beb (and its model bench alone), after from the CI run of 4d6e3fc. A bench's noise is the largest change of its figures between two runs of 5417beb's circuit that differ only in the solver and its tolerances (SPARSE against KLU, chgtol 1e-18 against 1e-14), and for the dip bench between four sets of tolerances on the netlist of N1. Three changes of the circuit move figures by more than that. N1 takes about half the capacitance to the substrate off every resistor node, which speeds VREF (25 us of R2 against its load at tt) and raises the noise a little. N2 delays the latch set by a few microseconds, which lengthens every start-up. The re-extraction after N2 renumbered Magic's devices, and ngspice draws mismatch device by device in netlist order, so sample k of seed 1 is another draw than before.
+Every bench's deck, runner or options changed, so the table gives the figures at tt of every bench: before from ``signoff sim signoff/coab.toml`` of every bench at tt on 5417beb (and its model bench alone), after from the CI run of d6451f4. A bench's noise is the largest change of its figures between two runs of 5417beb's circuit that differ only in the solver and its tolerances (SPARSE against KLU, chgtol 1e-18 against 1e-14), and for the dip bench between four sets of tolerances on the netlist of N1. Three changes of the circuit move figures by more than that. N1 takes about half the capacitance to the substrate off every resistor node, which speeds VREF (25 us of R2 against its load at tt) and raises the noise a little. N2 delays the latch set by a few microseconds, which lengthens every start-up. The re-extraction after N2 renumbered Magic's devices, and ngspice draws mismatch device by device in netlist order, so sample k of seed 1 is another draw than before.
 
 .. list-table::
    :header-rows: 1
@@ -567,19 +567,19 @@ Every bench's deck, runner or options changed, so the table gives the figures at
    * - dip, 0 and 0.4 V
      - settle_dip_us (1 us, 100 us, 1 ms return; 10 ms returns settle within the ramp)
      - 270.4, 283.8, 302.5 (0 V); 264.4, 279.3, 284.3 (0.4 V)
-     - 272.4, 285.6, 305.4 (0 V); 266.5, 281.0, 288.0 (0.4 V)
+     - 272.4, 285.6, 305.8 (0 V); 266.5, 281.2, 288.0 (0.4 V)
      - 0.5 us
      - N2: the restart's injection ends a little later
    * - dip, 1.0 and 1.5 V
      - settle_dip_us (1 us, 100 us return)
      - 65.8, 89.5 (1.0 V); 55.8, 96.1 (1.5 V)
-     - 64.4, 90.2 (1.0 V); 55.3, 95.8 (1.5 V)
+     - 64.4, 90.2 (1.0 V); 55.4, 95.8 (1.5 V)
      - 0.5 us
      - N1
    * - dip, all 16
      - injections, survivor figures; core_min_pct at 1.0 V; sag_vref_pct at 0.4 V
      - 1 at 0 and 0.4 V, 0 else; all 0; 0.785; 71.54
-     - the same; all 0; 0.796; 72.05
+     - the same; all 0; 0.793; 72.05
      - 0.01 points
      - N1: less capacitance on the resistor nodes lets VREF fall further in the sag
    * - tempco

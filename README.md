@@ -1,6 +1,6 @@
 # Coab
 
-Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.67 uA (idle bench at tt, extracted core, in the CI run of 4d6e3fc). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
+Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.67 uA (idle bench at tt, extracted core, in the CI run of d6451f4). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual: pins, operating conditions, electrical characteristics over the corners, start-up, enable, trim and the sinks, application notes, the layout and the real-number model, with typical performance curves. [doc/design_review.rst](doc/design_review.rst) keeps the review of the plan and its findings, and [doc/failures.rst](doc/failures.rst) the design failures with their causes and fixes.
 
@@ -8,9 +8,9 @@ R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 tr
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole CI run of 4d6e3fc printed them: `.ci/run` on a clean clone with an empty HOME, 2026-12-26, in which both configurations ended SIGNOFF PASS with all four planted faults caught. Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists, except the two model rows, which compare the real-number model with that circuit or judge the model itself. The stretch rows are goals beyond the limits, and the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0272 V).
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole CI run of d6451f4 printed them: `.ci/run` on a clean clone with an empty HOME, 2026-12-26, in which both configurations ended SIGNOFF PASS with all four planted faults caught. Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists, except the two model rows, which compare the real-number model with that circuit or judge the model itself. The stretch rows are goals beyond the limits, and the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0272 V).
 
-signoff's own table, build/signoff/coab/spec/table.md, says "met on the schematic" for every row, because a configuration of kind models labels its rows so whatever netlist its [[cell]] entry gives. What a row simulated is in the cells.spice of each of its runs (build/signoff/coab/spec/BENCH/WHERE/cells.spice), whose second line reads "coab_core, extracted by the project" in every run of signoff/coab.toml (121 of 121 in the CI run of 4d6e3fc). The Core column below says the same.
+signoff's own table, build/signoff/coab/spec/table.md, says "met on the schematic" for every row, because a configuration of kind models labels its rows so whatever netlist its [[cell]] entry gives. What a row simulated is in the cells.spice of each of its runs (build/signoff/coab/spec/BENCH/WHERE/cells.spice), whose second line reads "coab_core, extracted by the project" in every run of signoff/coab.toml (121 of 121 in the CI run of d6451f4). The Core column below says the same.
 
 | Row | What | Limit | Worst | Where | Status | Core |
 |---|---|---|---|---|---|---|
@@ -83,11 +83,11 @@ Only coab_core is drawn, 344.9 by 326.0 um (112,440 um², the area that the sign
 
 This departure from Magic's own netlist stands on the pending list as a tool row.
 
-DRC is the kit's KLayout deck as `signoff run` runs it, in three passes: the front-end and back-end passes of ihp-sg13g2.drc and the maximal deck sg13g2_maximal.drc. The two rules that the specification names are in it. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is in the front-end pass, and the wide-line spacing is M1.e and M1.f on Metal1, M2.e to M5.f on Metal2 to Metal5, and TM2.bR on TopMetal2, in the back-end pass. In the CI run of 4d6e3fc (`signoff run signoff/coab_core.toml`) all three passes found no error in coab_core, and LVS matched it to its schematic.
+DRC is the kit's KLayout deck as `signoff run` runs it, in three passes: the front-end and back-end passes of ihp-sg13g2.drc and the maximal deck sg13g2_maximal.drc. The two rules that the specification names are in it. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is in the front-end pass, and the wide-line spacing is M1.e and M1.f on Metal1, M2.e to M5.f on Metal2 to Metal5, and TM2.bR on TopMetal2, in the back-end pass. In the CI run of d6451f4 (`signoff run signoff/coab_core.toml`) all three passes found no error in coab_core, and LVS matched it to its schematic.
 
 ## Model
 
-model/coab.sv is a real-number SystemVerilog model of the whole circuit, whose ports, equations and parameters the datasheet gives. The model bench (scripts/model.tcl, `make model CORNER=tt`) characterises the npn groups, R1, R2 with each trim segment and the amplifier at the corner, takes the start-up delays from the startup deck and the supply current from its own settled run, runs the model in Icarus and compares it with the whole circuit on transistors at 0, 27 and 70 C, at codes 0, 32 and 63. The transistors run once settled at the corner's temperature with a code sweep, then in dc temperature sweeps a degree a step out to the other two temperatures, with a code sweep at each. The bench took 149 s of CPU a corner in the CI run of 4d6e3fc, and the model agrees with the transistors within 0.14 mV at every corner. The bench model_trim runs the same characterisation and the model at 27 C alone, in about 6 s, and the own row model_trim_step holds the model's largest trim step to 0.3%. The planted fault trim_bits_swapped, which swaps the drivers of trim bits 3 and 4 in coab_trim, moves that step to 3.95 to 3.96% at tt, ss and ff and fails the row.
+model/coab.sv is a real-number SystemVerilog model of the whole circuit, whose ports, equations and parameters the datasheet gives. The model bench (scripts/model.tcl, `make model CORNER=tt`) characterises the npn groups, R1, R2 with each trim segment and the amplifier at the corner, takes the start-up delays from the startup deck and the supply current from its own settled run, runs the model in Icarus and compares it with the whole circuit on transistors at 0, 27 and 70 C, at codes 0, 32 and 63. The transistors run once settled at the corner's temperature with a code sweep, then in dc temperature sweeps a degree a step out to the other two temperatures, with a code sweep at each. The bench took 157 s of CPU a corner in the CI run of d6451f4, and the model agrees with the transistors within 0.14 mV at every corner. The bench model_trim runs the same characterisation and the model at 27 C alone, in about 6 s, and the own row model_trim_step holds the model's largest trim step to 0.3%. The planted fault trim_bits_swapped, which swaps the drivers of trim bits 3 and 4 in coab_trim, moves that step to 3.95 to 3.96% at tt, ss and ff and fails the row.
 
 ## Use
 
@@ -123,23 +123,23 @@ make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at 
 
 ## CI
 
-`make test` is what CI runs (`.ci/run`): the unit tests, the layout and its extraction, then `signoff run` on both configurations with their planted faults, then the pending list. The whole `.ci/run` of 4d6e3fc on a clean clone with an empty HOME, 2026-12-26, took 19.6 minutes on 8 cores and 116 CPU-minutes, the user and system time of every process under it as `/usr/bin/time` counted them. The project's budget is 150 CPU-minutes and 25 minutes on 8 cores, of which 30 CPU-minutes are kept for the drawn blocks still to come, so the sign-off aims at 120 CPU-minutes and 20 minutes. An earlier run of the same benches (8365934, whose idle deck differed) took 17.1 minutes and 105 CPU-minutes, which gives an idea of the machine's spread.
+`make test` is what CI runs (`.ci/run`): the unit tests, the layout and its extraction, then `signoff run` on both configurations with their planted faults, then the pending list. The whole `.ci/run` of d6451f4 on a clean clone with an empty HOME, 2026-12-26, took 20.1 minutes on 8 cores and 119.6 CPU-minutes, the user and system time of every process under it as `/usr/bin/time` counted them. The project's budget is 150 CPU-minutes and 25 minutes on 8 cores, of which 30 CPU-minutes are kept for the drawn blocks still to come, so the sign-off aims at 120 CPU-minutes and 20 minutes, and it sits at that aim, not below it. The machine's speed varies from run to run: the three runs before it, of the same circuit with small differences in the benches, took 17.1 minutes and 105 CPU-minutes (8365934), 19.6 and 116 (4d6e3fc) and 20.0 and 120.3 (5451135), and the same benches took up to 15% longer in one run than in another.
 
-The table sums the bench runs of that run and of the whole CI run of 5417beb (2026-12-26, 71 minutes), the last before the sign-off was cut. Each run's CPU time is taken from the first to the last file time of its run folder, one thread a run; for 5417beb the sums come from its review (T1 in the design review).
+The table sums the bench runs of the run of d6451f4 and of the whole CI run of 5417beb (2026-12-26, 71 minutes), the last before the sign-off was cut. Each run's CPU time is taken from the first to the last file time of its run folder, one thread a run; for 5417beb the sums come from its review (T1 in the design review).
 
 | Bench | Runs | CPU-minutes before | Seconds a run before | CPU-minutes now | Seconds a run now |
 |---|---|---|---|---|---|
-| dip | 48 | 156 | 194 | 45.0 | 56 |
-| startup | 12 | 70 | 351 | 17.5 | 87 |
-| tempco | 33 before, 3 now | 67 | 121 | 1.9 | 39 |
-| mismatch | 30 | 61 | 122 | 19.4 | 39 |
-| model | 3 | 50 | 991 | 7.4 | 149 |
-| main, idle, loop, loopstep, trim, linereg, sinks, noise, model_trim | 25 | 46 | 100 to 160 | 11.1 | 6 to 55 |
-| the three circuit faults (idle, dip, model_trim) | 18 | 26 | | 11.1 | 6 to 82 |
-| core, in signoff/coab_core.toml | 3 | | | 1.1 | 22 |
-| all bench runs | | about 480 | | 114.7 | |
+| dip | 48 | 156 | 194 | 42.2 | 53 |
+| startup | 12 | 70 | 351 | 21.1 | 105 |
+| tempco | 33 before, 3 now | 67 | 121 | 2.3 | 46 |
+| mismatch | 30 | 61 | 122 | 20.0 | 40 |
+| model | 3 | 50 | 991 | 7.9 | 157 |
+| main, idle, loop, loopstep, trim, linereg, sinks, noise, model_trim | 25 | 46 | 100 to 160 | 13.0 | 7 to 61 |
+| the three circuit faults (idle, dip, model_trim) | 18 | 26 | | 10.6 | 6 to 82 |
+| core, in signoff/coab_core.toml | 3 | | | 1.0 | 20 |
+| all bench runs | | about 480 | | 118.2 | |
 
-The spec rows of signoff/coab.toml took 13.4 minutes of that run, its faults 5.2 and signoff/coab_core.toml 0.6. signoff gives each planted fault an equal share of the cores, so the twelve dip runs of monitor_reset_tied run two at a time. What was cut, and what each cut moved, is in the design review (Lean sign-off).
+The spec rows of signoff/coab.toml took 13.9 minutes of that run, its faults 5.1 and signoff/coab_core.toml 0.5. signoff gives each planted fault an equal share of the cores, so the twelve dip runs of monitor_reset_tied run two at a time. What was cut, and what each cut moved, is in the design review (Lean sign-off).
 
 ## Contents
 
