@@ -18,8 +18,8 @@ Rs200 s200 ibn200 100
 
 Xdut vdd 0 en pd trim0 trim1 trim2 trim3 trim4 trim5 vref ibn100 ibn200 coab
 
-* the first step follows the 0.2 us print step; from a 1 us step every run at ss stalled in the
-* power-up ramp
+* the first step follows the 0.2 us print step: from a 1 us step all 16 runs at ss stalled, the two
+* rerun 2.65 us into the power-up ramp; the sag and the settled windows take the 50 us largest step
 .tran 0.2u {tend} 0 50u
 
 .control

@@ -1,7 +1,7 @@
 * coab idle: supply and start-up branch currents, settled after a 1 us ramp
 .include bench/pins.spice
 
-* klu stalls this deck on the extracted core, so it keeps the sparse solver
+* under klu this deck had not finished after 4 minutes on the extracted core, against 39 s on sparse
 .option sparse
 
 Vsup sup 0 pwl(0 0 1u {vdd})
@@ -23,6 +23,7 @@ Vsu vss_su 0 0
 
 .control
 save i(Vsup) i(Vsu) i(Vs100)
+* the first step follows the 0.2 us print step, as in the dip deck
 tran 0.2u 2m 0 5u
 meas tran isup avg i(Vsup) from=1.8m to=2m
 meas tran isu avg i(Vsu) from=1.8m to=2m

@@ -4,7 +4,8 @@
 * a, b and vref alone bias Q1, R1 over Q2, and R2 with the trim segments over Q3
 .param icore=100n
 
-* klu has no absolute pivot tolerance and finds these operating points singular
+* under klu this deck reports a singular matrix, and its earlier form with one operating point
+* a code did not converge, so it keeps sparse with its absolute pivot tolerance
 .option sparse
 
 Vsup vdd 0 {vdd}

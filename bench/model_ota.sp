@@ -6,7 +6,8 @@
 .param vcm=0.57
 .param vout=2.55
 
-* klu has no absolute pivot tolerance and finds these operating points singular
+* klu runs this deck too and moves its output current by 0.6 pA at most; it stays on sparse
+* with the core's deck, so that the model's blocks are characterised on one solver
 .option sparse
 
 Vsup vdd 0 {vdd}

@@ -3,7 +3,7 @@
 .include bench/pins.spice
 .include bench/dc.spice
 
-* .noise is wrong under klu
+* ngspice 45 refuses .noise under klu
 .option sparse
 
 * the ramp settles the first pass, the dc value serves the operating point

@@ -478,21 +478,21 @@ The review of the signed-off design (5417beb) found, among others, T1 (the sign-
      - The set device XMs1 is 1/1 um in place of 2/0.5 um, in the schematic and the layout. In 20 us runs at ff the latch then stays reset through a 1 us ramp to 3.6 V and a 0.3 us ramp to 3.3 V. The slower set costs 22 us of start-up at ff and 2.0 V (468.8 us against 500) and 1.5 points of overshoot at ss and 3.3 V (7.93% against 10%).
      - ``signoff sim signoff/coab.toml startup --corner tt,ss,ff`` before and after the change, 2026-12-26, and the startup rows in the CI run of d6451f4.
    * - N3
-     - At ngspice's default charge tolerance 15 of 48 dip runs and one startup run stopped with 'timestep too small' on an npn13G2 unit, and at ``chgtol=1e-15`` with ``trtol=2`` the first whole run had 20 of 48 dip runs stall, every run at ss among them, 2.65 us into the power-up.
+     - At ngspice's default charge tolerance 15 of 48 dip runs and one startup run stopped with 'timestep too small' on an npn13G2 unit, and at ``chgtol=1e-15`` with ``trtol=2`` the first whole run had 20 of 48 dip runs stall, every run at ss among them (the two run again stopped 2.65 us into the power-up).
      - The dip and idle decks step from 0.2 us, as the startup deck does, which cured the power-up stalls. A stalled run is done again at ``chgtol=1e-16`` and ``trtol=1`` (about 1.5 times the CPU time) before the old ``1e-18`` and ``1`` (about 3 times) on finer grids. See the design failures.
      - CI run of d6451f4: 7 of the 48 dip runs and 1 of the 12 fault dip runs stalled, all in the supply's return, and each ran through at the middle tolerance.
 
 Where the CPU went
 ~~~~~~~~~~~~~~~~~~
 
-Each measurement below ran on this machine while other runs shared it, so the figures compare runs made side by side, not runs of different days.
+Each measurement below is a scratch run of 2026-12-26 on the extracted core: a deck of a sign-off run copied and run by ngspice with one option or netlist changed, or ``signoff sim`` of one bench at one corner with a scratch configuration. They ran on this machine while other runs shared it, so the figures compare runs made side by side, not runs of different days.
 
-- Solver. The main bench at tt spent 60 s loading the devices, 27 s factoring the matrix with SPARSE and 5 s solving it, and the kit's psp103 and r3_cmc models took about 40% of all its time. KLU factors the same matrix in half the time, and a dip run took 17% less CPU time with it. KLU does not run four decks, which keep ``.option sparse`` (design failures).
+- Solver. The main bench at tt spent 60 s loading the devices, 27 s factoring the matrix with SPARSE and 5 s solving it, and the kit's psp103 and r3_cmc models took about 40% of all its time. KLU factors the same matrix in half the time, and a dip run took 17% less CPU time with it. Four decks keep ``.option sparse``, three of them because KLU does not run them (design failures).
 - Time points. A start-up is where the time goes: in the main bench 85% of the time points fall in the first 100 us, and a dip run is two start-ups and a sag. The charge tolerance of 1e-18, set against stalls in the supply ramp, took three times the time points of ngspice's default of 1e-14, and trtol 2 in place of 1 saves another eighth. A 50 us largest step in place of 20 us saves 9% of a dip run, because the sag and the settled windows are quiet, and the dip deck takes it. It moves only figures read on a time point in a quiet window, such as sag_vref_pct by up to 0.1 point at slow returns. Gear of a higher order and a coarser reltol did not pay: maxord 3 and 4 changed nothing, and reltol 2e-4 and 1e-3 stalled.
 - Extracted netlist. Merging parallel capacitors took 17% off the main bench. Lumping couplings below 0.01 fF or 0.1 fF onto ground did not shorten a dip run (55 s merged, 68 s and 59 s lumped, run side by side), so the couplings are kept.
 - Settling passes. The power-up that seeds the operating point of the dc benches now takes at most 10 us a step in its quiet second half and runs at ngspice's default charge tolerance, which moved its end state by 0.1 uV and took a third off it. The main deck's power-up, whose figures are settled averages, runs at that tolerance too.
 - Mismatch and tempco. Both benches settled each of the 30 samples and swept its codes at 27 C. The mismatch bench now also sweeps the trimmed sample over temperature, through the procedure that the tempco bench uses, and prints tc_ppm and trim_error_pct for the own rows tempco_mismatch and vref_trimmed_mismatch, so the tempco bench runs at the three corners alone. On samples 1 to 5 of seed 1 every figure and table of the merged bench equals those of the two benches before (ccff1de).
-- Model bench. It ran the idle deck for the supply current, 21 operating points for the segments and three settled runs with a code sweep each. The supply current now comes from its own settled run at 2 ms, the segments from one sweep, and the three temperatures from one settled run at the corner's temperature with dc temperature sweeps a degree a step to the others and a code sweep at each end. On the netlist of ccff1de it took 136 to 161 s a corner against 222 to 237 s, with every figure equal within its noise except idd_ua, which moved by 3 pA because the idle bench averages from 1.8 to 2 ms.
+- Model bench. It ran the idle deck for the supply current, 21 operating points for the segments and three settled runs with a code sweep each. The supply current now comes from its own settled run at 2 ms, the segments from one sweep, and the three temperatures from one settled run at the corner's temperature with dc temperature sweeps a degree a step to the others and a code sweep at each end. In scratch copies of ccff1de, run side by side at tt, ss and ff, it took 136 to 161 s a corner against 222 to 237 s, with every figure equal within its noise except idd_ua, which moved by 3 pA because the idle bench averages from 1.8 to 2 ms.
 - Retries. In a run of every bench at tt on 5417beb (30 runs) no transient ran again on a finer grid; the retries of the whole CI run of 5417beb were not counted. In the CI run of d6451f4 8 dip runs ran again once, at the middle tolerance, and 2 settling passes of 49 (loop at ss, mismatch sample 1) ran again at the sign-off's own tolerance after failing at ngspice's default.
 
 Figures before and after

@@ -226,11 +226,11 @@ Stalls at the supply's return
 
 To cut the sign-off's time the charge tolerance went from 1e-18 to ngspice's default of 1e-14, which takes a third of the time points in a start-up. The startup bench at ss with a 1 us ramp to 3.3 V then stopped with 'timestep too small' on an npn13G2 unit 2.6 us into the run, on every grid, and 15 of the 48 dip runs (tt, ss and ff) stopped in the same way as the supply returned from the sag. With the old extracted netlist every dip run at tt stopped there. At 1e-15 three dip runs that had stalled ran through, at 1e-15 with trtol 3 one of them stalled again, and trtol 7 stalled 6 us into the power-up. The sign-off took ``chgtol=1e-15`` and ``trtol=2``, with a stalled run done again at ``chgtol=1e-18`` and ``trtol=1``, the tolerances that first cured the stalls in the supply ramp.
 
-In the first whole run on those settings 20 of the 48 dip runs stalled and ran again, and they took 73 CPU-minutes where the others would have taken about 47. All 16 dip runs at ss stopped 2.65 us into the power-up, on a Q2 unit. The dip deck stepped from a 1 us print step, the startup deck from 0.2 us, and no startup run stalled. With a 0.2 us print step both ss runs tried ran through, and the dip and idle decks now step from 0.2 us. The other four stalled in the supply's return (tt and ff), and a 0.2 us print step or a largest step of 5 us did not cure them. ``chgtol=1e-16`` with ``trtol=1`` ran both runs tried, at about 1.5 times the CPU time of the sign-off's own tolerances against 3 times at 1e-18. A stalled run is now done again at 1e-16 first, and at 1e-18 on the three grids after that. In the whole CI run of d6451f4 7 of the 48 dip runs (tt, ss and ff) and one dip run of the planted faults stalled in the supply's return, and each ran through at 1e-16.
+In the first whole run on those settings 20 of the 48 dip runs stalled and ran again, and they took 73 CPU-minutes where the others would have taken about 47. All 16 dip runs at ss stalled, and the two run again with those tolerances stopped 2.65 us into the power-up, on a Q2 unit. The dip deck stepped from a 1 us print step, the startup deck from 0.2 us, and no startup run stalled. With a 0.2 us print step both ss runs tried ran through, and the dip and idle decks now step from 0.2 us. The other four stalled in the supply's return (tt and ff), and a 0.2 us print step or a largest step of 5 us did not cure them. ``chgtol=1e-16`` with ``trtol=1`` ran both runs tried, at about 1.5 times the CPU time of the sign-off's own tolerances against 3 times at 1e-18. A stalled run is now done again at 1e-16 first, and at 1e-18 on the three grids after that. In the whole CI run of d6451f4 7 of the 48 dip runs (tt, ss and ff) and one dip run of the planted faults stalled in the supply's return, and each ran through at 1e-16.
 
 The settling passes of the dc benches, whose end state only seeds an operating point, run at 1e-14 first, and so does the main deck's power-up, whose figures are settled averages. The idle deck at 1e-14 stalled at tt and ff in one whole run and stays at the sign-off's own tolerance. Two of the 49 settling passes of the CI run of d6451f4 failed at 1e-14 and ran at 1e-15.
 
 KLU on four decks
 -----------------
 
-KLU cut the CPU time of a dip run by about 17% against SPARSE (tt, 0.4 V sag, 1 us return, extracted core), but four decks do not run under it. The idle bench had not finished after 4 minutes, where SPARSE takes 39 s. The model's characterisation decks of the core and the amplifier found their operating points singular, because KLU has no absolute pivot tolerance and rshunt puts 1e-14 S on every node. The noise bench stopped with an error in .noise. These four decks set ``.option sparse``.
+KLU cut the CPU time of a dip run by about 17% against SPARSE (tt, 0.4 V sag, 1 us return, extracted core), but three decks do not run under it. The idle bench had not finished after 4 minutes, where SPARSE takes 39 s. The model's characterisation deck of the core, then one operating point a code, did not converge, because KLU has no absolute pivot tolerance and rshunt puts 1e-14 S on every node; its present form, one sweep, runs under KLU but reports a singular matrix. ngspice 45 refuses .noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"). These three decks set ``.option sparse``, and so does the model's amplifier deck, which runs under KLU with its output current within 0.6 pA of SPARSE's (tt, 27 C, 3.3 V), so that both characterisation decks use one solver.

@@ -107,7 +107,7 @@ proc transient::run {deck post run} {
         if {![file isfile $log] || ![stalled [measure::read_lines_text $log]]} {
             error "$name: $figures"
         }
-        set grid "largest step / $divisor[expr {[llength $tolerances] ? " with [twophase::tolerance_line $tolerances]" : ""}]"
+        set grid "largest step / $divisor[twophase::attempt_label $tolerances]"
         lappend problems "$grid: $figures"
         puts stderr "$name stalled with the $grid"
     }

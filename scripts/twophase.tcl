@@ -52,6 +52,12 @@ proc twophase::tolerance_line {tolerances} {
     return ".option [join $settings]"
 }
 
+# words for a log that name the tolerances of an attempt
+proc twophase::attempt_label {tolerances} {
+    set line [tolerance_line $tolerances]
+    return [expr {$line eq "" ? "" : " with $line"}]
+}
+
 # circuit and control parts of a deck, includes made absolute
 proc twophase::split_deck {path} {
     set root [pwd]
@@ -112,7 +118,7 @@ proc twophase::settle {circuit run {prelude ""}} {
             if {![catch {measure::run_ngspice $deck settle.log} problem]} {
                 break
             }
-            puts stderr "settle pass at a $step grid[expr {[llength $tolerances] ? " with [tolerance_line $tolerances]" : ""}] failed: $problem"
+            puts stderr "settle pass at a $step grid[attempt_label $tolerances] failed: $problem"
         }
         set final [measure::read_raw_final settle.raw]
     } finally {

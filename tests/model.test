@@ -275,8 +275,24 @@ test state_written-2.2 {a control with two dc sweeps fails} -body {
     model::state_written ".control\ndc temp 27 0 -1\ndc temp 27 70 1\n.endc" leg.raw
 } -returnCodes error -result {state_written: 2 dc lines, one expected}
 
+# a dc temperature leg of two points as ngspice writes it in ascii, with a device internal node
+proc leg_raw {} {
+    set points {{27.0 1.0253686 0.0121 0.0121 -6.692361e-7} {28.0 1.025364 0.0123 0.0123 -6.701e-7}}
+    set lines [list "Title: * coab leg_28" "Plotname: DC transfer characteristic" "Flags: real" \
+        "No. Variables: 5" "No. Points: 2" "Variables:" \
+        "\t0\ttemp-sweep\ttemp-sweep" "\t1\tv(vref)\tvoltage" "\t2\tv(xdut.xcore.e2)\tvoltage" \
+        "\t3\tv(n.xdut.xcore.xq1.npn13g2#c)\tvoltage" "\t4\ti(vsup)\tcurrent" "Values:"]
+    foreach point $points index {0 1} {
+        lappend lines " $index\t[lindex $point 0]"
+        foreach value [lrange $point 1 end] {
+            lappend lines "\t$value"
+        }
+    }
+    return [makeFile [join $lines \n] leg_28.raw]
+}
+
 test nodeset_lines-1.1 {node voltages of the last point, without device internals or currents} -body {
-    model::nodeset_lines [measure::read_raw_final [file join $cases model_leg.raw]]
+    model::nodeset_lines [measure::read_raw_final [leg_raw]]
 } -result ".nodeset v(vref)=1.025364\n.nodeset v(xdut.xcore.e2)=0.0123"
 
 test nodeset_lines-2.1 {a point without node voltages fails} -body {
@@ -288,7 +304,7 @@ test nodeset_lines-2.2 {a garbled voltage fails} -body {
 } -returnCodes error -result {nodeset_lines v(vref): not a number: "1.02x"}
 
 test supply_current-1.1 {the current into the supply source counts as drawn} -body {
-    list [model::supply_current [measure::read_raw_final [file join $cases model_leg.raw]]] \
+    list [model::supply_current [measure::read_raw_final [leg_raw]]] \
         [model::supply_current {i(vsup) 4.56e-7}]
 } -match approx -result {6.701e-7 4.56e-7}
 

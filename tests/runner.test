@@ -102,4 +102,12 @@ test tolerance_line-2.4 {a name without a value} -body {
     twophase::tolerance_line {chgtol}
 } -returnCodes error -result {tolerance_line: not a list of names and values: chgtol}
 
+test attempt_label-1.1 {the middle tolerances named, the sign-off's own not} -body {
+    list [twophase::attempt_label {chgtol 1e-16 trtol 1}] [twophase::attempt_label {}]
+} -result {{ with .option chgtol=1e-16 trtol=1} {}}
+
+test attempt_label-2.1 {garbled tolerances fail} -body {
+    twophase::attempt_label {chgtol}
+} -returnCodes error -result {tolerance_line: not a list of names and values: chgtol}
+
 cleanupTests
