@@ -460,7 +460,7 @@ The review of the signed-off design (5417beb) found, among others, T1 (the sign-
    * - T1
      - The whole CI run of 5417beb took 71 minutes on 8 cores and about 480 CPU-minutes of bench runs: dip 156, startup 70, tempco 67, mismatch 61, model 50, the nine other benches 46 and the three circuit faults 26.
      - Measured first, then cut where the CPU went (below): the solver and its tolerances, the extracted netlist, the settling passes, the mismatch bench that now also does the tempco bench's samples, and the model bench. Stalled runs, which the coarser tolerances made common, are run again at a middle tolerance before the old one.
-     - The whole CI run of d6451f4 on a clean clone with an empty HOME, 2026-12-26: 20.1 minutes and 119.6 CPU-minutes, at the aim of 20 minutes and 120 CPU-minutes, with runs of nearly the same code between 17.1 and 20.0 minutes (README, CI).
+     - The whole CI run of d6451f4 on a clean clone with an empty HOME, 2026-12-26: 20.1 minutes and 119.6 CPU-minutes, at the aim of 20 minutes and 120 CPU-minutes, with runs of nearly the same code between 17.1 and 20.0 minutes, and 17.6 minutes and 106 CPU-minutes for 514fc44, which changed only comments, tests and log messages (README, CI).
    * - T4
      - A 10 ms sag to 1.0 V with a 1 us fall takes the extracted core to 0.79% of its current at tt and 3.85% at ff, where the schematic keeps 72.5% and 79.0%, so no run at 1.0 V counts as a survivor and survivor_vref_all holds nothing there.
      - Not the netlist, and the drawn core does not die. It collapses for about 15 us after the fall (4 us at ff) and comes back by itself without an injection, ending the sag at the schematic's share (78.7% at tt, 93.5% at ff, with VREF at 0.9051 V and 0.8846 V on both netlists). The cascode gate vcp carries 86 fF of wiring to nets that do not follow the supply (inb 23.8 fF, vss 23.1 fF, va 7.9 fF, np 7.3 fF and others) and only 29.8 fF to vdd, and its only pull-down, XMps, gives 25 nA, so vcp is still at 0.66 V when the supply reaches 1.0 V and the cascodes turn off. The wiring of vgp (about 50 fF to ninj, vss, np and itail) adds the rest. Magic's netlist and both versions of the project's give vcp the same 120.9 fF, and the body capacitance counted twice (N1) plays no part. With the wiring capacitance of vcp and vgp moved onto vdd in a scratch netlist, the core kept 72.2% at tt and 78.5% at ff. The layout is left as it is: a core that runs through a 1.0 V sag still brings VREF back 11.4% low at tt and 13.1% low at ff after the return, as on the schematic, because VREF cannot stay above a 1.0 V supply, so survivor_vref_all is met at 1.0 V only because no run there counts as a survivor.

@@ -123,7 +123,7 @@ make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at 
 
 ## CI
 
-`make test` is what CI runs (`.ci/run`): the unit tests, the layout and its extraction, then `signoff run` on both configurations with their planted faults, then the pending list. The whole `.ci/run` of d6451f4 on a clean clone with an empty HOME, 2026-12-26, took 20.1 minutes on 8 cores and 119.6 CPU-minutes, the user and system time of every process under it as `/usr/bin/time` counted them. The project's budget is 150 CPU-minutes and 25 minutes on 8 cores, of which 30 CPU-minutes are kept for the drawn blocks still to come, so the sign-off aims at 120 CPU-minutes and 20 minutes, and it sits at that aim, not below it. The machine's speed varies from run to run: the three runs before it, of the same circuit with small differences in the benches, took 17.1 minutes and 105 CPU-minutes (8365934), 19.6 and 116 (4d6e3fc) and 20.0 and 120.3 (5451135), and the same benches took up to 15% longer in one run than in another.
+`make test` is what CI runs (`.ci/run`): the unit tests, the layout and its extraction, then `signoff run` on both configurations with their planted faults, then the pending list. The whole `.ci/run` of d6451f4 on a clean clone with an empty HOME, 2026-12-26, took 20.1 minutes on 8 cores and 119.6 CPU-minutes, the user and system time of every process under it as `/usr/bin/time` counted them. The project's budget is 150 CPU-minutes and 25 minutes on 8 cores, of which 30 CPU-minutes are kept for the drawn blocks still to come, so the sign-off aims at 120 CPU-minutes and 20 minutes, and it sits at that aim, not below it. The machine's speed varies from run to run: the three runs before it, of the same circuit with small differences in the benches, took 17.1 minutes and 105 CPU-minutes (8365934), 19.6 and 116 (4d6e3fc) and 20.0 and 120.3 (5451135), and the same benches took up to 15% longer in one run than in another. A last run, of 514fc44, whose changes after d6451f4 touch only comments, tests and log messages, took 17.6 minutes and 106 CPU-minutes.
 
 The table sums the bench runs of the run of d6451f4 and of the whole CI run of 5417beb (2026-12-26, 71 minutes), the last before the sign-off was cut. Each run's CPU time is taken from the first to the last file time of its run folder, one thread a run; for 5417beb the sums come from its review (T1 in the design review).
 
