@@ -22,6 +22,7 @@ DATASHEET_RUNS := \
   "startup --corner tt --at vdd=3.3 --at ramp=1u,1m" \
   "supply --corner tt --at temp=0,27,70" \
   "sinks --corner tt,ss,ff --at vdd=2.0" \
+  "psrr --corner tt,ss,ff" \
   "noise --corner tt"
 
 # signoff sim prints each run of a bench as "BENCH WHERE: name=value, ...", a long list ending
@@ -69,7 +70,7 @@ crossing_table := \
     } \
   }
 
-.PHONY: sim pex-sim model layout extract mc unit signoff test crossings datasheet
+.PHONY: sim pex-sim model layout extract mc contribution unit signoff test crossings datasheet
 
 # signoff sim judges every row of the bench at the corner it is given, rows that hold
 # at tt alone too, so its exit status is not used; make sim fails only when the bench
@@ -112,6 +113,12 @@ extract: layout
 mc: extract
 	signoff sim $(CONFIG) mismatch --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(JOBS) \
 	  --out build/mc/seed$(SEED)_$(SAMPLES)
+
+# the mismatch bench, and the offset bench for the amplifier's groups, with mismatch on in
+# every device and then in one device group at a time, on the schematics at tt; the table
+# is left in build/contribution/table.txt; not part of make test
+contribution:
+	tclsh scripts/contribution.tcl -samples $(SAMPLES) -seed $(SEED) -jobs $(JOBS) -out build/contribution
 
 unit:
 	tclsh tests/all.tcl

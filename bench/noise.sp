@@ -29,9 +29,16 @@ if rhigh_noise_ratio < 0.5
   echo "Error: rhigh makes no thermal noise in .noise"
 end
 
-noise v(vref) Vsup dec 20 1 10k
+* the summary count of 1 keeps each noise source's contribution
+noise v(vref) Vsup dec 20 1 10k 1
 let vref_uvrms = noise4.onoise_total*1e6
 echo "vref_uvrms = $&vref_uvrms"
 wrdata noise.dat noise3.onoise_spectrum
+
+* ngspice's sum for each osdi mosfet disagrees with the sources it lists, so
+* scripts/noise.tcl adds up the sources themselves
+setplot noise4
+set filetype=ascii
+write noise_sources.raw
 .endc
 .end

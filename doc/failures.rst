@@ -234,3 +234,23 @@ KLU on four decks
 -----------------
 
 KLU cut the CPU time of a dip run by about 17% against SPARSE (tt, 0.4 V sag, 1 us return, extracted core), but three decks do not run under it. The idle bench had not finished after 4 minutes, where SPARSE takes 39 s. The model's characterisation deck of the core, then one operating point a code, did not converge, because KLU has no absolute pivot tolerance and rshunt puts 1e-14 S on every node; its present form, one sweep, runs under KLU but reports a singular matrix. ngspice 45 refuses .noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"). These three decks set ``.option sparse``, and so does the model's amplifier deck, which runs under KLU with its output current within 0.6 pA of SPARSE's (tt, 27 C, 3.3 V), so that both characterisation decks use one solver.
+
+Amplifier output short of the lower vgp
+---------------------------------------
+
+With the mirror units lengthened from 16 to 48 um, vgp sat 0.11 V lower at ss, 0 C and 2.0 V (1.04 V against 1.15 V), and the upper output cascode XMNB2 lost its saturation margin (121 mV at L=48, 82 mV at L=64, loop bench on the schematic). With the tail and bias legs doubled in the same step the margin went to -43 mV. The upper cascodes' gate nup is set by the replica XMC7 over the level diode XMC8. XMC7 is now four times wider and XMC8 1.5 times, which takes about 0.1 V off nup. XMC8 at twice the width left the lower cascodes XMNA1 and XMNB1 90 mV at ss, and 1.5 times leaves 123 mV there and 204 mV at ff.
+
+Larger amplifier, slower start-up
+---------------------------------
+
+A first cut also gave the amplifier a 56/28 um input pair and folding sinks of 1/400 um units, which took its input offset from 0.37 to 0.22 mV sigma (amplifier alone, 200 samples). The start-up at ss, 70 C and 2.0 V then took 612 us on the schematic after a 1 us ramp, against 460 us before. The pair's tail node and the sinks' gate node inb carry twice the gate area, so both charged late, and with the start-up boost off after the latch set, inb sagged from 0.9 to 0.75 V and the amplifier pulled vgp down at about 0.6 mV/us. Thirty mismatch samples of the tempco bench showed no gain over the longer mirror alone (mean plus 3 sigma 33.1 against 33.7 ppm/C). The pair and the sinks kept their size.
+
+Narrow bias units in the bank's reference leg
+---------------------------------------------
+
+The quarter-area units of 0.5/24 um carry 1.09 to 1.20 times the current of a 1/48 um unit, a narrow-width effect. With the bank's reference leg k built from them the 100 nA sink read 111.7 nA at tt, outside the typical row's 90 to 110 nA. Leg k now keeps the matched unit, so the bank tracks leg o, and only the amplifier's tail and bias legs and the cascode bias legs use the small unit.
+
+Latch-up spacing of the longer mirror
+-------------------------------------
+
+Drawn at 48 um the mirror units put the middle of each channel about 25 um from the n-well ties along the tier's foot, and the kit's rule LU.a (P+ active in an n-well within 20 um of a tie) failed 29 times. The tier now has ties along its head as well and three tie columns across the row, at its ends and between the two halves of the interdigitated legs, so the matched pattern stays symmetric. XMsd and XMac, in the same tier, were shortened to 4/12 and 0.5/12 um at the same W/L so that their drains lie within reach of the foot's ties. The first cut also put the drain of each narrower bias unit 0.25 um from the source of the cascode above it, both on net pn, and their via stacks broke the via 2 spacing; the bias units are now centred in the column of a full unit.

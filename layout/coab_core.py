@@ -108,7 +108,7 @@ def stub(net, x, y1, y2):
 
 
 # channels: one metal 2 track a net, stubs on metal 3 from each terminal
-QUIET = {"isense", "q", "qb"}
+QUIET = {"isense", "q", "qb", "vgp"}
 
 
 class Channel:
@@ -443,11 +443,11 @@ def trim_array(left, top, above):
 # mos rows: sources to the channel below, drains to the channel above, gates to either
 def mos_row(devices, x, y, below, above, gates):
     placed = []
-    for kind, w, l, source, gate, drain in devices:
+    for kind, w, l, source, gate, drain, *lift in devices:
         if kind is None:
             x += w
             continue
-        device = Mos(kind, w, l, x, y, source, gate, drain)
+        device = Mos(kind, w, l, x, y + sum(lift), source, gate, drain)
         for pin, channel in (("s", below), ("d", above), ("g", gates)):
             channel.connect(device.nets[pin], *device.pins[pin])
         placed.append(device)
@@ -455,29 +455,57 @@ def mos_row(devices, x, y, below, above, gates):
     return placed, x
 
 
-UNIT = ("p", 1.0, 16.0)
+UNIT = ("p", 1.0, 48.0)
+BIAS = ("p", 0.5, 24.0)
 CASCODE = ("p", 1.0, 4.0)
+P_TIER = UNIT[2] + 3.5
+TIE = 2.0
 
 
 def mirror_rows(x, y, cascode_y, c1, c2, c3):
-    # interdigitated legs a, b, out and bank reference; the amplifier's bias legs at the ends
+    # interdigitated legs a, b, out and bank reference between dummies; the bias legs at the ends
     legs = "abokkobaabokkoba"
     drains = {"a": "pa", "b": "pb", "o": "po", "k": "pk"}
     outputs = {"a": "va", "b": "vb", "o": "vref", "k": "ibank", "n": "inb", "c": "ibcas"}
-    order = ["dummy", "t", "n", "c"] + list(legs) + ["p", "n", "t", "dummy"]
+    half = len(legs) // 2
+    order = ["tie", "t", "t", "n", "n", "c", "dummy"] + list(legs[:half]) + ["tie"] + list(legs[half:]) \
+        + ["dummy", "p", "n", "t", "t", "tie"]
     mirror, cascodes = [], []
     for leg in order:
+        if leg == "tie":
+            mirror.append((None, TIE, 0, "tie", "", ""))
+            cascodes.append((None, TIE, 0, "", "", ""))
+            continue
         if leg == "dummy":
             mirror.append(UNIT + ("vdd", "vdd", "vdd"))
             cascodes.append(CASCODE + ("vdd", "vdd", "vdd"))
             continue
         drain = {"t": "itail", "p": "np", "n": "pn", "c": "pc"}.get(leg, drains.get(leg))
-        mirror.append(UNIT + ("vdd", "vgp", drain))
+        if leg in drains:
+            mirror.append(UNIT + ("vdd", "vgp", drain))
+        else:
+            # the narrower bias unit sits in the column of a unit with its drain on the unit's,
+            # so the cascode's source meets it on one via; lifted to the head of the tier, its
+            # drain stub does not run beside its gate stub, which loaded vgp with some 20 fF
+            shift = (UNIT[1] - BIAS[1]) / 2
+            mirror.append((None, shift, 0, "", "", ""))
+            mirror.append(BIAS + ("vdd", "vgp", drain, UNIT[2] - BIAS[2]))
+            mirror.append((None, slot_width(UNIT[1]) - slot_width(BIAS[1]) - shift, 0, "", "", ""))
         if leg in outputs:
             cascodes.append(CASCODE + (drain, "vcp", outputs[leg]))
         else:
             cascodes.append((None, slot_width(1.0), 0, "", "", ""))
     rows, end = mos_row(mirror, x, y, c1, c2, c2)
+
+    # n-well ties in columns of their own, at the ends and between the halves of the legs,
+    # joined to the ties along the foot and the head
+    column = x
+    for kind, w, _, source, gate, drain, *_ in mirror:
+        if kind is None and source == "tie":
+            ntap_strip(column + 0.5, y - 0.9, column + TIE - 0.5, y + UNIT[2] + 1.0)
+            rect("m1", column + 0.6, y - 1.5, column + TIE - 0.6, y - 0.6)
+            rect("m1", column + 0.6, y + UNIT[2] + 0.8, column + TIE - 0.6, y + UNIT[2] + 1.6)
+        column += w if kind is None else slot_width(w)
     mos_row(cascodes, x, cascode_y, c2, c3, c3)
     return end
 
@@ -487,8 +515,8 @@ LOGIC_P = [
     ("p", 0.5, 0.5, "vdd", "on", "vgp"),      # xmup1
     ("p", 0.5, 0.5, "vdd", "on", "vcp"),      # xmup2
     ("p", 2.0, 0.5, "vdd", "q", "sd"),        # xmsw
-    ("p", 16.0, 16.0, "sd", "vgp", "vgp"),    # xmsd
-    ("p", 1.0, 8.0, "vdd", "vgp", "rr"),      # xmac
+    ("p", 4.0, 12.0, "sd", "vgp", "vgp"),     # xmsd
+    ("p", 0.5, 12.0, "vdd", "vgp", "rr", 36.0),   # xmac, at the head so its drain stub is short
     ("p", 0.5, 1.0, "vdd", "on", "rr"),       # xmrp
     ("p", 1.0, 1.0, "vdd", "rr", "d1"),       # xmd1p
     ("p", 0.5, 1.0, "vdd", "d1", "d2"),       # xmd2p
@@ -573,7 +601,7 @@ def long_devices(x, y, above):
 
     # cascode bias diode
     diode_y = row_y + pitch
-    diode = LongMos(0.5, 40.0, x + 110.0, diode_y, "vdd", "vcp", "vcp")
+    diode = LongMos(0.3, 60.0, x + 110.0, diode_y, "vdd", "vcp", "vcp")
     gate_x, gate_y = diode.pins["gate"]
     right_x, right_y = diode.pins["right"]
     hwire("m1", gate_x, right_x, gate_y)
@@ -616,7 +644,7 @@ trim = trim_array(resistors.right + 8.0, TIER_A, channels[0])
 
 C1_HEIGHT, C2_HEIGHT, C3_HEIGHT, C4_HEIGHT = 20.0, 30.0, 24.0, 16.0
 tier_b = TIER_A + 2.0 + C1_HEIGHT + 2.5
-channels.append(Channel("2", tier_b + 17.5 + 1.0))
+channels.append(Channel("2", tier_b + P_TIER + 1.0))
 tier_c = channels[1].bottom + C2_HEIGHT + 1.0
 channels.append(Channel("3", tier_c + 13.0))
 tier_d = channels[2].bottom + C3_HEIGHT + 1.0
@@ -627,8 +655,12 @@ mirror_end = mirror_rows(8.0, tier_b, tier_c, c1, c2, c3)
 _, logic_end = mos_row(LOGIC_P, mirror_end + 2.0, tier_b, c1, c2, c2)
 ntap_strip(6.0, tier_b - 2.2, logic_end, tier_b - 1.2)
 c1.connect("vdd", 6.5, tier_b - 1.7)
-rect("nwell", 5.2, tier_b - 3.0, logic_end + 0.8, tier_b + 17.5)
-rect("tgo", 5.2, tier_b - 3.0, logic_end + 0.8, tier_b + 17.5)
+
+# the long mirror units reach past the latch-up distance of the foot, so ties along the head too
+ntap_strip(6.0, tier_b + UNIT[2] + 1.3, mirror_end, tier_b + UNIT[2] + 2.3)
+c2.connect("vdd", 6.5, tier_b + UNIT[2] + 1.8)
+rect("nwell", 5.2, tier_b - 3.0, logic_end + 0.8, tier_b + P_TIER)
+rect("tgo", 5.2, tier_b - 3.0, logic_end + 0.8, tier_b + P_TIER)
 
 # cascode row in its own well, ties along its head
 cascode_end = mirror_end
@@ -637,12 +669,19 @@ c3.connect("vdd", 6.5, tier_c + 6.1)
 rect("nwell", 5.2, tier_c - 0.7, cascode_end + 0.8, tier_c + 7.4)
 rect("tgo", 5.2, tier_c - 0.7, cascode_end + 0.8, tier_c + 7.4)
 
+# the well also lies under channel 2 between the two tiers, so that vgp's tracks there couple
+# to vdd and not to the substrate, which held vgp back on a fast supply step
+rect("nwell", 5.2, tier_b + P_TIER, cascode_end + 0.8, tier_c - 0.7)
+
 # n-channel tier clear of the p-channel logic above its sources
 n_start = logic_end + 4.0
 _, n_end = mos_row(LOGIC_N, n_start, tier_c, c2, c3, c3)
 ptap_strip(n_start, tier_c + 11.6, n_end + 1.0, tier_c + 12.38)
 c3.connect("vss", n_end + 0.6, tier_c + 12.0)
 rect("tgo", n_start - 0.7, tier_c - 0.7, n_end + 1.7, tier_c + 13.0)
+
+# and under channel 3 as far as the cascode row reaches, up to the long devices' well
+rect("nwell", 5.2, tier_c + 7.4, cascode_end + 0.8, tier_d - 0.8)
 
 channels.append(Channel("4", 0.0))
 c4 = channels[3]
@@ -673,7 +712,13 @@ def start_up_net(net):
 
 left = [net for net in spanning if not start_up_net(net)]
 right = [net for net in spanning if start_up_net(net)]
-trunks = {net: Trunk(net, -1.0 - index * PITCH) for index, net in enumerate(left)}
+trunks = {}
+x = -1.0
+for index, net in enumerate(left):
+    if index and (net in QUIET or left[index - 1] in QUIET):
+        x -= PITCH
+    trunks[net] = Trunk(net, x)
+    x -= PITCH
 x = n_end + 2.0
 for index, net in enumerate(right):
     if index and (net in QUIET or right[index - 1] in QUIET):

@@ -27,16 +27,20 @@ proc curves::range {first last} {
 }
 
 # wrdata writes the swept value with ten digits, so a key matches within a part in 1e9
-proc curves::read_swept {path keys} {
-    lassign [measure::read_table $path 2] found values
+proc curves::check_keys {what path found keys {tolerance 1e-9}} {
     if {[llength $found] != [llength $keys]} {
-        error "read_swept: $path has [llength $found] rows, [llength $keys] expected"
+        error "$what: $path has [llength $found] rows, [llength $keys] expected"
     }
     foreach key $keys value $found {
-        if {abs($value - $key) > 1e-9 * max(1.0, abs($key))} {
-            error "read_swept: $path has key $value where $key was expected"
+        if {abs($value - $key) > $tolerance * max(1.0, abs($key))} {
+            error "$what: $path has key $value where $key was expected"
         }
     }
+}
+
+proc curves::read_swept {path keys} {
+    lassign [measure::read_table $path 2] found values
+    check_keys read_swept $path $found $keys
     return $values
 }
 
@@ -140,6 +144,17 @@ proc curves::noise {run} {
     list $frequencies [lmap density $densities {expr {$density * 1e6}}]
 }
 
+# vref rejection in dB and each sink's swing in %/V of its current, 20 points a decade
+# from 1 Hz to 10 MHz; the frequency passes through wrdata and scripts/psrr.tcl, so a key
+# matches within a part in 1e8
+proc curves::psrr {run} {
+    set path [file join $run psrr.dat]
+    set table [measure::read_table $path 4]
+    set frequencies [lmap i [range 0 140] {expr {pow(10.0, $i / 20.0)}}]
+    check_keys psrr $path [lindex $table 0] $frequencies 1e-8
+    return $table
+}
+
 proc curves::collect {runs out} {
     variable corners
     variable ramps
@@ -157,6 +172,10 @@ proc curves::collect {runs out} {
 
         set run [run_folder $runs sinks ${corner}_vdd_2.0]
         write [file join $out sinks_$corner.dat] "vout_v ibn100_na ibn200_na" [sinks $run]
+
+        set run [run_folder $runs psrr $corner]
+        write [file join $out psrr_$corner.dat] "freq_hz vref_psrr_db ibn100_pct_per_v ibn200_pct_per_v" [psrr $run]
+        lappend labels "psrr_worst_$corner = [format %.4g [figure [file join $run command.log] vref_psrr_worst_db]]"
     }
 
     foreach ramp $ramps {

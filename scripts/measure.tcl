@@ -203,6 +203,21 @@ proc measure::box_tc {temps values} {
     return [expr {($high - $low) / (abs($v27) * $span) * 1e6}]
 }
 
+# least-squares slope of values over temps
+proc measure::slope {temps values} {
+    lassign [series $temps $values slope 2] temps values
+    set count [llength $temps]
+    set mean_t [expr {[tcl::mathop::+ {*}$temps] / double($count)}]
+    set mean_v [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set covariance 0.0
+    set variance 0.0
+    foreach t $temps v $values {
+        set covariance [expr {$covariance + ($t - $mean_t) * ($v - $mean_v)}]
+        set variance [expr {$variance + ($t - $mean_t) ** 2}]
+    }
+    return [expr {$covariance / $variance}]
+}
+
 proc measure::crossing {times values level direction {after ""}} {
     lassign [series $times $values crossing] times values
     set level [number $level "crossing level"]

@@ -289,6 +289,7 @@ proc seeded::tempco {circuit run values target} {
 # from 27 C down to 0 C and up to 70 C, and its operating point at 28 C
 proc seeded::tempco_figures {values target code cold hot check} {
     variable tempco_temps
+    variable mid_code
     set values [measure::numbers $values "tempco_figures values"]
     set cold [measure::numbers $cold "tempco_figures cold"]
     set hot [measure::numbers $hot "tempco_figures hot"]
@@ -317,6 +318,15 @@ proc seeded::tempco_figures {values target code cold hot check} {
     dict set figures hot_gap_pct $hot_gap
     dict set figures tc_ppm [measure::box_tc $tempco_temps [lmap temp $tempco_temps {lindex $swept $temp}]]
     dict set figures trim_error_pct [expr {abs($trimmed - $target) / $target * 100}]
+
+    # the untrimmed error and the slope that the trim leaves, whose spread over samples
+    # shows the part of the error that is not proportional to absolute temperature
+    dict set figures untrimmed_mv [expr {([lindex $values $mid_code] - $target) * 1e3}]
+    set temps {}
+    for {set temp 0} {$temp <= 70} {incr temp} {
+        lappend temps $temp
+    }
+    dict set figures slope_uv_per_k [expr {[measure::slope $temps $swept] * 1e6}]
     return $figures
 }
 

@@ -107,28 +107,32 @@ XS1b s1 t1 vss coab_core_rt ; unit, as above
 XS0 t1 t0 vss coab_core_rt ; segment 0, 1 unit, lowest where its switch has the most gate drive
 
 * mirror, one unit is 25 nA
-XMa1 pa vgp vdd vdd sg13_hv_pmos w=1u l=16u ; 0.15 V of overdrive at 25 nA keeps the legs matched, leg a has four units
-XMa2 pa vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMa3 pa vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMa4 pa vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMb1 pb vgp vdd vdd sg13_hv_pmos w=1u l=16u ; leg b, four units
-XMb2 pb vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMb3 pb vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMb4 pb vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMo1 po vgp vdd vdd sg13_hv_pmos w=1u l=16u ; output leg, four units
-XMo2 po vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMo3 po vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMo4 po vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMk1 pk vgp vdd vdd sg13_hv_pmos w=1u l=16u ; bank reference, four units for 100 nA
-XMk2 pk vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMk3 pk vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMk4 pk vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMn1 pn vgp vdd vdd sg13_hv_pmos w=1u l=16u ; amplifier nmos bias, two units
-XMn2 pn vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMc1 pc vgp vdd vdd sg13_hv_pmos w=1u l=16u ; bank cascode bias, one unit
-XMt1 itail vgp vdd vdd sg13_hv_pmos w=1u l=16u ; amplifier tail, two units without cascode for headroom at 2.0 V
-XMt2 itail vgp vdd vdd sg13_hv_pmos w=1u l=16u ; unit, as above
-XMp1 np vgp vdd vdd sg13_hv_pmos w=1u l=16u ; cascode bias leg, one unit
+* legs a, b, o and k match; legs n, c, t and p set only bias and take a quarter-area unit of the same w/l
+XMa1 pa vgp vdd vdd sg13_hv_pmos w=1u l=48u ; 0.25 V of overdrive, so a threshold step moves the leg ratio by 6%/V and mostly as ptat, leg a has four units
+XMa2 pa vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMa3 pa vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMa4 pa vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMb1 pb vgp vdd vdd sg13_hv_pmos w=1u l=48u ; leg b, four units
+XMb2 pb vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMb3 pb vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMb4 pb vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMo1 po vgp vdd vdd sg13_hv_pmos w=1u l=48u ; output leg, four units
+XMo2 po vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMo3 po vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMo4 po vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMk1 pk vgp vdd vdd sg13_hv_pmos w=1u l=48u ; bank reference, four units for 100 nA
+XMk2 pk vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMk3 pk vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMk4 pk vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
+XMn1 pn vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; amplifier nmos bias, three units, a quarter of the unit's gate
+XMn2 pn vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; unit, as above
+XMn3 pn vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; unit, as above
+XMc1 pc vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; bank cascode bias, one unit, as the bias units
+XMt1 itail vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; amplifier tail, four units without cascode for headroom at 2.0 V; the fourfold detector current sets the latch at 2.0 V and 70 C
+XMt2 itail vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; unit, as above
+XMt3 itail vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; unit, as above
+XMt4 itail vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; unit, as above
+XMp1 np vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; cascode bias leg, one unit, as the bias units
 
 * cascodes, one a unit
 XCa1 va vcp pa vdd sg13_hv_pmos w=1u l=4u ; shorter than the unit, so its vsg is lower and the unit keeps 0.2 V
@@ -149,13 +153,14 @@ XCk3 ibank vcp pk vdd sg13_hv_pmos w=1u l=4u ; unit, as above
 XCk4 ibank vcp pk vdd sg13_hv_pmos w=1u l=4u ; unit, as above
 XCn1 inb vcp pn vdd sg13_hv_pmos w=1u l=4u ; unit, as above
 XCn2 inb vcp pn vdd sg13_hv_pmos w=1u l=4u ; unit, as above
+XCn3 inb vcp pn vdd sg13_hv_pmos w=1u l=4u ; unit, as above
 XCc1 ibcas vcp pc vdd sg13_hv_pmos w=1u l=4u ; unit, as above
 
 * cascode bias
 * the bias leg has no cascode of its own, so vcp comes down as soon as vgp does
 XMpn np np vss vss sg13_hv_nmos w=1u l=8u ; diode of a unity nmos mirror
 XMps vcp np vss vss sg13_hv_nmos w=1u l=8u ; copies 25 nA into the vcp diode
-XMpd vcp vcp vdd vdd sg13_hv_pmos w=0.5u l=40u ; narrow long diode, vsg 0.2 V above a cascode's
+XMpd vcp vcp vdd vdd sg13_hv_pmos w=0.3u l=60u ; narrow long diode, vsg 0.3 V above a cascode's for the mirror's larger overdrive
 
 * power-down parking
 XMup1 vgp on vdd vdd sg13_hv_pmos w=0.5u l=0.5u ; small, only has to beat leakage
@@ -188,12 +193,12 @@ XMg3 ga q vdd vdd sg13_hv_pmos w=2u l=0.5u ; wide, it sources the injector refer
 XMg4 armed on_b ga vdd sg13_hv_pmos w=2u l=0.5u ; wide, it sources the injector reference
 
 * injector and its reference
-XMrf ninj vss_su armed vdd sg13_hv_pmos w=0.3u l=100u ; long channel limits the reference to 0.1 to 0.45 uA over 2.0 to 3.6 V
+XMrf ninj vss_su armed vdd sg13_hv_pmos w=0.3u l=100u ; long channel limits the reference to 67 nA at ss, 70 C and 2.0 V, and 0.45 uA at 3.6 V
 XMrd ninj ninj vss_su vss sg13_hv_nmos w=10u l=1u ; wide diode, weak inversion
 XMin vgp ninj vss_su vss sg13_hv_nmos w=10u l=1u ; copies the reference onto vgp
 
 * amplifier bias boost while armed
-* inb carries about 7 pF of gates on 50 nA; without the boost the amplifier woke some 100 us after the
+* inb carries about 7 pF of gates on 75 nA; without the boost the amplifier woke some 100 us after the
 * injected core, which ran unregulated meanwhile and overshot by 28% at tt
 XMbf inb q armed vdd sg13_hv_pmos w=0.3u l=100u ; as long as XMrf; its gate on q blocks it both ways once the latch is set
 
@@ -201,7 +206,7 @@ XMbf inb q armed vdd sg13_hv_pmos w=0.3u l=100u ; as long as XMrf; its gate on q
 * during a sag the compensation cap holds vgp a gate drive below vdd, so XMac conducts backwards and rr
 * follows vdd down; only a core that carries current lifts rr again, so a core left dead by a sag is seen
 * on the return however slowly the supply comes back
-XMac rr vgp vdd vdd sg13_hv_pmos w=1u l=8u ; two units of current; a running core lifts rr within tens of us, a core creeping back from a slow sag cannot keep up with vdd
+XMac rr vgp vdd vdd sg13_hv_pmos w=0.5u l=12u ; w/l of two units; a running core lifts rr within tens of us, a core creeping back from a slow sag cannot keep up with vdd
 XCr rr vss_su cap_cmim w=26u l=26u ; 1 pF
 XMrp rr on vdd vdd sg13_hv_pmos w=0.5u l=1u ; parks rr at vdd in power-down, where the reader must not sit mid-rail
 XMd1p d1 rr vdd vdd sg13_hv_pmos w=1u l=1u ; d1 rises once rr is a pmos threshold below vdd
@@ -227,7 +232,7 @@ XMx2 q dead vss_su vss sg13_hv_nmos w=0.5u l=0.5u ; resets the latch against its
 
 * start-up diode on vgp, switched out by the latch
 * without it the injector drives vgp to ground and the amplifier, biased from the overdriven legs, cannot pull it back
-XMsd vgp vgp sd vdd sg13_hv_pmos w=16u l=16u ; sixteen units, so a four-unit leg takes a quarter of the injector current
+XMsd vgp vgp sd vdd sg13_hv_pmos w=4u l=12u ; w/l of sixteen units on a sixteenth of their gate, so a four-unit leg takes a quarter of the injector current
 XMsw sd q vdd vdd sg13_hv_pmos w=2u l=0.5u ; switch, 0.1 V drop at 0.5 uA
 
 .ends coab_core

@@ -195,6 +195,61 @@ test curves_noise-1.2 {a spectrum on another grid is refused} -setup {
     curves::noise $run
 } -returnCodes error -match glob -result {read_swept: *noise.dat has key * where 1.1220* was expected}
 
+# psrr
+
+# a table as scripts/psrr.tcl writes it, frequencies to the nine digits of the deck's wrdata
+proc psrr_table {path decade} {
+    set channel [open $path w]
+    for {set i 0} {$i <= 7 * $decade} {incr i} {
+        set f [expr {pow(10.0, $i / double($decade))}]
+        set rejection [expr {80.0 - 10.0 * log10($f)}]
+        puts $channel [format "%.8e %.6f %.6e %.6e" $f $rejection [expr {0.01 * $f}] [expr {0.02 * $f}]]
+    }
+    close $channel
+}
+
+test curves_psrr-1.1 {rejection and both sinks at 20 points a decade from 1 Hz to 10 MHz} -setup {
+    set run [run_folder psrr]
+    psrr_table [file join $run psrr.dat] 20
+} -body {
+    lassign [curves::psrr $run] frequencies rejection ibn100 ibn200
+    list [llength $frequencies] [ends $frequencies] [ends $rejection] [ends $ibn100] [ends $ibn200] \
+        [lindex $rejection 60]
+} -match approx -result {141 {1 1e7} {80 10} {0.01 1e5} {0.02 2e5} 50}
+
+test curves_psrr-1.2 {a table at 10 points a decade is refused} -setup {
+    set run [run_folder psrr]
+    psrr_table [file join $run psrr.dat] 10
+} -body {
+    curves::psrr $run
+} -returnCodes error -match glob -result {psrr: *psrr.dat has 71 rows, 141 expected}
+
+test curves_psrr-1.3 {a frequency off the grid is refused} -setup {
+    set run [run_folder psrr]
+    set path [file join $run psrr.dat]
+    psrr_table $path 20
+    set rows [split [string trim [measure::read_lines_text $path]] \n]
+    lset rows 40 "1.00100000e+02 60 1 2"
+    set channel [open $path w]
+    puts $channel [join $rows \n]
+    close $channel
+} -body {
+    curves::psrr $run
+} -returnCodes error -match glob -result {psrr: *psrr.dat has key 100.1 where 100.0* was expected}
+
+test curves_psrr-1.4 {a table without the 200 nA sink is refused} -setup {
+    set run [run_folder psrr]
+    set channel [open [file join $run psrr.dat] w]
+    puts $channel "1.0 80.0 0.01"
+    close $channel
+} -body {
+    curves::psrr $run
+} -returnCodes error -match glob -result {read_table: *psrr.dat line 1 has 3 columns, expected 4}
+
+test curves_psrr-1.5 {a missing table is refused} -body {
+    curves::psrr [run_folder psrr]
+} -returnCodes error -match glob -result {*no such file*psrr.dat}
+
 # printed figures
 
 test curves_figure-1.1 {the trimmed code of a tempco run} -body {

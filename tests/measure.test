@@ -196,6 +196,34 @@ test read_figures-2.11 {figure with two values} -setup {
     removeFile conflict.log
 } -returnCodes error -match glob -result {*second value*}
 
+# slope
+
+test slope-1.1 {a line of 2 uV/K with a bow that the fit averages out} -body {
+    set temps {}
+    set values {}
+    for {set t 0} {$t <= 70} {incr t} {
+        lappend temps $t
+        lappend values [expr {1.0 + 2e-6 * $t + 1e-7 * ($t - 35) ** 2}]
+    }
+    expr {[measure::slope $temps $values] * 1e6}
+} -match approx -result 2.0
+
+test slope-1.2 {a falling line gives a negative slope} -body {
+    measure::slope {0 35 70} {1.007 1.0035 1.0}
+} -match approx -result -1e-4
+
+test slope-2.1 {one point has no slope} -body {
+    measure::slope {27} {1.0}
+} -returnCodes error -match glob -result {slope times:*}
+
+test slope-2.2 {a garbled value fails} -body {
+    measure::slope {0 35 70} {1.0 x 1.0}
+} -returnCodes error -match glob -result {slope values: not a number*}
+
+test slope-2.3 {temperatures out of order fail} -body {
+    measure::slope {70 35 0} {1.0 1.0035 1.007}
+} -returnCodes error -match glob -result {slope times*}
+
 # box_tc
 
 test box_tc-1.1 {parabola in 5 C steps, 27 interpolated} -body {

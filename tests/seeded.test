@@ -326,7 +326,7 @@ proc real_runs {} {
 test tempco_figures-1.1 {a rise of 20 ppm/C, trimmed 0.3 mV under the target} -body {
     lassign [fake_tables 23] values cold hot check
     seeded::tempco_figures $values 1.0236 23 $cold $hot $check
-} -match approx -result {trim_code 23 sweep_gap_pct 0.0 hot_gap_pct 0.0 tc_ppm 20.0 trim_error_pct 0.029308323563892}
+} -match approx -result {trim_code 23 sweep_gap_pct 0.0 hot_gap_pct 0.0 tc_ppm 20.0 trim_error_pct 0.029308323563892 untrimmed_mv 8.7 slope_uv_per_k 20.466}
 
 test tempco_figures-1.2 {a fall of 20 ppm/C gives the same coefficient} -body {
     set ::fake_ppm -20.0
@@ -355,6 +355,18 @@ test tempco_figures-1.4 {the trim error is a distance, above and below the targe
     list [dict get [seeded::tempco_figures $values 1.0236 23 $cold $hot $check] trim_error_pct] \
         [dict get [seeded::tempco_figures $values 1.0230 23 $cold $hot $check] trim_error_pct]
 } -match approx -result {0.029308323563892 0.029325513196481}
+
+test tempco_figures-1.6 {a fall of 20 ppm/C is a negative slope, and a table under the target a negative error} -body {
+    set ::fake_ppm -20.0
+    lassign [fake_tables 23] values cold hot check
+    set values [lmap value $values {expr {$value - 0.01}}]
+    set cold [lmap value $cold {expr {$value - 0.01}}]
+    set hot [lmap value $hot {expr {$value - 0.01}}]
+    set figures [seeded::tempco_figures $values 1.0236 23 $cold $hot [expr {$check - 0.01}]]
+    list [dict get $figures untrimmed_mv] [dict get $figures slope_uv_per_k]
+} -cleanup {
+    set ::fake_ppm 20.0
+} -match approx -result {-1.3 -20.466}
 
 test tempco_figures-1.5 {the box reads its eight temperatures, not the points between} -body {
     lassign [fake_tables 23] values cold hot check
@@ -398,7 +410,7 @@ test tempco-1.1 {the code just under the target, swept down to 0 C and up to 70 
     concat $figures [list $::sweeps]
 } -cleanup {
     real_runs
-} -match approx -result {trim_code 23 sweep_gap_pct 0.0 hot_gap_pct 0.0 tc_ppm 20.0 trim_error_pct 0.029308323563892 {{cold {alter Vcode dc = 23} temp 27 0 cold.dat {}} {hot {alter Vcode dc = 23} temp 27 70 hot.dat 28}}}
+} -match approx -result {trim_code 23 sweep_gap_pct 0.0 hot_gap_pct 0.0 tc_ppm 20.0 trim_error_pct 0.029308323563892 untrimmed_mv 8.7 slope_uv_per_k 20.466 {{cold {alter Vcode dc = 23} temp 27 0 cold.dat {}} {hot {alter Vcode dc = 23} temp 27 70 hot.dat 28}}}
 
 test tempco-1.2 {the code just over the target} -setup {
     fake_runs
@@ -428,7 +440,7 @@ test run-1.1 {with tempco, everything at 27 C and the sweeps' figures before the
     list $::settles $::sweeps
 } -cleanup {
     real_runs
-} -output "core = -1e-07\ncore_na = 100\ncore_least_na = 100\ntable_gap_pct = 0\ntrim_code = 23\nsweep_gap_pct = 0\nhot_gap_pct = 0\ntc_ppm = 20\ntrim_error_pct = 0.0293255\npost_figure = 1\n" \
+} -output "core = -1e-07\ncore_na = 100\ncore_least_na = 100\ntable_gap_pct = 0\ntrim_code = 23\nsweep_gap_pct = 0\nhot_gap_pct = 0\ntc_ppm = 20\ntrim_error_pct = 0.0293255\nuntrimmed_mv = 9.3\nslope_uv_per_k = 20.466\npost_figure = 1\n" \
     -result {{{option temp=27}} {{run {option temp=27} Vcode 0 63 trim.dat {}} {cold {alter Vcode dc = 23} temp 27 0 cold.dat {}} {hot {alter Vcode dc = 23} temp 27 70 hot.dat 28}}}
 
 test run-1.2 {without tempco, the header's temperature and no sweep over temperature} -setup {

@@ -117,3 +117,43 @@ set format y "%g"
 set xrange [1:1e4]
 set label 1 footer("noise --corner tt") @footer_at
 plot data."/noise_tt.dat" using 1:2 with lines ls 1 notitle
+
+# supply rejection, vref above and the sinks below
+set terminal pngcairo size 640,720 font "DejaVu Sans,10" noenhanced
+set output out."/psrr.png"
+unset logscale
+set logscale x
+set xrange [1:1e7]
+set xtics ("1" 1, "10" 10, "100" 100, "1k" 1e3, "10k" 1e4, "100k" 1e5, "1M" 1e6, "10M" 1e7)
+set label 1 footer("psrr --corner tt,ss,ff") @footer_at
+set multiplot title "Supply rejection, small signal on VDD, tt, ss and ff"
+set lmargin at screen 0.12
+set rmargin at screen 0.96
+set tmargin at screen 0.92
+set bmargin at screen 0.58
+set title "VREF"
+set xlabel ""
+set ylabel "PSRR (dB)"
+set format y "%.0f"
+set yrange [20:100]
+set key inside top right
+plot data."/psrr_tt.dat" using 1:2 with lines ls 1 title sprintf("tt, 3.3 V, 27 °C, least %.1f dB", psrr_worst_tt), \
+     data."/psrr_ss.dat" using 1:2 with lines ls 2 title sprintf("ss, 2.0 V, 0 °C, least %.1f dB", psrr_worst_ss), \
+     data."/psrr_ff.dat" using 1:2 with lines ls 3 title sprintf("ff, 3.6 V, 70 °C, least %.1f dB", psrr_worst_ff)
+unset label 1
+set tmargin at screen 0.48
+set bmargin at screen 0.14
+set title "Sinks held at 0.8 V, ibn100 dashed"
+set xlabel "Frequency (Hz)"
+set ylabel "Sink change (% of its current per V)"
+set logscale y
+set format y "%g"
+set yrange [*:*]
+set key inside top left
+plot data."/psrr_tt.dat" using 1:4 with lines ls 1 title "ibn200, tt", \
+     data."/psrr_ss.dat" using 1:4 with lines ls 2 title "ibn200, ss", \
+     data."/psrr_ff.dat" using 1:4 with lines ls 3 title "ibn200, ff", \
+     data."/psrr_tt.dat" using 1:3 with lines ls 1 dt 2 title "ibn100, tt", \
+     data."/psrr_ss.dat" using 1:3 with lines ls 2 dt 2 title "ibn100, ss", \
+     data."/psrr_ff.dat" using 1:3 with lines ls 3 dt 2 title "ibn100, ff"
+unset multiplot
