@@ -355,7 +355,7 @@ Layout
 
 .. image:: coab_core_layout.png
 
-Only coab_core is drawn. It is 344.9 by 326.0 um (112,440 um2). From the bottom it holds the npn array in common centroid with a ring of dummies, R1 interdigitated with the fixed part of R2, the trim units, the mirror row with its cascode row above it, the start-up logic to the right of the mirror, and the long start-up devices with the four MIM capacitors at the top. The amplifier, the trim switches, the bias bank and the control gates are not drawn, and the sign-off simulates them from their schematics.
+Only coab_core is drawn. It is 346.5 by 360.0 um (124,740 um2). From the bottom it holds the npn array in common centroid with a ring of dummies, R1 interdigitated with the fixed part of R2, the trim units, the mirror row with its cascode row above it, the start-up logic to the right of the mirror, and the long start-up devices with the four MIM capacitors at the top. The amplifier, the trim switches, the bias bank and the control gates are not drawn, and the sign-off simulates them from their schematics.
 
 The nets of coab_core are labelled on Metal3 where they leave the cell's trunks. The table gives each label's position from the lower left corner of the cell's bounding box, as ``make layout`` writes it.
 
@@ -368,88 +368,88 @@ The nets of coab_core are labelled on Metal3 where they leave the cell's trunks.
      - y (um)
      - Use
    * - vdd
-     - 8.1
-     - 315.9
+     - 9.8
+     - 349.9
      - supply
    * - vss
-     - 15.3
-     - 279.7
+     - 16.9
+     - 314.5
      - ground
    * - vss_su
-     - 4.1
-     - 317.5
+     - 4.2
+     - 351.5
      - start-up ground, vss in coab
    * - on
-     - 212.8
-     - 218.1
+     - 214.8
+     - 253.7
      - from coab_ctrl
    * - on_b
-     - 222.4
-     - 266.9
+     - 224.4
+     - 300.9
      - from coab_ctrl
    * - vgp
-     - 6.5
-     - 268.5
+     - 7.3
+     - 303.3
      - mirror gate, from coab_ota
    * - va
-     - 16.9
-     - 262.9
+     - 18.6
+     - 296.9
      - node a, to coab_ota
    * - vb
-     - 14.5
-     - 263.7
+     - 16.2
+     - 297.7
      - node b, to coab_ota
    * - vref
-     - 13.8
-     - 264.5
+     - 15.4
+     - 298.5
      - reference output
    * - t0
-     - 16.1
+     - 17.8
      - 176.3
      - trim node, to coab_trim
    * - t1
-     - 8.9
+     - 10.6
      - 183.5
      - trim node, to coab_trim
    * - t2
-     - 9.8
+     - 11.4
      - 182.7
      - trim node, to coab_trim
    * - t3
-     - 10.5
+     - 12.2
      - 181.9
      - trim node, to coab_trim
    * - t4
-     - 11.3
+     - 12.9
      - 181.1
      - trim node, to coab_trim
    * - t5
-     - 12.1
+     - 13.8
      - 180.3
      - trim node, to coab_trim
    * - t6
-     - 12.9
+     - 14.6
      - 179.5
      - trim node, to coab_trim
    * - itail
-     - 7.3
-     - 215.7
+     - 9.0
+     - 249.7
      - to coab_ota
    * - inb
-     - 3.3
-     - 321.5
+     - 3.4
+     - 355.5
      - to coab_ota
    * - isense
-     - 219.2
-     - 270.1
+     - 221.2
+     - 304.9
      - from coab_ota
    * - ibank
      - 1.8
-     - 265.3
+     - 299.3
      - to coab_bank
    * - ibcas
-     - 2.5
-     - 262.1
+     - 2.6
+     - 295.3
      - to coab_bank
 
 Real-number model
@@ -741,14 +741,14 @@ The model needs an event queue with real numbers (Icarus Verilog 13 with ``-g201
 Typical performance curves
 --------------------------
 
-Every curve comes from the whole circuit, with coab_core extracted from its layout (the netlist build/pex/coab_core.spice) and the other four blocks from their schematics. ``make datasheet`` ran the benches of bench/datasheet.toml on 2026-12-26, on the circuit of 4d6e3fc, and drew the plots with doc/plots/curves.gp. Each plot names its ``signoff sim`` command.
+Every curve comes from the whole circuit, with coab_core extracted from its layout (the netlist build/pex/coab_core.spice) and the other four blocks from their schematics. ``make datasheet`` ran the benches of bench/datasheet.toml on 2026-12-27, on the circuit of this release, and drew the plots with doc/plots/curves.gp. Each plot names its ``signoff sim`` command.
 
 VREF against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: plots/vref_temp.png
 
-Each corner is trimmed at 27 C to the code nearest the 1.0230 V target (code 31 at tt and ff, 30 at ss), then swept from 0 to 70 C. The box coefficients are 2.1, 3.5 and 1.8 ppm/C at tt, ss and ff.
+Each corner is trimmed at 27 C to the code nearest the 1.0230 V target (code 31 at tt and ff, 30 at ss), then swept from 0 to 70 C. The box coefficients are 1.9, 3.4 and 2.8 ppm/C at tt, ss and ff.
 
 VREF against trim code
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -766,25 +766,32 @@ Start-up
 
 .. image:: plots/enable.png
 
-At tt and 3.3 V, VREF settles within 1% 191 us after a 1 us supply ramp passes 2.0 V, 226 us after a 1 ms ramp does, and 180 us after en rises at the end of 1 ms low, with no second start-up pulse. During the 1 ms with en low VREF is not driven and decays towards 0.36 V.
+At tt and 3.3 V, VREF settles within 1% 165 us after a 1 us supply ramp passes 2.0 V, 178 us after a 1 ms ramp does, and 158 us after en rises at the end of 1 ms low, with no second start-up pulse. During the 1 ms with en low VREF is not driven and decays towards 0.36 V.
 
 Supply current
 ~~~~~~~~~~~~~~
 
 .. image:: plots/supply.png
 
-The supply current at tt, without the sinks' delivered current, is 0.570, 0.669 and 0.851 uA at 3.3 V at 0, 27 and 70 C, and moves by less than 0.2% from 2.0 to 3.6 V. It follows the PTAT core current.
+The supply current at tt, without the sinks' delivered current, is 0.693, 0.805 and 1.011 uA at 3.3 V at 0, 27 and 70 C, and moves by less than 0.2% from 2.0 to 3.6 V. It follows the PTAT core current.
 
 Sinks
 ~~~~~
 
 .. image:: plots/sinks.png
 
-Both sinks at a 2.0 V supply, at tt (27 C), ss (0 C) and ff (70 C). Each stays within 0.06% of its value at 0.8 V from 0.4 to 1.4 V. ibn100 spans 68.5 nA at ss to 170 nA at ff.
+Both sinks at a 2.0 V supply, at tt (27 C), ss (0 C) and ff (70 C). Each stays within 0.05% of its value at 0.8 V from 0.4 to 1.4 V. ibn100 spans 68.5 nA at ss to 170 nA at ff.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+.. image:: plots/psrr.png
+
+A small signal on the supply, behind 10 ohm, at the three corners. VREF's rejection is 69 to 72 dB at 100 Hz and 50 to 54 dB at 1 kHz, and is least near the loop's crossover, 37.6 to 38.4 dB between 7 and 10 kHz. Above it the compensation capacitor to vdd and the mirror's gates carry vgp with the supply. The sinks, held at 0.8 V, move by 0.24 to 0.44% of their current per volt of supply at 1 kHz.
 
 Noise
 ~~~~~
 
 .. image:: plots/noise.png
 
-The VREF noise density at tt, 3.3 V, 27 C from ``.noise``. It is 36 uV/sqrt(Hz) at 1 Hz, falls as flicker noise to about 4 uV/sqrt(Hz) near 100 Hz, and rolls off above a few kHz. The total from 1 Hz to 10 kHz is 285 uVrms.
+The VREF noise density at tt, 3.3 V, 27 C from ``.noise``. It is 19 uV/sqrt(Hz) at 1 Hz, falls as flicker noise to about 2.8 uV/sqrt(Hz) near 100 Hz, and rolls off above a few kHz. The total from 1 Hz to 10 kHz is 195 uVrms. A fit of a white floor and a 1/f part below 1 kHz gives a floor of 2.3 uV/sqrt(Hz) and a 1/f corner at 53 Hz, so 189 uVrms of the total is white and 49 uVrms is 1/f. The amplifier's devices make 58% of the noise power, the core the rest.

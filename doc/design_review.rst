@@ -648,3 +648,246 @@ Every bench's deck, runner or options changed, so the table gives the figures at
      - 0.26416, 8.4511, 8.1870
      - 1e-5 points
      -
+
+Trimmed coefficient under mismatch
+----------------------------------
+
+The review of 5417beb also found T2 (the trimmed coefficient under mismatch sits at its limit at 3 sigma), T3 (the power-up to 2.0 V is slow at ss and 70 C), T6 (no bench measures supply rejection), B4 (a chopped amplifier would break the budget and the pin list) and B5 (the hot start-up would be held outside CI). This section covers them. The mirror and amplifier change below was reviewed before it was built by a reviewer who was given only the specification and the plan of the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - Case
+     - Finding
+     - Fix
+     - Covered by
+   * - T2
+     - The trimmed coefficient under mismatch reaches its 80 ppm/C limit at mean plus 3 sigma (29.8, 16.6 and 79.7 ppm/C over 30 samples); the 27 C trim turns a constant error into slope.
+     - The contribution run below found the mirror legs first and the amplifier next; the mirror runs at 0.25 V overdrive and the amplifier's offset is 0.25 mV sigma.
+     - Own row tempco_mismatch_yield (mean plus 3 sigma at most 40 ppm/C, 30 samples), next to tempco_mismatch; own row amplifier_offset (sigma at most 0.34 mV, 100 samples); ``make contribution``; ``make mc SEED=7 SAMPLES=100`` below.
+   * - T3
+     - The power-up to 2.0 V takes 814 and 598 us at ss, 70 C, wcs on the extracted core.
+     - The doubled tail doubles the detector's current, which barely exceeded its leaker there.
+     - Own row settle_hot_supply (ss, 70 C, 2.0 V, 1 us and 1 ms ramps, at most 500 us); the crossing ss_70c_2v0_wcs of bench/crossings.toml.
+   * - T6
+     - No bench measures supply rejection.
+     - bench/psrr.sp: .ac from the supply on the settled state, VREF and both sinks, 1 Hz to 10 MHz.
+     - Own row vref_psrr (least from 1 Hz to 1 MHz at least 30 dB, every corner); the datasheet's PSRR curves.
+   * - B4
+     - A chopped amplifier would break the budget and the pin list.
+     - Not built; the coefficient is met with area and bias. The chopped amplifier stays a later mode.
+     - This section; the sign-off budget in the README.
+   * - B5
+     - The hot low-supply start-up would be held outside CI.
+     - Held by its own row in signoff/coab.toml.
+     - settle_hot_supply, run by every whole sign-off.
+
+Where the spread came from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make contribution`` (``scripts/contribution.tcl``) ran the mismatch bench's 30 samples of seed 1 at tt on the schematics of 182d47f, the circuit before the change, once with every device's mismatch on and once for each device group with the kit's instance parameter ``mm_ok=0`` on every device outside it. It also ran the amplifier alone (bench/offset.sp) for the amplifier's groups. A device with ``mm_ok=0`` skips its draw, so the later devices take other numbers and each row is a 30-sample estimate of its own, good to about 13% in sigma. The non-PTAT part of a sample's error is minus 300.15 K times the slope that the 27 C trim leaves (``slope_uv_per_k``), because the trim scales the PTAT term and turns a constant error b into a slope of about -b/T0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 12 12 12 12
+
+   * - Mismatch on in
+     - Devices
+     - Untrimmed error sigma (mV)
+     - Non-PTAT part sigma (mV)
+     - Coefficient sigma (ppm/C)
+     - Coefficient mean, worst (ppm/C)
+     - Amplifier offset sigma (mV)
+   * - every device
+     - 964
+     - 15.8
+     - 8.57
+     - 16.0
+     - 22.7, 52.6
+     - 0.356
+   * - amplifier input pair and sense halves
+     - 4
+     - 1.99
+     - 2.01
+     - 2.94
+     - 5.74, 13.2
+     - 0.204
+   * - amplifier loads and their cascodes
+     - 4
+     - 1.64
+     - 1.87
+     - 2.67
+     - 5.39, 12.8
+     - 0.169
+   * - amplifier folding sinks and cascode bias
+     - 26
+     - 2.13
+     - 2.06
+     - 3.78
+     - 5.54, 13.2
+     - 0.218
+   * - core mirror legs a and b
+     - 8
+     - 5.77
+     - 7.95
+     - 12.9
+     - 22.3, 49.7
+     -
+   * - other core mirror legs
+     - 14
+     - 3.29
+     - 4.36
+     - 7.89
+     - 11.6, 25.7
+     -
+   * - core cascodes
+     - 19
+     - 0.011
+     - 0.011
+     - 0.04
+     - 2.85, 2.92
+     -
+   * - npn13G2 and rhigh
+     - 801
+     - 13.4
+     - 0.85
+     - 1.55
+     - 2.76, 5.47
+     -
+   * - the rest (start-up, trim switches, bank, control)
+     - 88
+     - failed
+     - failed
+     - failed
+     - failed
+     -
+
+The group "the rest" gave no figure: in its sample 17 the temperature sweep down from 27 C stopped with 'timestep too small' after the code sweep had already fallen back to one operating point a code, and the cold sweep has no fallback. The other groups' squares add up to 9.73 mV against 8.57 mV with every device on, so the rest adds little, but that was not measured. The npn13G2 and rhigh groups make most of the untrimmed error and almost none of the slope, because the kit varies an npn's area and a resistor's sheet value, which the trim removes. The mirror legs a and b made the most slope, the other legs next and the amplifier third.
+
+The cause was read off the schematic with 1 mV in series with the gates of one leg at tt (tempco bench, nominal): leg b gave 36 ppm/C after trim, the output leg 20 ppm/C and the amplifier's input 33 ppm/C. At 25 nA a unit the old 1/16 um units sat near weak inversion (gm/Id 10.1 /V, overdrive 0.12 V). There a threshold step moves a leg's current by gm/Id times the step, and gm/Id goes as 1/T, so the error in VREF (the ratio error times Io*R2, or VT times it in delta-VBE) stays constant over temperature. The input offset of the amplifier adds to delta-VBE directly and is constant too.
+
+The change
+~~~~~~~~~~
+
+- Legs a, b, out and the bank reference k: 1/48 um units (0.25 V overdrive, gm/Id 6.4 /V, threshold sigma 0.65 mV a unit against 1.13 mV). k keeps the matched unit, so that the bank tracks the output leg over the corners.
+- The amplifier's tail, its bias and both cascode bias legs: 0.5/24 um units, the same W/L on a quarter of the gate. The tail has four units (100 nA) and the amplifier's bias three (75 nA).
+- XMpd 0.3/60 um, so the mirror keeps 0.28 V across it at ss, 0 C and 2.0 V; XMsd 4/12 and XMac 0.5/12 um, the old share of current on less gate.
+- Amplifier: loads 10/40 um in place of 20/20 um; the replica XMC7 four times and the level diode XMC8 1.5 times wider, so that the output reaches the lower vgp at ss, 0 C and 2.0 V. The input pair, the sinks and the 2 pF compensation capacitor are unchanged.
+- Layout: the mirror tier is 32 um taller, with n-well ties along its head and in three columns, the bias units at the head of the tier, and vgp shielded (see the design failures).
+
+The 1 mV test with the longer units gave 27 ppm/C on leg b and 11 ppm/C on the output leg. The amplifier's offset fell from 0.36 to 0.25 mV sigma (bench/offset.sp, 100 samples, seed 1): the doubled tail halves the share of the loads and sinks, and the longer loads their own. A larger pair (56/28 um) and longer sinks (1/400 um) would have given 0.22 mV but slowed the hot start-up past 500 us (design failures), and a mirror of 1/64 um units gave no clear gain over 1/48 um in 30 samples (mean plus 3 sigma 32.2 against 33.7 ppm/C, schematic, mirror alone) while it added 25 to 90 us to the hot start-up on the schematic.
+
+With the change, mismatch on the core's mirror legs alone gave 2.94 mV sigma of the non-PTAT part and on the amplifier alone 2.08 mV (20 samples each, seed 1, schematic, every other MOS at ``mm_ok=0`` and npn13G2 and rhigh left on).
+
+The review of the plan
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 50
+
+   * - Case
+     - Finding
+     - Rating
+     - Outcome
+   * - P1
+     - The plan showed the hot start-up fixed on the schematic only (259 and 159 us), where the extracted core had taken 837 us; the doubled sense current looked like the real cure.
+     - Risk
+     - Extracted: 375.6 us after a 1 us ramp and 204.6 us after a 1 ms ramp (settle_hot_supply). The detector now sets the latch about 150 us into the run.
+   * - P2
+     - The detector might draw twice the settled start-up current with the doubled tail.
+     - Risk
+     - startup_leakage 0.033 nA at ff (limit 2 nA): the sense halves carry no current once the latch has set.
+   * - P3
+     - Adding the plan's sensitivities gives mean plus 3 sigma near 34 ppm/C, not the 27 of a 12-sample run, with the amplifier half of the variance.
+     - Risk
+     - 30 samples on the schematic gave 36.5 ppm/C; see the figures below. The amplifier offset now has a row of its own.
+   * - P4
+     - The 0.5/24 um units carry 1.09 to 1.20 times a unit's current.
+     - Remark
+     - Accepted for the bias legs; the bank's reference leg k keeps the matched unit (design failures). Supply current 0.805 uA at tt.
+   * - P5
+     - The amplifier's load pole moves towards the crossover.
+     - Remark
+     - Phase margin 88.8 to 89.1 degrees; loop_step 9.95% against 23%.
+   * - P6
+     - The model must be refitted and the fault patches must still apply.
+     - Remark
+     - The model bench refits every corner (model_agreement 0.030 mV); every planted fault still fails its row.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+"Before" is 182d47f, "after" this change. Extracted figures come from whole sign-off runs (``signoff run signoff/coab.toml``), the ones before from the CI run of d6451f4, which ran the same circuit. Schematic figures come from ``signoff sim ... --schematic`` at tt, seed 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 22 16
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - Coefficient under mismatch, 30 samples: mean, sigma, mean plus 3 sigma, worst (ppm/C)
+     - 22.7, 15.7, 69.8, 52.6
+     - 12.1, 8.1, 36.5, 32.7
+     - schematic
+   * - Same, extracted core
+     - worst 70.5
+     - 11.4, 7.9, 35.4, 34.0
+     - whole sign-off
+   * - Non-PTAT part of the error, sigma (mV)
+     - 8.43
+     - 4.45
+     - schematic
+   * - Amplifier input offset, sigma (mV)
+     - 0.36
+     - 0.25
+     - bench/offset.sp
+   * - Start-up at ss, 70 C, 2.0 V, 1 us and 1 ms ramps (us)
+     - 837, 621
+     - 375.6, 204.6
+     - extracted
+   * - settle_low_supply, worst (us)
+     - 468.8
+     - 331.0
+     - extracted
+   * - startup_overshoot, worst (%)
+     - 7.93
+     - 2.51
+     - extracted
+   * - VREF supply rejection, least from 1 Hz to 1 MHz (dB)
+     - 30.4 at ff
+     - 37.6 at ff
+     - extracted
+   * - Phase margin (deg) and crossover (kHz) at ss
+     - 88.9, 9.8
+     - 88.8, 8.4
+     - extracted
+   * - VREF noise, 1 Hz to 10 kHz, tt (uVrms)
+     - 285.3
+     - 195.1
+     - extracted
+   * - Supply current, tt (uA)
+     - 0.669
+     - 0.805
+     - extracted
+   * - Core area (um2)
+     - 112,440
+     - 124,740
+     - layout
+
+The supply rejection before is a run of bench/psrr.sp on 182d47f. The noise after splits into a white floor of 2.28 uV/sqrt(Hz), 188.8 uVrms, and a 1/f part of 49.3 uVrms with its corner at 53 Hz (fit of W + K/f below 1 kHz, within 20% of the density); before, the split was 269.2 and 94.6 uVrms with the corner at 96 Hz. The amplifier's devices make 58% of the noise power, 72% before, and the doubled tail current lowered the floor.
+
+The costs: 11% more core area, the gate area on vgp from 616 to 930 um2, 0.14 uA more supply current at tt, and a loop crossover 14% lower. No start-up figure got slower, because the doubled tail gives the detector twice its current.
+
+Mismatch over 100 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mc SEED=7 SAMPLES=100 JOBS=6`` ran on the extracted core on 2026-12-27, on the circuit of this release, outside CI. 98 of its 100 samples gave figures: the trimmed coefficient has mean 12.2, sigma 8.6 and mean plus 3 sigma 37.9 ppm/C, and its worst sample 37.8 ppm/C; the non-PTAT part of the error has 4.44 mV sigma. Samples 15 and 73 stopped in the temperature sweep down from 27 C after their code sweep had fallen back to one operating point a code. The mismatch bench now runs such a sweep again without the trim path's nodesets (design failures). With that, a run of the first 15 samples of seed 7 gave sample 15 a coefficient of 17.4 ppm/C; sample 73 was not run again, and neither was the whole 100. On seed 1, which the sign-off runs, mean plus 3 sigma is 35.4 ppm/C. The row holds at 40 ppm/C with a margin of about 5 to 12%, so a change that moves the draws, such as a new extraction, can move it by that much. The next steps would be a longer mirror unit or a larger input pair, each bought with start-up time, or the chopped amplifier of B4.
+
+The hot crossing
+~~~~~~~~~~~~~~~~
+
+``make crossings CROSSING=ss_70c_2v0_wcs`` ran the shortest bench of each block at ss, 70 C, 2.0 V with the passives at wcs on 2026-12-27, on the extracted core. Every bench ran. VREF 1.0283 V at mid code, supply current 0.810 uA, start-up 375.6 us after a 1 us ramp with no second pulse and 0.72% overshoot, phase margin 87.7 degrees at 8.3 kHz with the amplifier's least saturation margin 94.8 mV (upper output cascode), line regulation 0.0068 %/V, sinks within 0.040% from 0.4 to 1.4 V, restart 318.7 us after a sag to 0.4 V with a 1 ms return. The trim spans are 9.70% and 9.39% and the largest step 0.303%, above the 0.3% that the trim rows hold at 27 C alone, because the step scales with the PTAT share of VREF at 70 C.

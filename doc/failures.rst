@@ -254,3 +254,13 @@ Latch-up spacing of the longer mirror
 -------------------------------------
 
 Drawn at 48 um the mirror units put the middle of each channel about 25 um from the n-well ties along the tier's foot, and the kit's rule LU.a (P+ active in an n-well within 20 um of a tie) failed 29 times. The tier now has ties along its head as well and three tie columns across the row, at its ends and between the two halves of the interdigitated legs, so the matched pattern stays symmetric. XMsd and XMac, in the same tier, were shortened to 4/12 and 0.5/12 um at the same W/L so that their drains lie within reach of the foot's ties. The first cut also put the drain of each narrower bias unit 0.25 um from the source of the cascode above it, both on net pn, and their via stacks broke the via 2 spacing; the bias units are now centred in the column of a full unit.
+
+VREF kicked by a fast return of the supply
+------------------------------------------
+
+On the first extraction of the longer mirror, a 10 ms sag to 1.5 V at ff with a 1 us return lifted VREF 3.65% above its final value after the return (survivor_vref, limit 2%). With the mirror at its larger overdrive the core now keeps its current through a 1.5 V sag, so this run counts as a survivor, which no 1.5 V run did before. On the schematic the same run gave 1.0%. The supply step left vgp 37 mV short of the supply on the extracted core against 9 mV on the schematic, and the mirror's current rose by 18% for a few microseconds. vgp's wiring carried about 100 fF to nets that do not follow the supply (vss, itail, ninj, np, pn and rr among them). With those capacitors removed from a scratch copy of the netlist the run gave 0.97%, while 2 pF in place of 1 pF on XC1 gave 3.2% and 500 fF from vcp to vdd 3.6%. The bias units now stand at the head of the mirror tier, so that their drain stubs no longer run beside their gate stubs, and so does XMac. vgp has a free track on each side in every channel and between the trunks, and the n-well continues under channels 2 and 3 beside the mirror and cascode rows. That left 47 fF and 2.02%, and XC1 went back to 2 pF, which gave 1.90% (``signoff sim signoff/coab.toml dip --corner ff --at depth=1.5 --at rise=1u``).
+
+Temperature sweep after the codes' fallback
+-------------------------------------------
+
+In ``make mc SEED=7 SAMPLES=100`` samples 15 and 73 gave no figures, and in ``make contribution`` one sample of the group of the remaining devices. Each had taken the fallback of one operating point a code, because its code sweep stopped, and then the temperature sweep at the trimmed code stopped too ('timestep too small' in ngspice's transient operating point at the first point). The sweep started from the settled state's nodesets, which hold the trim path at its mid-code values, and the trimmed code is another. A temperature sweep that fails now runs again with the trim path's nodesets left out, as the code fallback does, and the nodeset file is put back after either.

@@ -179,6 +179,19 @@ proc seeded::core_nodesets {text} {
     return [join $kept \n]
 }
 
+# body run with the nodesets of the trim path left out of the run folder's nodeset file,
+# which is put back afterwards whatever the body did
+proc seeded::with_core_nodesets {run body} {
+    set nodesets [file join $run nodeset.spice]
+    set full [measure::read_lines_text $nodesets]
+    twophase::write_text $nodesets [core_nodesets $full]
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        twophase::write_text $nodesets $full
+    }
+}
+
 # settled vref from a power-up transient, which also writes the nodesets
 proc seeded::settle {circuit run prelude} {
     variable least_core_na
@@ -204,24 +217,24 @@ proc seeded::sweep {circuit run name prelude source first last table {check ""}}
     file delete [file join $run $table]
 
     # on the extracted core some mismatch samples stop at a code step that no stepping
-    # method of ngspice recovers, so a code sweep falls back to one operating point a code
+    # method of ngspice recovers, so a code sweep falls back to one operating point a code;
+    # on those samples the temperature sweep at the trimmed code failed too from the mid
+    # code's nodesets of the trim path, and runs again without them
     if {[catch {twophase::run $circuit $control $run $name} figures]} {
-        if {![string equal -nocase $source Vcode] || $check ne ""} {
+        if {[string equal -nocase $source temp]} {
+            puts stderr "$name: the temperature sweep failed ($figures), so it runs again without the nodesets of the trim path"
+            set again $control
+        } elseif {[string equal -nocase $source Vcode] && $check eq ""} {
+            puts stderr "$name: the dc sweep over the codes failed ($figures), so each code is an operating point of its own"
+            set again [code_points_control $prelude $first $last $table]
+        } else {
             error $figures
         }
-        puts stderr "$name: the dc sweep over the codes failed ($figures), so each code is an operating point of its own"
         file delete [file join $run $table]
         foreach suffix {sp log} {
             file rename -force [file join $run $name.$suffix] [file join $run ${name}_sweep.$suffix]
         }
-        set nodesets [file join $run nodeset.spice]
-        set full [measure::read_lines_text $nodesets]
-        twophase::write_text $nodesets [core_nodesets $full]
-        try {
-            set figures [twophase::run $circuit [code_points_control $prelude $first $last $table] $run $name]
-        } finally {
-            twophase::write_text $nodesets $full
-        }
+        set figures [with_core_nodesets $run {twophase::run $circuit $again $run $name}]
     }
     measure::require_dc_op [file join $run $name.log]
     set cores {core_na core_least_na}

@@ -201,6 +201,38 @@ test code_points_control-2.2 {a garbled code fails} -body {
     seeded::code_points_control "" 0 6x trim.dat
 } -returnCodes error -result {code_points_control last: not an integer: "6x"}
 
+# with_core_nodesets
+
+test with_core_nodesets-1.1 {the body sees the core's nodesets alone, and the file is whole again after} -setup {
+    set folder [makeDirectory nodesets]
+    makeFile ".nodeset v(td3)=3.3\n.nodeset v(vref)=1.02" nodeset.spice $folder
+} -body {
+    set seen [seeded::with_core_nodesets $folder {measure::read_lines_text [file join $folder nodeset.spice]}]
+    list [string trim $seen] [string trim [measure::read_lines_text [file join $folder nodeset.spice]]]
+} -cleanup {
+    removeDirectory nodesets
+} -result {{.nodeset v(vref)=1.02} {.nodeset v(td3)=3.3
+.nodeset v(vref)=1.02}}
+
+test with_core_nodesets-1.2 {a failing body leaves the file whole and its error standing} -setup {
+    set folder [makeDirectory nodesets]
+    makeFile ".nodeset v(td3)=3.3\n.nodeset v(vref)=1.02" nodeset.spice $folder
+} -body {
+    list [catch {seeded::with_core_nodesets $folder {error "sweep failed"}} message] $message \
+        [string trim [measure::read_lines_text [file join $folder nodeset.spice]]]
+} -cleanup {
+    removeDirectory nodesets
+} -result {1 {sweep failed} {.nodeset v(td3)=3.3
+.nodeset v(vref)=1.02}}
+
+test with_core_nodesets-2.1 {a missing nodeset file fails} -setup {
+    set folder [makeDirectory nodesets]
+} -body {
+    seeded::with_core_nodesets $folder {set ran 1}
+} -cleanup {
+    removeDirectory nodesets
+} -returnCodes error -match glob -result {*nodeset.spice*}
+
 # core_nodesets
 
 test core_nodesets-1.1 {the trim path loses its nodesets, the core keeps them} -body {

@@ -145,7 +145,7 @@ set tmargin at screen 0.48
 set bmargin at screen 0.14
 set title "Sinks held at 0.8 V, ibn100 dashed"
 set xlabel "Frequency (Hz)"
-set ylabel "Sink change (% of its current per V)"
+set ylabel "Sink change (%/V)"
 set logscale y
 set format y "%g"
 set yrange [*:*]

@@ -63,14 +63,14 @@ signoff/pending holds the tool row magic_netlist (see Layout) and one row for ea
 
 ![Layout of coab_core](doc/coab_core_layout.png)
 
-Only coab_core is drawn, 344.9 by 326.0 um (112,440 um², the area that the sign-off reports); the amplifier, trim switches, bias bank and control are simulated from their schematics. `layout/coab_core.py` draws it in Python on KLayout's `klayout` module, because KLayout has no Tcl, placing the kit's PCells of the library SG13_dev one at a time (rhigh, the MOS devices, the ties, cap_cmim and the via stacks) and the kit's npn13G2 cell from sg13g2_pr.gds. Nets run on one Metal2 track each in four horizontal channels between the device tiers, with Metal3 stubs from the terminals and Metal3 trunks at the left edge for nets that cross tiers. There is no general router.
+Only coab_core is drawn, 346.5 by 360.0 um (124,740 um², the area that the sign-off reports); the amplifier, trim switches, bias bank and control are simulated from their schematics. `layout/coab_core.py` draws it in Python on KLayout's `klayout` module, because KLayout has no Tcl, placing the kit's PCells of the library SG13_dev one at a time (rhigh, the MOS devices, the ties, cap_cmim and the via stacks) and the kit's npn13G2 cell from sg13g2_pr.gds. Nets run on one Metal2 track each in four horizontal channels between the device tiers, with Metal3 stubs from the terminals and Metal3 trunks at the left edge for nets that cross tiers. There is no general router.
 
 | Part | Arrangement |
 |---|---|
 | npn array | 9 by 8 units in a ring of dummies, every dummy terminal on vss. Q1 holds rows 2 to 5 of the centre column, with dummies above and below it. Q2 and Q3 (32 units each) share the other columns as checkerboards mirrored about the centre column, so the three centroids fall on the array's centre. A ptap ring surrounds the array. |
 | R1 and R2 | Two rows of 83 units of 1 by 19.4 um (166: R1 19, the fixed part of R2 147), one serpentine with the R1 units spread evenly along it. R1 links use the inner track on each side and R2 links the outer one, and every pad is wired out to the outer track, so that both see the same contacts and metal. One dummy at each end of every row. |
 | Trim units | Seven rows of nine units (63, the segments of 1 to 32 units), each unit nine pieces 1 um wide in three strings of three, a dummy at each end of every row, unit ends on Metal2 buses. |
-| Mirror | One row of 1/16 um units: a dummy, a unit each of the amplifier's tail (itail), its bias (inb) and the bank's cascode bias (ibcas), then legs a, b, out and the bank reference k interdigitated as abokkobaabokkoba, then the cascode bias unit (np), a second inb and itail unit, and a dummy. The cascode row above follows the same order, with a gap where a leg has no cascode. |
+| Mirror | One row between n-well tie columns: two units of the amplifier's tail (itail), two of its bias (inb) and one of the bank's cascode bias (ibcas), bias units of 0.5/24 um each in the column of a full unit, a dummy, legs a, b, out and the bank reference k in 1/48 um units interdigitated as abokkoba, a tie column, abokkoba again, a dummy, then the cascode bias unit (np), a third inb unit and two more itail units. The bias units stand at the head of the tier, so their drains meet the cascode row without a long stub beside vgp. Ties also run along the tier's foot and head, and the n-well continues under the channels on either side of the cascode row above, which follows the same order with a gap where a leg has no cascode. |
 | Start-up | Its MOS devices to the right of the mirror and cascode rows; the six 0.3/200 um delay devices, the bias devices and the MIM capacitors (latch, monitor, detector) in the top tier, about 100 um from the npn array. The start-up nets have their Metal3 trunks right of the n-channel logic, and the latch and detector nets (isense, q, qb) a free track on each side. |
 
 `make layout` writes build/gds/coab_core.gds and the picture above. `make extract` runs Magic's extraction through `signoff extract` (configuration layout/magic.toml), then `scripts/extracted.tcl`, which writes the netlist that both configurations simulate, build/pex/coab_core.spice, named by the key `extracted` of their [[cell]] entry. The sign-off's pex check matches it to the schematic and to Magic's capacitance. The script makes five changes to Magic's netlist.
@@ -102,6 +102,7 @@ make pex-sim CORNER=ss VDD=2.0 TEMP=0   # the main bench with the extracted core
 make model CORNER=ss              # the real-number model against the transistors at one corner
 make datasheet                    # the typical performance curves in doc/plots, about 7 minutes
 make mc SEED=7 JOBS=4             # mismatch bench, 30 samples from seed 7 on 4 cores
+make contribution JOBS=4          # the mismatch bench with one device group's mismatch on at a time, on the schematics
 make unit                         # tests of the measurement scripts and the model's own testbench
 make test                         # unit tests, then signoff run on every configuration, then the pending list
 make crossings                    # the shortest bench of each block at every crossing, then a table of the figures
@@ -120,6 +121,7 @@ make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at 
 | ss_0c_3v6_bcs | ss | 0 C | 3.6 V | bcs |
 | tt_0c | tt | 0 C | 3.3 V | typical |
 | tt_70c | tt | 70 C | 3.3 V | typical |
+| ss_70c_2v0_wcs | ss | 70 C | 2.0 V | wcs |
 
 ## CI
 
