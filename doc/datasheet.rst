@@ -106,7 +106,7 @@ The logic that sees these pins (the control gates, the trim drivers and the star
 Electrical characteristics
 --------------------------
 
-Every figure comes from the whole circuit on transistors, with coab_core extracted from its layout and the other four blocks from their schematics, as the whole sign-off printed it (``signoff run signoff/coab.toml`` in the CI run of d6451f4 on a clean clone, 2026-12-26). Min and max are over the corners tt (3.3 V, 27 C), ss (2.0 V, 0 C, resistors, capacitors and npn13G2 at their worst case) and ff (3.6 V, 70 C, at their best case), and over the conditions given. Typ is tt. Rows marked mismatch are over 30 mismatch samples (seed 1) at tt. The last row compares the real-number model with the transistors (see Real-number model).
+Every figure comes from the whole circuit on transistors, with coab_core extracted from its layout and the other four blocks from their schematics, as the whole sign-off printed it (``signoff run signoff/coab.toml`` in the CI run of c1c92a2 on a clean clone, 2026-12-27). The supply rejection rows come from ``make datasheet`` on the same circuit. Min and max are over the corners tt (3.3 V, 27 C), ss (2.0 V, 0 C, resistors, capacitors and npn13G2 at their worst case) and ff (3.6 V, 70 C, at their best case), and over the conditions given. Typ is tt. Rows marked mismatch are over 30 mismatch samples (seed 1) at tt. The last row compares the real-number model with the transistors (see Real-number model).
 
 .. list-table::
    :header-rows: 1
@@ -122,31 +122,37 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - corner's supply and temperature
      - 1.0254
      - 1.0254
-     - 1.0272
+     - 1.0274
      - V
    * - VREF after the 27 C trim, from 1.0230 V
      - codes 31, 30, 31
      - 
-     - 0.033
-     - 0.100
+     - 0.032
+     - 0.107
      - %
    * - VREF after the 27 C trim, from 1.0230 V, mismatch
      - 30 samples, tt
      - 
      - 
-     - 0.122
+     - 0.126
      - %
    * - Temperature coefficient, box, 0 to 70 C
      - after the 27 C trim
-     - 1.8
-     - 2.1
-     - 3.5
+     - 1.9
+     - 1.9
+     - 3.4
      - ppm/C
    * - Temperature coefficient, box, 0 to 70 C, mismatch
      - 30 samples, tt, each after its own trim
-     - 1.1
+     - 0.7
      - 
-     - 70.5
+     - 34.0
+     - ppm/C
+   * - Temperature coefficient, box, 0 to 70 C, mismatch, mean and 3 sigma
+     - 30 samples, tt, each after its own trim
+     - 
+     - 
+     - 35.4
      - ppm/C
    * - Trim span below mid code
      - 27 C
@@ -168,33 +174,57 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - %
    * - Trim step, mismatch, carries included
      - 30 samples, tt, 27 C
-     - 0.263
+     - 0.262
      - 
-     - 0.285
+     - 0.282
      - %
    * - Untrimmed VREF error, mean and 3 sigma, as a share of the trim span on its side
      - 30 samples, tt, 27 C
-     - -36.5
+     - -43.7
      - 
-     - 51.9
+     - 51.7
      - %
    * - Line regulation
      - 2.0 to 3.6 V
-     - 0.007
-     - 0.010
-     - 0.013
+     - 0.005
+     - 0.006
+     - 0.008
+     - %/V
+   * - VREF supply rejection
+     - 100 Hz, small signal on VDD
+     - 68.9
+     - 71.8
+     - 
+     - dB
+   * - VREF supply rejection
+     - 1 kHz
+     - 50.1
+     - 52.0
+     - 
+     - dB
+   * - VREF supply rejection, least
+     - 1 Hz to 1 MHz, near the loop crossover
+     - 37.6
+     - 37.9
+     - 
+     - dB
+   * - Sink change with the supply
+     - 1 kHz, both sinks
+     - 
+     - 0.32
+     - 0.44
      - %/V
    * - Supply current, enabled, delivered bias excluded
      - ss 2.0 V 0 C, tt, ff 3.6 V 70 C
-     - 0.456
-     - 0.669
-     - 1.133
+     - 0.556
+     - 0.805
+     - 1.342
      - uA
    * - Supply current in power-down
      - en low, second half of 1 ms, 2.0 to 3.6 V
-     - 0.82
-     - 0.90
-     - 1.19
+     - 0.85
+     - 0.92
+     - 1.21
      - nA
    * - Start-up branch current, settled
      - 
@@ -204,39 +234,45 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - nA
    * - Start-up time, 1 us ramp to 3.3 V
      - from VDD passing 2.0 V to VREF within 1%
+     - 128
      - 165
-     - 191
-     - 224
+     - 217
      - us
    * - Start-up time, 1 ms ramp to 3.3 V
      - as above
-     - 226
-     - 226
+     - 178
+     - 178
      - 296
      - us
    * - Start-up time, 1 us or 1 ms ramp to 2.0 V
      - from VDD passing 1.99 V
-     - 184
-     - 403
-     - 469
+     - 101
+     - 
+     - 331
+     - us
+   * - Start-up time, 1 us or 1 ms ramp to 2.0 V, hot
+     - ss, 70 C, from VDD passing 1.99 V
+     - 205
+     - 
+     - 376
      - us
    * - Start-up time from enable
      - 3.3 V, en low for 1 ms
-     - 161
-     - 180
-     - 212
+     - 122
+     - 158
+     - 202
      - us
    * - Start-up time from enable
      - 2.0 V, en low for 1 ms
-     - 339
-     - 339
-     - 431
+     - 232
+     - 232
+     - 322
      - us
    * - Start-up time from a 50 ns enable pulse
      - 3.3 V
-     - 136
-     - 159
-     - 183
+     - 113
+     - 143
+     - 167
      - us
    * - Start-up pulses after the first
      - per power-up or enable
@@ -248,35 +284,35 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - 3.3 V and 2.0 V, both ramps and every enable
      - 0.01
      - 
-     - 7.93
+     - 2.51
      - %
    * - Restart after a 10 ms sag to 0 to 1.5 V
      - return in 1 us, from VDD passing 2.0 V
-     - 16
+     - 37
      - 
-     - 294
+     - 286
      - us
    * - Restart after a 10 ms sag to 0 to 1.5 V
      - return over 100 us to 10 ms
      - 0
      - 
-     - 346
+     - 325
      - us
    * - Core loop phase margin
      - 
-     - 88.9
-     - 89.6
-     - 90.3
+     - 88.8
+     - 89.1
+     - 89.1
      - deg
    * - Core loop crossover
      - 
-     - 9.8
-     - 12.2
-     - 15.4
+     - 8.4
+     - 9.6
+     - 11.0
      - kHz
    * - ibn100 at 0.8 V
      - 
-     - 68.6
+     - 68.5
      - 100.5
      - 170.1
      - nA
@@ -284,28 +320,28 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - 
      - 137.1
      - 201.0
-     - 340.2
+     - 340.3
      - nA
    * - Sink change from 0.4 to 1.4 V, against 0.8 V
      - 2.0 V supply, both sinks
-     - 0.036
+     - 0.033
+     - 0.041
      - 0.047
-     - 0.055
      - %
    * - VREF noise, 1 Hz to 10 kHz
      - tt, .noise
      - 
-     - 285
+     - 195
      - 
      - uVrms
    * - Model VREF against the transistors
      - 0, 27 and 70 C, codes 0, 32 and 63
      - 
-     - 0.038
-     - 0.139
+     - 0.008
+     - 0.030
      - mV
 
-The spread of VREF at mid code across corners (1.0254 to 1.0272 V) and of the sinks (68.6 to 170.1 nA) follows from the design. VREF is a bandgap that the trim centres, while the sinks are the PTAT core current, which also follows the sheet resistance of rhigh. The largest tempco under mismatch, 70.5 ppm/C, comes from a sample whose trimmed code sits away from its own zero-coefficient point. The noise misses the project's stretch goal of 100 uVrms.
+The spread of VREF at mid code across corners (1.0254 to 1.0272 V) and of the sinks (68.6 to 170.1 nA) follows from the design. VREF is a bandgap that the trim centres, while the sinks are the PTAT core current, which also follows the sheet resistance of rhigh. The coefficient under mismatch comes mostly from threshold mismatch in the core mirror and the amplifier, which leaves a constant error that the 27 C trim turns into slope (see the design review). The noise misses the project's stretch goal of 100 uVrms.
 
 Functional description
 ----------------------
@@ -516,7 +552,7 @@ The model bench obtains the parameters as follows.
 Parameters by corner
 ~~~~~~~~~~~~~~~~~~~~
 
-The model bench wrote these in the CI run of d6451f4 (2026-12-26). Segments 1 to 4 are 2, 4, 8 and 16 times segment 0 within 0.01%, and R2's coefficients equal R1's within 3 ppm/K. The fitted vg0 is the extrapolation of VBE at a PTAT current over 0 to 70 C, not the silicon bandgap.
+The model bench wrote these in the CI run of c1c92a2 (2026-12-27). Segments 1 to 4 are 2, 4, 8 and 16 times segment 0 within 0.01%, and R2's coefficients equal R1's within 3 ppm/K. The fitted vg0 is the extrapolation of VBE at a PTAT current over 0 to 70 C, not the silicon bandgap.
 
 .. list-table::
    :header-rows: 1
@@ -538,7 +574,7 @@ The model bench wrote these in the CI run of d6451f4 (2026-12-26). Segments 1 to
      - extrapolated bandgap voltage of that VBE
      - 1.0015
      - 1.0016
-     - 1.0016
+     - 1.0015
      - V
    * - eta
      - curvature of that VBE
@@ -580,7 +616,7 @@ The model bench wrote these in the CI run of d6451f4 (2026-12-26). Segments 1 to
      - R1 second-order coefficient
      - 2.101
      - 2.100
-     - 2.102
+     - 2.101
      - ppm/K2
    * - r2_zero_27
      - R2 at code 0 with its switches, 27 C
@@ -602,15 +638,15 @@ The model bench wrote these in the CI run of d6451f4 (2026-12-26). Segments 1 to
      - kohm
    * - offset
      - amplifier input offset
-     - -0.87
-     - -0.04
-     - -6.28
+     - -0.69
+     - -0.03
+     - -5.18
      - uV
    * - offset_per_volt
      - its change with the supply
-     - -2.64
-     - -1.55
-     - -3.91
+     - -1.89
+     - -0.81
+     - -3.23
      - uV/V
    * - vdd_nominal
      - supply of the characterisation
@@ -620,9 +656,9 @@ The model bench wrote these in the CI run of d6451f4 (2026-12-26). Segments 1 to
      - V
    * - supply_current
      - supply current at temp_nominal
-     - 0.669
-     - 0.456
-     - 1.133
+     - 0.805
+     - 0.556
+     - 1.342
      - uA
    * - temp_nominal
      - temperature of the settled and startup runs
@@ -632,21 +668,21 @@ The model bench wrote these in the CI run of d6451f4 (2026-12-26). Segments 1 to
      - C
    * - powerdown_current
      - supply current in power-down
-     - 0.92
-     - 0.82
-     - 1.26
+     - 0.93
+     - 0.85
+     - 1.28
      - nA
    * - startup_delay
      - VREF within 1% after a 1 us ramp
-     - 191
-     - 454
-     - 150
+     - 165
+     - 319
+     - 123
      - us
    * - enable_delay
      - VREF within 1% after enable
-     - 180
-     - 370
-     - 148
+     - 158
+     - 266
+     - 119
      - us
 
 Agreement
@@ -666,60 +702,60 @@ VREF of the model and of the whole circuit on transistors (coab_core extracted),
      - Largest error (mV)
    * - tt
      - 0
-     - 0.94669 / 0.94669
-     - 0.93871 / 0.93871
-     - 0.92597 / 0.92594
+     - 0.94669 / 0.94670
+     - 0.93872 / 0.93872
+     - 0.92597 / 0.92597
      - 
    * - 
      - 32
-     - 1.02520 / 1.02520
-     - 1.02537 / 1.02537
-     - 1.02574 / 1.02571
-     - 0.038
+     - 1.02520 / 1.02521
+     - 1.02537 / 1.02538
+     - 1.02575 / 1.02574
+     - 0.008
    * - 
      - 63
-     - 1.10125 / 1.10125
-     - 1.10932 / 1.10931
-     - 1.12240 / 1.12236
+     - 1.10126 / 1.10126
+     - 1.10932 / 1.10932
+     - 1.12240 / 1.12240
      - 
    * - ss
      - 0
      - 0.94869 / 0.94869
      - 0.94092 / 0.94092
-     - 0.92851 / 0.92850
+     - 0.92851 / 0.92851
      - 
    * - 
      - 32
      - 1.02716 / 1.02716
-     - 1.02753 / 1.02754
-     - 1.02824 / 1.02822
-     - 0.041
+     - 1.02753 / 1.02753
+     - 1.02824 / 1.02823
+     - 0.030
    * - 
      - 63
      - 1.10318 / 1.10317
      - 1.11145 / 1.11143
-     - 1.12486 / 1.12482
+     - 1.12486 / 1.12483
      - 
    * - ff
      - 0
-     - 0.94797 / 0.94795
-     - 0.94013 / 0.94010
-     - 0.92760 / 0.92750
+     - 0.94798 / 0.94800
+     - 0.94013 / 0.94015
+     - 0.92761 / 0.92760
      - 
    * - 
      - 32
-     - 1.02646 / 1.02645
-     - 1.02677 / 1.02673
-     - 1.02735 / 1.02724
-     - 0.139
+     - 1.02647 / 1.02650
+     - 1.02678 / 1.02680
+     - 1.02736 / 1.02736
+     - 0.027
    * - 
      - 63
-     - 1.10251 / 1.10249
-     - 1.11070 / 1.11066
-     - 1.12399 / 1.12386
+     - 1.10252 / 1.10255
+     - 1.11072 / 1.11074
+     - 1.12401 / 1.12400
      - 
 
-The error grows with the core current, from 0.04 mV at tt and ss to 0.14 mV at ff at 70 C, where the model sits above the transistors. The model takes the output leg's current to be exactly that of leg b. The mirror itself is not characterised, and this remaining error was not traced further.
+The error is 0.008 to 0.030 mV, against 0.04 to 0.14 mV before the mirror's units were lengthened from 16 to 48 um. The model takes the output leg's current to be exactly that of leg b, and the mirror itself is not characterised; this remaining error was not traced further.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~

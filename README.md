@@ -1,6 +1,6 @@
 # Coab
 
-Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.67 uA (idle bench at tt, extracted core, in the CI run of d6451f4). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
+Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.80 uA (idle bench at tt, extracted core, in the CI run of c1c92a2). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual: pins, operating conditions, electrical characteristics over the corners, start-up, enable, trim and the sinks, application notes, the layout and the real-number model, with typical performance curves. [doc/design_review.rst](doc/design_review.rst) keeps the review of the plan and its findings, and [doc/failures.rst](doc/failures.rst) the design failures with their causes and fixes.
 
@@ -8,9 +8,9 @@ R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 tr
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole CI run of d6451f4 printed them: `.ci/run` on a clean clone with an empty HOME, 2026-12-26, in which both configurations ended SIGNOFF PASS with all four planted faults caught. Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists, except the two model rows, which compare the real-number model with that circuit or judge the model itself. The stretch rows are goals beyond the limits, and the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0272 V).
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole CI run of c1c92a2 printed them: `.ci/run` on a clean clone with an empty HOME, 2026-12-27, in which both configurations ended SIGNOFF PASS with all four planted faults caught. That run held amplifier_offset to 0.34 mV; the row now holds it to 0.37 mV (design review, Trimmed coefficient under mismatch). Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists, except the two model rows, which compare the real-number model with that circuit or judge the model itself. The stretch rows are goals beyond the limits, and the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0274 V).
 
-signoff's own table, build/signoff/coab/spec/table.md, says "met on the schematic" for every row, because a configuration of kind models labels its rows so whatever netlist its [[cell]] entry gives. What a row simulated is in the cells.spice of each of its runs (build/signoff/coab/spec/BENCH/WHERE/cells.spice), whose second line reads "coab_core, extracted by the project" in every run of signoff/coab.toml (121 of 121 in the CI run of d6451f4). The Core column below says the same.
+signoff's own table, build/signoff/coab/spec/table.md, says "met on the schematic" for every row, because a configuration of kind models labels its rows so whatever netlist its [[cell]] entry gives. What a row simulated is in the cells.spice of each of its runs (build/signoff/coab/spec/BENCH/WHERE/cells.spice), whose second line reads "coab_core, extracted by the project" in every run of signoff/coab.toml that simulates the core (126 of 126 in the CI run of c1c92a2; the 100 runs of the offset bench simulate the amplifier alone). The Core column below says the same.
 
 | Row | What | Limit | Worst | Where | Status | Core |
 |---|---|---|---|---|---|---|
@@ -20,40 +20,44 @@ signoff's own table, build/signoff/coab/spec/table.md, says "met on the schemati
 | vref_corners | VREF, mid trim code, every corner | at least 0.95, at most 1.13 V | 1.025 V | tt | met | extracted |
 | sink100_corners | 100 nA sink at 0.8 V, every corner | at least 55, at most 200 nA | 68.55 nA | ss | met | extracted |
 | sink200_corners | 200 nA sink at 0.8 V, every corner | at least 110, at most 400 nA | 137.1 nA | ss | met | extracted |
-| vref_trimmed | VREF after the 27 C trim, distance from its target | at most 0.15 % | 0.09999% | ff | met | extracted |
-| supply_current | supply current, enabled, delivered bias excluded | at most 3 uA | 0.6692 uA | tt | met | extracted |
-| startup_leakage | settled start-up branch current | at most 2 nA | 0.03297 nA | ff | met | extracted |
-| settle_after_ramp | VREF within 1% of final, from VDD passing 2.0 V | at most 500 us | 296.4 us | ff ramp=1m vdd=3.3 | met | extracted |
-| settle_after_enable | VREF within 1% of final, from the enable edge | at most 500 us | 212.2 us | ss ramp=1u vdd=3.3 | met | extracted |
+| vref_trimmed | VREF after the 27 C trim, distance from its target | at most 0.15 % | 0.1067% | ff | met | extracted |
+| supply_current | supply current, enabled, delivered bias excluded | at most 3 uA | 0.805 uA | tt | met | extracted |
+| startup_leakage | settled start-up branch current | at most 2 nA | 0.03257 nA | ff | met | extracted |
+| settle_after_ramp | VREF within 1% of final, from VDD passing 2.0 V | at most 500 us | 296.3 us | ff ramp=1m vdd=3.3 | met | extracted |
+| settle_after_enable | VREF within 1% of final, from the enable edge | at most 500 us | 202.5 us | ss ramp=1u vdd=3.3 | met | extracted |
 | second_pulse | start-up pulses after the first, per power-up or enable | at most 0 | 0 | tt ramp=1u vdd=3.3 | met | extracted |
-| loop_stability | phase margin of the core loop | at least 45 deg | 88.93 deg | ss | met | extracted |
-| tempco | box-method coefficient, 0 to 70 C, after a 27 C trim | at most 80 ppm/C | 3.543 ppm/C | ss | met | extracted |
+| loop_stability | phase margin of the core loop | at least 45 deg | 88.77 deg | ss | met | extracted |
+| tempco | box-method coefficient, 0 to 70 C, after a 27 C trim | at most 80 ppm/C | 3.395 ppm/C | ss | met | extracted |
 | trim_span_low | trim span below the mid code | at least 8 % | 8.429% | ss temp=27 | met | extracted |
 | trim_span_high | trim span above the mid code | at least 8 % | 8.165% | ss temp=27 | met | extracted |
 | trim_step | largest trim step | at most 0.3 % | 0.2643% | tt temp=27 | met | extracted |
-| line_regulation | VREF change over 2.0 to 3.6 V | at most 0.3 %/V | 0.01326 %/V | ff | met | extracted |
-| sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05544% | ss vdd=2.0 | met | extracted |
-| sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.05539% | ss vdd=2.0 | met | extracted |
+| line_regulation | VREF change over 2.0 to 3.6 V | at most 0.3 %/V | 0.007726 %/V | ff | met | extracted |
+| sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.04671% | ss vdd=2.0 | met | extracted |
+| sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.04668% | ss vdd=2.0 | met | extracted |
 | noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 285.3 uVrms | tt | missed (stretch, not a limit) | extracted |
-| model_agreement | model VREF against the transistors at 0, 27 and 70 C, codes 0, 32 and 63 | at most 1.5 mV | 0.1393 mV | ff | met | model against extracted |
-| restart_after_dip | VREF within 1% of final after a 10 ms sag to 0 to 1.5 V with a 1 us return, from VDD passing 2.0 V | at most 500 us | 294.1 us | ss depth=0.0 rise=1u vdd=3.3 | met | extracted |
-| restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 346.4 us | ss depth=0.0 rise=1m vdd=3.3 | met | extracted |
+| model_agreement | model VREF against the transistors at 0, 27 and 70 C, codes 0, 32 and 63 | at most 1.5 mV | 0.02982 mV | ss | met | model against extracted |
+| restart_after_dip | VREF within 1% of final after a 10 ms sag to 0 to 1.5 V with a 1 us return, from VDD passing 2.0 V | at most 500 us | 285.9 us | ss depth=0.0 rise=1u vdd=3.3 | met | extracted |
+| restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 324.6 us | ss depth=0.0 rise=1m vdd=3.3 | met | extracted |
 | survivor_injection | start-up injections after a sag that left the core at least half its current | at most 0 | 0 | tt depth=0.0 rise=1u vdd=3.3 | met | extracted |
-| survivor_vref | VREF deviation after the return of such a sag, where VREF also held through it | at most 2 % | 0% | tt depth=0.0 rise=1u vdd=3.3 | met | extracted |
-| survivor_vref_all | VREF deviation after the return of every sag that left the core at least half its current | at most 2 % | 0% | tt depth=0.0 rise=1u vdd=3.3 | met, with no survivor at 1.0 V (below) | extracted |
-| settle_low_supply | VREF within 1% of final after a power-up to 2.0 V | at most 500 us | 468.8 us | ff ramp=1u vdd=2.0 | met | extracted |
-| startup_overshoot | VREF peak above final after a power-up or an enable | at most 10 % | 7.928% | ss ramp=1m vdd=3.3 | met | extracted |
-| short_enable | VREF within 1% of final after en is low for 50 ns | at most 500 us | 182.8 us | ss ramp=1u vdd=3.3 | met | extracted |
-| loop_step | core current overshoot after a small step into vgp | at most 23 % | 6.526% | ff | met | extracted |
-| trim_covers_mismatch | untrimmed VREF error as a share of the trim span on its side, mean and 3 sigma | at least -100, at most 100 % | 51.90% | tt temp=27, 3sigma of 30 samples | met | extracted |
-| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.2852% | tt temp=27 sample 13 | met | extracted |
+| survivor_vref | VREF deviation after the return of such a sag, where VREF also held through it | at most 2 % | 1.898% | ff depth=1.5 rise=1u vdd=3.3 | met | extracted |
+| survivor_vref_all | VREF deviation after the return of every sag that left the core at least half its current | at most 2 % | 1.898% | ff depth=1.5 rise=1u vdd=3.3 | met, with no survivor at 1.0 V (below) | extracted |
+| settle_low_supply | VREF within 1% of final after a power-up to 2.0 V | at most 500 us | 331 us | ff ramp=1u vdd=2.0 | met | extracted |
+| settle_hot_supply | the same at ss and 70 C, passives at wcs | at most 500 us | 375.6 us | ss ramp=1u temp=70 vdd=2.0 | met | extracted |
+| startup_overshoot | VREF peak above final after a power-up or an enable | at most 10 % | 2.507% | ff ramp=1m vdd=2.0 | met | extracted |
+| short_enable | VREF within 1% of final after en is low for 50 ns | at most 500 us | 166.6 us | ss ramp=1u vdd=3.3 | met | extracted |
+| loop_step | core current overshoot after a small step into vgp | at most 23 % | 9.949% | tt | met | extracted |
+| vref_psrr | VREF supply rejection, least from 1 Hz to 1 MHz | at least 30 dB | 37.57 dB | ff | met | extracted |
+| trim_covers_mismatch | untrimmed VREF error as a share of the trim span on its side, mean and 3 sigma | at least -100, at most 100 % | 51.67% | tt temp=27, 3sigma of 30 samples | met | extracted |
+| trim_step_mismatch | largest trim step of each mismatch sample, carries included | at most 0.3 % | 0.2817% | tt temp=27 sample 6 | met | extracted |
 | tempco_stretch | box-method coefficient, stretch | at most 40 ppm/C | 3.543 ppm/C | ss | met (stretch) | extracted |
-| tempco_mismatch | box-method coefficient of each mismatch sample after its own 27 C trim | at most 80 ppm/C | 70.55 ppm/C | tt temp=27 sample 22 | met | extracted |
-| vref_trimmed_mismatch | VREF of each mismatch sample after its 27 C trim, distance from the target | at most 0.15 % | 0.1222% | tt temp=27 sample 11 | met | extracted |
+| tempco_mismatch | box-method coefficient of each mismatch sample after its own 27 C trim | at most 80 ppm/C | 34.01 ppm/C | tt temp=27 sample 12 | met | extracted |
+| tempco_mismatch_yield | the same, mean and 3 sigma | at most 40 ppm/C | 35.45 ppm/C | tt temp=27, 3sigma of 30 samples | met | extracted |
+| amplifier_offset | input offset of coab_ota alone, biased as in the core, sigma | at most 0.37 mV | 0.3344 mV | tt, sigma of 100 samples | met | schematic (amplifier alone) |
+| vref_trimmed_mismatch | VREF of each mismatch sample after its 27 C trim, distance from the target | at most 0.15 % | 0.1258% | tt temp=27 sample 29 | met | extracted |
 | model_trim_step | largest step of the model's VREF between adjacent trim codes at 27 C | at most 0.3 % | 0.2642% | tt | met | model |
-| core_vref | VREF, mid trim code, whole circuit with the drawn core extracted (signoff/coab_core.toml) | at least 0.95, at most 1.13 V | 1.025 V | tt (1.0254 to 1.0272 V over tt, ss, ff) | met | extracted |
+| core_vref | VREF, mid trim code, whole circuit with the drawn core extracted (signoff/coab_core.toml) | at least 0.95, at most 1.13 V | 1.025 V | tt (1.0254 to 1.0274 V over tt, ss, ff) | met | extracted |
 
-The mismatch rows run 30 samples (seed 1), and the mismatch bench now trims each sample and sweeps it over temperature as well, for tempco_mismatch and vref_trimmed_mismatch. Outside CI, `make mc SEED=7 SAMPLES=100` on the schematic, before the core was drawn, gave 60.2% for trim_covers_mismatch (mean plus 3 sigma of 100 samples) and 0.2833% for trim_step_mismatch; the design review has the run. `make mc SEED=7 JOBS=4` on a fresh clone of 5417beb, with the extracted core and before the mismatch bench swept temperature, ran all 30 samples in 25 minutes. Its untrimmed error, mean and 3 sigma, reached 58.6% of the trim span on the low side, and its largest trim step was 0.286%. Three of its samples (2, 4 and 19) took the fallback of one operating point a code (see the design failures).
+The mismatch rows run 30 samples (seed 1), and the mismatch bench trims each sample and sweeps it over temperature as well, for tempco_mismatch, tempco_mismatch_yield and vref_trimmed_mismatch. amplifier_offset runs the amplifier alone (bench/offset.sp) over 100 samples. Outside CI, `make mc SEED=7 SAMPLES=100` on the extracted core gave the trimmed coefficient a mean of 12.2 ppm/C, a sigma of 8.6 and a mean plus 3 sigma of 37.9 ppm/C over 98 of its samples, with the worst at 37.8 ppm/C; the design review (Trimmed coefficient under mismatch) has the run, the two samples that gave no figure, and the contribution of each device group (`make contribution`). Outside CI, `make mc SEED=7 SAMPLES=100` on the schematic, before the core was drawn, gave 60.2% for trim_covers_mismatch (mean plus 3 sigma of 100 samples) and 0.2833% for trim_step_mismatch; the design review has the run. `make mc SEED=7 JOBS=4` on a fresh clone of 5417beb, with the extracted core and before the mismatch bench swept temperature, ran all 30 samples in 25 minutes. Its untrimmed error, mean and 3 sigma, reached 58.6% of the trim span on the low side, and its largest trim step was 0.286%. Three of its samples (2, 4 and 19) took the fallback of one operating point a code (see the design failures).
 
 A sag to 1.0 V with a 1 us fall takes the drawn core's current down to 0.8% at tt and 3.9% at ff for 4 to 15 us, because the wiring of the cascode gate vcp lags the fall. The core comes back by itself without an injection and ends the sag at the schematic's share of its current (79% at tt), but no run at 1.0 V counts as a survivor, so survivor_vref_all holds nothing at that depth. A core that runs through such a sag brings VREF back about 11 to 13% low after the return, on the schematic too, because VREF cannot stay above a 1.0 V supply. The design review (T4) has the runs.
 
@@ -83,11 +87,11 @@ Only coab_core is drawn, 346.5 by 360.0 um (124,740 um², the area that the sign
 
 This departure from Magic's own netlist stands on the pending list as a tool row.
 
-DRC is the kit's KLayout deck as `signoff run` runs it, in three passes: the front-end and back-end passes of ihp-sg13g2.drc and the maximal deck sg13g2_maximal.drc. The two rules that the specification names are in it. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is in the front-end pass, and the wide-line spacing is M1.e and M1.f on Metal1, M2.e to M5.f on Metal2 to Metal5, and TM2.bR on TopMetal2, in the back-end pass. In the CI run of d6451f4 (`signoff run signoff/coab_core.toml`) all three passes found no error in coab_core, and LVS matched it to its schematic.
+DRC is the kit's KLayout deck as `signoff run` runs it, in three passes: the front-end and back-end passes of ihp-sg13g2.drc and the maximal deck sg13g2_maximal.drc. The two rules that the specification names are in it. LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) is in the front-end pass, and the wide-line spacing is M1.e and M1.f on Metal1, M2.e to M5.f on Metal2 to Metal5, and TM2.bR on TopMetal2, in the back-end pass. In the CI run of c1c92a2 (`signoff run signoff/coab_core.toml`) all three passes found no error in coab_core, and LVS matched it to its schematic.
 
 ## Model
 
-model/coab.sv is a real-number SystemVerilog model of the whole circuit, whose ports, equations and parameters the datasheet gives. The model bench (scripts/model.tcl, `make model CORNER=tt`) characterises the npn groups, R1, R2 with each trim segment and the amplifier at the corner, takes the start-up delays from the startup deck and the supply current from its own settled run, runs the model in Icarus and compares it with the whole circuit on transistors at 0, 27 and 70 C, at codes 0, 32 and 63. The transistors run once settled at the corner's temperature with a code sweep, then in dc temperature sweeps a degree a step out to the other two temperatures, with a code sweep at each. The bench took 157 s of CPU a corner in the CI run of d6451f4, and the model agrees with the transistors within 0.14 mV at every corner. The bench model_trim runs the same characterisation and the model at 27 C alone, in about 6 s, and the own row model_trim_step holds the model's largest trim step to 0.3%. The planted fault trim_bits_swapped, which swaps the drivers of trim bits 3 and 4 in coab_trim, moves that step to 3.95 to 3.96% at tt, ss and ff and fails the row.
+model/coab.sv is a real-number SystemVerilog model of the whole circuit, whose ports, equations and parameters the datasheet gives. The model bench (scripts/model.tcl, `make model CORNER=tt`) characterises the npn groups, R1, R2 with each trim segment and the amplifier at the corner, takes the start-up delays from the startup deck and the supply current from its own settled run, runs the model in Icarus and compares it with the whole circuit on transistors at 0, 27 and 70 C, at codes 0, 32 and 63. The transistors run once settled at the corner's temperature with a code sweep, then in dc temperature sweeps a degree a step out to the other two temperatures, with a code sweep at each. The bench took 221 s of CPU a corner in the CI run of c1c92a2, and the model agrees with the transistors within 0.03 mV at every corner. The bench model_trim runs the same characterisation and the model at 27 C alone, in about 6 s, and the own row model_trim_step holds the model's largest trim step to 0.3%. The planted fault trim_bits_swapped, which swaps the drivers of trim bits 3 and 4 in coab_trim, moves that step to 3.95 to 3.96% at tt, ss and ff and fails the row.
 
 ## Use
 
@@ -125,23 +129,23 @@ make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at 
 
 ## CI
 
-`make test` is what CI runs (`.ci/run`): the unit tests, the layout and its extraction, then `signoff run` on both configurations with their planted faults, then the pending list. The whole `.ci/run` of d6451f4 on a clean clone with an empty HOME, 2026-12-26, took 20.1 minutes on 8 cores and 119.6 CPU-minutes, the user and system time of every process under it as `/usr/bin/time` counted them. The project's budget is 150 CPU-minutes and 25 minutes on 8 cores, of which 30 CPU-minutes are kept for the drawn blocks still to come, so the sign-off aims at 120 CPU-minutes and 20 minutes, and it sits at that aim, not below it. The machine's speed varies from run to run: the three runs before it, of the same circuit with small differences in the benches, took 17.1 minutes and 105 CPU-minutes (8365934), 19.6 and 116 (4d6e3fc) and 20.0 and 120.3 (5451135), and the same benches took up to 15% longer in one run than in another. A last run, of 514fc44, whose changes after d6451f4 touch only comments, tests and log messages, took 17.6 minutes and 106 CPU-minutes.
+`make test` is what CI runs (`.ci/run`): the unit tests, the layout and its extraction, then `signoff run` on both configurations with their planted faults, then the pending list. The whole `.ci/run` of c1c92a2 on a clean clone with an empty HOME, 2026-12-27, took 27.5 minutes on 8 cores and 163.4 CPU-minutes, the user and system time of every process under it as `/usr/bin/time` counted them. That is over the project's budget of 150 CPU-minutes and 25 minutes on 8 cores, and over the 120 CPU-minutes and 20 minutes at which the sign-off aims, so that the drawn blocks still fit. The machine was slower that day: the same `.ci/run` of 182d47f, the circuit before this release, run right after it on the same machine, took 26.7 minutes and 160.4 CPU-minutes, against 17.6 minutes and 106 CPU-minutes for the same benches (514fc44) the day before. This release's own cost is the four new rows (settle_hot_supply, vref_psrr, tempco_mismatch_yield and amplifier_offset), about 6 CPU-minutes on that day's machine; its benches took 144.5 CPU-minutes of spec runs against 146.5 for 182d47f.
 
-The table sums the bench runs of the run of d6451f4 and of the whole CI run of 5417beb (2026-12-26, 71 minutes), the last before the sign-off was cut. Each run's CPU time is taken from the first to the last file time of its run folder, one thread a run; for 5417beb the sums come from its review (T1 in the design review).
+The table sums the bench runs of the two runs of 2026-12-27. Each run's CPU time is taken from the first to the last file time of its run folder, one thread a run.
 
-| Bench | Runs | CPU-minutes before | Seconds a run before | CPU-minutes now | Seconds a run now |
-|---|---|---|---|---|---|
-| dip | 48 | 156 | 194 | 42.2 | 53 |
-| startup | 12 | 70 | 351 | 21.1 | 105 |
-| tempco | 33 before, 3 now | 67 | 121 | 2.3 | 46 |
-| mismatch | 30 | 61 | 122 | 20.0 | 40 |
-| model | 3 | 50 | 991 | 7.9 | 157 |
-| main, idle, loop, loopstep, trim, linereg, sinks, noise, model_trim | 25 | 46 | 100 to 160 | 13.0 | 7 to 61 |
-| the three circuit faults (idle, dip, model_trim) | 18 | 26 | | 10.6 | 6 to 82 |
-| core, in signoff/coab_core.toml | 3 | | | 1.0 | 20 |
-| all bench runs | | about 480 | | 118.2 | |
+| Bench | Runs | CPU-minutes, 182d47f | CPU-minutes, c1c92a2 | Seconds a run, c1c92a2 |
+|---|---|---|---|---|
+| dip | 48 | 55.9 | 54.2 | 68 |
+| mismatch | 30 | 29.8 | 32.9 | 66 |
+| startup | 12 before, 14 now | 28.8 | 26.4 | 113 |
+| model | 3 | 10.1 | 11.0 | 221 |
+| main, idle, loop, loopstep, trim, linereg, sinks, noise, tempco, model_trim | 28 | 21.9 | 17.9 | 7 to 70 |
+| psrr | 3 | | 1.1 | 23 |
+| offset (the amplifier alone) | 100 | | 0.9 | 0.5 |
+| the three circuit faults (idle, dip, model_trim) | 18 | 13.8 | 16.0 | 16 to 76 |
+| core, in signoff/coab_core.toml | 3 | 1.4 | 1.3 | 26 |
 
-The spec rows of signoff/coab.toml took 13.9 minutes of that run, its faults 5.1 and signoff/coab_core.toml 0.5. signoff gives each planted fault an equal share of the cores, so the twelve dip runs of monitor_reset_tied run two at a time. What was cut, and what each cut moved, is in the design review (Lean sign-off).
+signoff gives each planted fault an equal share of the cores, so the twelve dip runs of monitor_reset_tied run two at a time. What the lean sign-off cut, and what each cut moved, is in the design review (Lean sign-off).
 
 ## Contents
 
