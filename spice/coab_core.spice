@@ -108,7 +108,7 @@ XS0 t1 t0 vss coab_core_rt ; segment 0, 1 unit, lowest where its switch has the 
 
 * mirror, one unit is 25 nA
 * legs a, b, o and k match; legs n, c, t and p set only bias and take a quarter-area unit of the same w/l
-XMa1 pa vgp vdd vdd sg13_hv_pmos w=1u l=48u ; 0.25 V of overdrive, so a threshold step moves the leg ratio by 6%/V and mostly as ptat, leg a has four units
+XMa1 pa vgp vdd vdd sg13_hv_pmos w=1u l=48u ; 0.25 V of overdrive and gm/id 6.4 /V against 10.1 at 16 um, so a threshold step moves the leg ratio by 0.64%/mV, leg a has four units
 XMa2 pa vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
 XMa3 pa vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
 XMa4 pa vgp vdd vdd sg13_hv_pmos w=1u l=48u ; unit, as above
@@ -128,7 +128,7 @@ XMn1 pn vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; amplifier nmos bias, three units
 XMn2 pn vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; unit, as above
 XMn3 pn vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; unit, as above
 XMc1 pc vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; bank cascode bias, one unit, as the bias units
-XMt1 itail vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; amplifier tail, four units without cascode for headroom at 2.0 V; the fourfold detector current sets the latch at 2.0 V and 70 C
+XMt1 itail vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; amplifier tail, four units without cascode for headroom at 2.0 V; the doubled detector current sets the latch at 2.0 V and 70 C
 XMt2 itail vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; unit, as above
 XMt3 itail vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; unit, as above
 XMt4 itail vgp vdd vdd sg13_hv_pmos w=0.5u l=24u ; unit, as above
