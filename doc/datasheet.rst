@@ -1,11 +1,11 @@
 Coab nanopower bandgap reference and bias generator
 ===================================================
 
-Coab is a bandgap reference with two current sinks for the IHP SG13G2 process. It gives a trimmed reference near 1.023 V and cascoded sinks of 100 nA and 200 nA, draws about 0.67 uA from a 2.0 to 3.6 V battery at typical conditions, and works from 0 to 70 C. An op-amp forces the delta-VBE of an 8:1 pair of npn13G2 groups across R1, and the mirror copies that current through R2 into a third group, so that
+Coab is a bandgap reference with two current sinks for the IHP SG13G2 process. It gives a trimmed reference near 1.023 V and cascoded sinks of 100 nA and 200 nA, draws 0.805 uA from a 2.0 to 3.6 V battery at typical conditions (tt, see Electrical characteristics), and works from 0 to 70 C. An op-amp forces the delta-VBE of an 8:1 pair of npn13G2 groups across R1, and the mirror copies that current through R2 into a third group, so that
 
     VREF = VBE3 + (R2/R1) (delta-VBE + Vos)
 
-where Vos is the amplifier's input offset. R2 holds a 6-bit trim on pins. A self-disabling start-up injects current into the core mirror once, latches its detector off from the core current, and restarts a core that a supply sag has left dead. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
+where Vos is the amplifier's input offset. R2 holds a 6-bit trim on pins. A self-disabling start-up injects current into the core mirror once, latches its detector off from the core current, and restarts a core that a supply sag has left dead. After a short outage of the supply, and after a fast ramp to 3.6 V at ff and 0 C, the core is started by the alive monitor instead (see Start-up). Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
 
 Block diagram
 -------------
@@ -56,7 +56,7 @@ Pins
      - trim code of R2, trim5 the most significant bit; 32 is the untrimmed mid code
    * - vref
      - output
-     - reference, for a gate load of up to 5 pF
+     - reference, for gate loads, with at least 5 pF on the pin
    * - ibn100, ibn200
      - output
      - current sinks of 100 nA and 200 nA at typical conditions, for 0.4 to 1.4 V
@@ -84,7 +84,7 @@ Operating conditions
      - 70
      - C
    * - Capacitance on vref
-     -
+     - 5
      - 5
      -
      - pF
@@ -245,13 +245,13 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - 296
      - us
    * - Start-up time, 1 us or 1 ms ramp to 2.0 V
-     - from VDD passing 1.99 V
+     - power-up of a discharged part, from VDD passing 1.99 V
      - 101
      - 
      - 331
      - us
    * - Start-up time, 1 us or 1 ms ramp to 2.0 V, hot
-     - ss, 70 C, from VDD passing 1.99 V
+     - ss, 70 C, power-up of a discharged part, from VDD passing 1.99 V
      - 205
      - 
      - 376
@@ -275,25 +275,25 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - 167
      - us
    * - Start-up pulses after the first
-     - per power-up or enable
+     - per power-up to 2.0 or 3.3 V, or enable
      - 
      - 0
      - 0
      - 
    * - VREF overshoot at start-up
-     - 3.3 V and 2.0 V, both ramps and every enable
+     - 3.3 V and 2.0 V, both ramps and every enable, 5 pF on vref
      - 0.01
      - 
      - 2.51
      - %
    * - Restart after a 10 ms sag to 0 to 1.5 V
-     - return in 1 us, from VDD passing 2.0 V
+     - return to 3.3 V in 1 us, from VDD passing 2.0 V
      - 37
      - 
      - 286
      - us
    * - Restart after a 10 ms sag to 0 to 1.5 V
-     - return over 100 us to 10 ms
+     - return to 3.3 V over 100 us to 10 ms
      - 0
      - 
      - 325
@@ -354,9 +354,16 @@ The amplifier holds node a (Q1, four units) at node b (R1 over Q2, 32 units), so
 Start-up
 ~~~~~~~~
 
-At power-up and at every enable the latch starts reset. An injector pulls vgp down, a diode of 16 mirror units is switched onto vgp to limit each leg to a quarter of the injector current, and a 0.3/100 um PMOS feeds the amplifier's bias node inb. Two sense devices, one on each amplifier input, share the amplifier's tail. Once the input pair conducts, the detector rises, the latch sets and the injection ends, so the settled start-up branch carries only leakage. VREF is within 1% of its final value about 190 us after the supply passes 2.0 V at typical conditions, and within 500 us at every corner (see Electrical characteristics).
+At a power-up of a discharged part and at every enable the latch starts reset. An injector pulls vgp down, a diode of 16 mirror units is switched onto vgp to limit each leg to a quarter of the injector current, and a 0.3/100 um PMOS feeds the amplifier's bias node inb. Two sense devices, one on each amplifier input, share the amplifier's tail. Once the input pair conducts, the detector rises, the latch sets and the injection ends, so the settled start-up branch carries only leakage. At tt VREF is within 1% of its final value 165 us after a 1 us ramp to 3.3 V passes 2.0 V, and within 500 us at every corner (see Electrical characteristics).
 
 An alive monitor keeps a 1 pF node at vdd through a PMOS copy of the mirror while the core carries current. During a supply sag it follows the supply down, because the compensation capacitor holds vgp a gate drive below vdd. If the core comes back dead, the node stays a threshold below the returning supply, and after a delay of tens of microseconds the monitor resets the latch and the detector, which starts the core again. A core that runs through the sag lifts the node before that and sees no injection.
+
+In two cases the latch comes up set on a core that carries almost no current, so the alive monitor, not the power-up injection, starts the core.
+
+- After the supply has been at 0 V for 100 us to 10 ms, the latch can still hold charge and come up set with the returning supply, so there is no power-up injection and the core starts only after the monitor's delay. A return to 3.3 or 3.6 V still settles within 500 us, but a return to 2.0 V fails the 500 us start-up time. The start-up times for ramps to 2.0 V in Electrical characteristics hold for a power-up of a discharged part, and the restart times for returns to 3.3 V.
+- At ff and 0 C, a 1 us ramp to 3.6 V couples the supply edge into the detector, which sets the latch before the core conducts. The monitor then starts the core with a second injection.
+
+Both cases were found in runs of the whole circuit with the extracted core outside the project's benches, and no row of the specification covers them: the start-up bench powers up a discharged part to 2.0 and 3.3 V, and the dip bench returns to 3.3 V.
 
 A sag to 1.0 V with a fall of about 1 us takes the core's current down to a few percent for 4 to 15 us, because the wiring of the cascode gate lags the supply. The core comes back by itself without an injection and carries 79% of its current at the end of a 10 ms sag at typical conditions. VREF cannot stay above a 1.0 V supply, so after such a sag it comes back from about 11% low at the rate of R2 and its load.
 
@@ -380,11 +387,11 @@ ibn100 is one unit and ibn200 two units of a cascoded NMOS bank whose reference 
 Application notes
 -----------------
 
-VREF is the top of R2 (about 5.1 MOhm at mid code) in the mirror's output leg. It may drive gates only. A DC load current I lowers VREF by about I times R2, so 1 nA of leakage into a load costs 5 mV. A resistive load, an ADC's sampling capacitor or a comparator input with a leakage path needs a buffer. The capacitance on VREF is outside the core loop, so it does not affect stability, but it sets a time constant of about R2 times C (25 us with the 5 pF of every bench). A larger capacitor lengthens the settling after power-up and after a code change in proportion.
+VREF is the top of R2 (about 5.1 MOhm at mid code) in the mirror's output leg. It may drive gates only. A DC load current I lowers VREF by about I times R2, so 1 nA of leakage into a load costs 5 mV. A resistive load, an ADC's sampling capacitor or a comparator input with a leakage path needs a buffer. The capacitance on VREF is outside the core loop, so it does not affect stability, but it sets a time constant of about R2 times C (25 us with the 5 pF of every bench). A larger capacitor lengthens the settling after power-up and after a code change in proportion. Keep at least 5 pF on VREF: the injector overdrives the output leg before the latch sets, and only R2 with the capacitance on VREF filters that, so with less than 5 pF VREF overshoots at power-up and at enable by far more than the overshoot row in Electrical characteristics gives.
 
 The sinks are outputs of an NMOS cascode and must be pulled up by their load to between 0.4 and 1.4 V. They are PTAT, so a circuit that needs a fixed current over temperature must take its bias elsewhere. Both sinks are off in power-down.
 
-The noise of VREF is 285 uVrms from 1 Hz to 10 kHz at typical conditions, mostly flicker noise below 100 Hz (see the noise density curve). A circuit that needs less must filter VREF with a resistor and capacitor of its own, keeping the resistor's DC current at zero.
+The noise of VREF is 195 uVrms from 1 Hz to 10 kHz at typical conditions (row noise_stretch in the CI run of c1c92a2), mostly a white floor, with flicker noise above it only below about 50 Hz (see Noise under Typical performance curves). A circuit that needs less must filter VREF with a resistor and capacitor of its own, keeping the resistor's DC current at zero.
 
 Layout
 ------

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module coab #(
-    // defaults: the tt parameters that make model CORNER=tt wrote, extracted core
+    // defaults: the tt parameters that the model bench wrote in the CI run of c1c92a2, extracted
+    // core, as the datasheet's Parameters by corner gives them
 
     // Q3 at the core current: vbe(T) = vg0 - (vg0 - vbe3_27) T/T0 - eta vt ln(T/T0)
     parameter real vbe3_27 = 0.51276,
@@ -32,18 +33,18 @@ module coab #(
     parameter real segment_tc2 = 2.10e-6,
 
     // amplifier input offset, at the supply it was found at, and its change with the supply
-    parameter real offset = -0.87e-6,
-    parameter real offset_per_volt = -2.6e-6,
+    parameter real offset = -0.69e-6,
+    parameter real offset_per_volt = -1.89e-6,
     parameter real vdd_nominal = 3.3,
 
     // supply current while enabled, at temp_nominal, and in power-down
-    parameter real supply_current = 0.669e-6,
+    parameter real supply_current = 0.805e-6,
     parameter real temp_nominal = 27.0,
-    parameter real powerdown_current = 0.91e-9,
+    parameter real powerdown_current = 0.93e-9,
 
     // VREF within 1% of final, from the supply passing vdd_min or from enable
-    parameter real startup_delay = 191e-6,
-    parameter real enable_delay = 179e-6,
+    parameter real startup_delay = 165e-6,
+    parameter real enable_delay = 158e-6,
     parameter real vdd_min = 2.0,
 
     // sink mirror ratios to the core current

@@ -1,6 +1,6 @@
 # Coab
 
-Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.80 uA (idle bench at tt, extracted core, in the CI run of c1c92a2). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
+Coab is a nanopower bandgap reference and bias generator for IHP SG13G2. It gives a trimmed reference near 1.025 V and two cascoded bias sinks of 100 nA and 200 nA, runs from a 2.0 to 3.6 V battery over 0 to 70 C, and draws about 0.80 uA (idle bench at tt, extracted core, in the CI run of c1c92a2). Its start-up injects current into the core mirror once, then latches its detector off, so the settled start-up branch carries leakage only. An alive monitor reads the mirror current and restarts a core that a supply sag has left dead, however slowly the supply comes back, while a core that runs through a sag sees no injection. Two cases differ, and the datasheet's Start-up section gives them: after a short outage of the supply the latch can come up set, so the monitor starts the core after its delay, and at ff and 0 C a 1 us ramp to 3.6 V sets the latch before the core conducts, so the monitor starts it with a second injection. Every device is a 3.3 V MOS (sg13_hv), an npn13G2, an rhigh resistor or a cap_cmim of the kit.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual: pins, operating conditions, electrical characteristics over the corners, start-up, enable, trim and the sinks, application notes, the layout and the real-number model, with typical performance curves. [doc/design_review.rst](doc/design_review.rst) keeps the review of the plan and its findings, and [doc/failures.rst](doc/failures.rst) the design failures with their causes and fixes.
 
@@ -34,7 +34,7 @@ signoff's own table, build/signoff/coab/spec/table.md, says "met on the schemati
 | line_regulation | VREF change over 2.0 to 3.6 V | at most 0.3 %/V | 0.007726 %/V | ff | met | extracted |
 | sink100_compliance | 100 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.04671% | ss vdd=2.0 | met | extracted |
 | sink200_compliance | 200 nA sink, 0.4 to 1.4 V, against its value at 0.8 V | at most 1 % | 0.04668% | ss vdd=2.0 | met | extracted |
-| noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 285.3 uVrms | tt | missed (stretch, not a limit) | extracted |
+| noise_stretch | VREF noise, 1 Hz to 10 kHz, from .noise | at most 100 uVrms | 195.1 uVrms | tt | missed (stretch, not a limit) | extracted |
 | model_agreement | model VREF against the transistors at 0, 27 and 70 C, codes 0, 32 and 63 | at most 1.5 mV | 0.02982 mV | ss | met | model against extracted |
 | restart_after_dip | VREF within 1% of final after a 10 ms sag to 0 to 1.5 V with a 1 us return, from VDD passing 2.0 V | at most 500 us | 285.9 us | ss depth=0.0 rise=1u vdd=3.3 | met | extracted |
 | restart_after_slow_dip | the same with returns over 100 us, 1 ms and 10 ms | at most 500 us | 324.6 us | ss depth=0.0 rise=1m vdd=3.3 | met | extracted |
