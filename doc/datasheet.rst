@@ -221,10 +221,10 @@ Every figure comes from the whole circuit on transistors, with coab_core extract
      - 1.342
      - uA
    * - Supply current in power-down
-     - en low, second half of 1 ms, 2.0 to 3.6 V
+     - en low, second half of 1 ms, 2.0 and 3.3 V, and 3.6 V at ff in the model bench's start-up run
      - 0.85
-     - 0.92
-     - 1.21
+     - 0.93
+     - 1.28
      - nA
    * - Start-up branch current, settled
      - 

@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval measure {
     namespace export read_table read_figures box_tc crossing settle_time \
         count_pulses worst nearest_code trim_figures span_use run_ngspice \
-        print_figures phase_margin read_raw_final drop_repeats read_codes \
+        print_figures phase_margin read_raw_final read_raw_vectors drop_repeats read_codes \
         require_core read_trim_run settle_band window count_rises \
         peak step_response last_near_floor peaking read_sweep require_dc_op
 
@@ -504,9 +504,11 @@ proc measure::peaking {freqs magnitudes} {
     list [expr {([lindex $magnitudes $best] / $low - 1) * 100}] [lindex $freqs $best]
 }
 
-# final point of an ascii rawfile, as a dict of vector name and value
-proc measure::read_raw_final {path} {
-    set lines [read_lines $path "rawfile"]
+# the point count of an ascii rawfile and the name and value of each vector at its last
+# point, in the file's order with repeats kept, since ngspice gives two noise sources of an
+# osdi mosfet the same name; what names the file in errors
+proc measure::read_raw_vectors {path what} {
+    set lines [read_lines $path $what]
     set count ""
     set points ""
     set names {}
@@ -514,36 +516,55 @@ proc measure::read_raw_final {path} {
     foreach line $lines {
         incr index
         switch -glob -- $line {
-            "No. Variables:*" {set count [integer [lindex $line end] "rawfile variable count"]}
-            "No. Points:*" {set points [integer [lindex $line end] "rawfile point count"]}
+            "No. Variables:*" {set count [integer [lindex $line end] "$what variable count"]}
+            "No. Points:*" {set points [integer [lindex $line end] "$what point count"]}
             "Flags:*" {
                 if {[string match *complex* $line]} {
-                    error "rawfile $path holds complex data"
+                    error "$what: $path holds complex data"
                 }
             }
-            "Binary:*" {error "rawfile $path is binary"}
-            "Variables:*" {set names [lrange $lines $index [expr {$index + $count - 1}]]}
+            "Binary:*" {error "$what: $path is binary"}
+            "Variables:*" {
+                if {$count eq ""} {
+                    error "$what: $path lists variables before their count"
+                }
+                # index, name, type, and for a sweep variable attributes such as grid=3
+                set expected 0
+                foreach entry [lrange $lines $index [expr {$index + $count - 1}]] {
+                    set fields [regexp -all -inline {\S+} $entry]
+                    if {[llength $fields] < 3 || [lindex $fields 0] ne $expected} {
+                        error "$what: $path has a garbled variable line \"$entry\""
+                    }
+                    lappend names [lindex $fields 1]
+                    incr expected
+                }
+            }
             "Values:*" {
-                set values [concat {*}[lrange $lines $index end]]
+                set values [regexp -all -inline {\S+} [join [lrange $lines $index end] " "]]
                 break
             }
         }
     }
     if {$count eq "" || $points eq "" || ![info exists values]} {
-        error "rawfile $path lacks its header or values"
+        error "$what: $path lacks its header or values"
     }
     if {$points < 1} {
-        error "rawfile $path holds no point"
+        error "$what: $path holds no point"
     }
-    if {[llength $values] != $points * ($count + 1)} {
-        error "rawfile $path holds [llength $values] tokens, $points points of $count variables expected"
+    if {[llength $names] != $count || [llength $values] != $points * ($count + 1)} {
+        error "$what: $path holds [llength $names] names and [llength $values] tokens,\
+            $points points of $count variables expected"
     }
-    set final {}
-    set last [lrange $values end-[expr {$count - 1}] end]
-    foreach entry $names value $last {
-        dict set final [lindex $entry 1] [number $value "rawfile value"]
+    set result {}
+    foreach name $names value [lrange $values end-[expr {$count - 1}] end] {
+        lappend result $name [number $value "$what $name"]
     }
-    return $final
+    list $points $result
+}
+
+# final point of an ascii rawfile, as a dict of vector name and value
+proc measure::read_raw_final {path} {
+    dict create {*}[lindex [read_raw_vectors $path rawfile] 1]
 }
 
 # wrdata rounds time to its print precision, so steps shorter than that repeat a

@@ -114,52 +114,17 @@ proc noise::parts {freqs densities white flicker total} {
     list [expr {$total * sqrt($white_part / $sum)}] [expr {$total * sqrt($flicker_part / $sum)}]
 }
 
-# name and value of each vector of a one-point ascii rawfile, repeats kept, since
-# ngspice gives two sources of an osdi mosfet the same name
+# name and value of each vector of the one-point rawfile of source totals, without the v()
+# that ngspice puts round each name
 proc noise::read_vectors {path} {
-    set lines [measure::read_lines $path "noise sources"]
-    set count ""
-    set points ""
-    set names {}
-    set index 0
-    foreach line $lines {
-        incr index
-        switch -glob -- $line {
-            "No. Variables:*" {set count [measure::integer [lindex $line end] "noise sources variable count"]}
-            "No. Points:*" {set points [measure::integer [lindex $line end] "noise sources point count"]}
-            "Binary:*" {error "noise sources: $path is binary"}
-            "Variables:*" {
-                if {$count eq ""} {
-                    error "noise sources: $path lists variables before their count"
-                }
-                foreach entry [lrange $lines $index [expr {$index + $count - 1}]] {
-                    set fields [split [string trim $entry] \t]
-                    if {[llength $fields] != 3} {
-                        error "noise sources: $path has a garbled variable line \"$entry\""
-                    }
-                    set name [lindex $fields 1]
-                    regexp {^v\((.*)\)$} $name -> name
-                    lappend names $name
-                }
-            }
-            "Values:*" {
-                set values [regexp -all -inline {\S+} [join [lrange $lines $index end] " "]]
-                break
-            }
-        }
-    }
-    if {$count eq "" || $points eq "" || ![info exists values]} {
-        error "noise sources: $path lacks its header or values"
-    }
+    lassign [measure::read_raw_vectors $path "noise sources"] points vectors
     if {$points != 1} {
         error "noise sources: $path holds $points points, one expected"
     }
-    if {[llength $names] != $count || [llength $values] != $count + 1} {
-        error "noise sources: $path holds [llength $names] names and [llength $values] tokens for $count variables"
-    }
     set result {}
-    foreach name $names token [lrange $values 1 end] {
-        lappend result $name [measure::number $token "noise sources $name"]
+    foreach {name value} $vectors {
+        regexp {^v\((.*)\)$} $name -> name
+        lappend result $name $value
     }
     return $result
 }

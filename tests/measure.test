@@ -4,6 +4,7 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. scripts measure.tcl]
+source [file join $here rawfile.tcl]
 
 # temporary files stay outside the work tree
 close [file tempfile probe]
@@ -754,14 +755,8 @@ test peaking-2.3 {missing magnitudes fail} -body {
 
 # an ascii rawfile of two points of time, v(vref) and v(xdut.vgp), written by the test
 proc raw_case {name flags values} {
-    set text "Title: * settle\nDate: Fri Dec 25 10:01:17  2026\nPlotname: Transient Analysis\n"
-    append text "Flags: $flags\nNo. Variables: 3\nNo. Points: 2\nVariables:\n"
-    append text "\t0\ttime\ttime\n\t1\tv(vref)\tvoltage\n\t2\tv(xdut.vgp)\tvoltage\nValues:\n"
-    append text " 0\t1.0e-03\n\t1.020000e+00\n\t2.500000e+00\n 1\t1.5e-03\n"
-    foreach value $values {
-        append text "\t$value\n"
-    }
-    return [makeFile $text $name]
+    makeFile [rawfile_text "Transient Analysis" $flags {time time v(vref) voltage v(xdut.vgp) voltage} \
+        [list {1.0e-03 1.020000e+00 2.500000e+00} [list 1.5e-03 {*}$values]]] $name
 }
 
 test read_raw_final-1.1 {last point of each vector} -body {
@@ -784,6 +779,31 @@ test read_raw_final-1.4 {complex data is refused} -body {
 test read_raw_final-1.5 {a missing file is refused} -body {
     measure::read_raw_final [file join $cases no_such.raw]
 } -returnCodes error -match glob -result {*no such file*}
+
+test read_raw_vectors-1.1 {last point in the file's order, a repeated name kept twice} -body {
+    measure::read_raw_vectors [makeFile [rawfile_text "Integrated Noise" real \
+        {v(onoise_total) voltage v(onoise_a) voltage v(onoise_a) voltage} {{6e-6 2e-6 3e-6}}] \
+        repeats.raw] sources
+} -match approx -result {1 {v(onoise_total) 6e-6 v(onoise_a) 2e-6 v(onoise_a) 3e-6}}
+
+test read_raw_vectors-1.2 {a sweep variable with a grid attribute, the last of three points} -body {
+    measure::read_raw_vectors [makeFile [rawfile_text "AC Analysis" real \
+        {frequency "frequency\tgrid=3" v(vref) voltage} {{1 0.5} {10 0.25} {100 0.125}}] \
+        grid.raw] spectrum
+} -match approx -result {3 {frequency 100 v(vref) 0.125}}
+
+test read_raw_vectors-2.1 {a variable line without its type is refused} -body {
+    measure::read_raw_vectors [makeFile [rawfile_text "Integrated Noise" real \
+        {v(onoise_total) voltage v(onoise_a) ""} {{6e-6 2e-6}}] untyped.raw] sources
+} -returnCodes error -match glob -result {sources: *untyped.raw has a garbled variable line "*v(onoise_a)*"}
+
+test read_raw_vectors-2.2 {variable lines out of order are refused} -setup {
+    set text [rawfile_text "Integrated Noise" real {v(a) voltage v(b) voltage} {{1e-6 2e-6}}]
+    set path [makeFile [string map [list "\t0\tv(a)" "\t1\tv(a)" "\t1\tv(b)" "\t0\tv(b)"] $text] \
+        swapped.raw]
+} -body {
+    measure::read_raw_vectors $path sources
+} -returnCodes error -match glob -result {sources: *swapped.raw has a garbled variable line "*1*v(a)*"}
 
 # core checks
 

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
 source [file join $root scripts model.tcl]
+source [file join $here rawfile.tcl]
 
 close [file tempfile probe]
 file delete $probe
@@ -277,18 +278,11 @@ test state_written-2.2 {a control with two dc sweeps fails} -body {
 
 # a dc temperature leg of two points as ngspice writes it in ascii, with a device internal node
 proc leg_raw {} {
-    set points {{27.0 1.0253686 0.0121 0.0121 -6.692361e-7} {28.0 1.025364 0.0123 0.0123 -6.701e-7}}
-    set lines [list "Title: * coab leg_28" "Plotname: DC transfer characteristic" "Flags: real" \
-        "No. Variables: 5" "No. Points: 2" "Variables:" \
-        "\t0\ttemp-sweep\ttemp-sweep" "\t1\tv(vref)\tvoltage" "\t2\tv(xdut.xcore.e2)\tvoltage" \
-        "\t3\tv(n.xdut.xcore.xq1.npn13g2#c)\tvoltage" "\t4\ti(vsup)\tcurrent" "Values:"]
-    foreach point $points index {0 1} {
-        lappend lines " $index\t[lindex $point 0]"
-        foreach value [lrange $point 1 end] {
-            lappend lines "\t$value"
-        }
-    }
-    return [makeFile [join $lines \n] leg_28.raw]
+    makeFile [rawfile_text "DC transfer characteristic" real \
+        {temp-sweep temp-sweep v(vref) voltage v(xdut.xcore.e2) voltage
+            v(n.xdut.xcore.xq1.npn13g2#c) voltage i(vsup) current} \
+        {{27.0 1.0253686 0.0121 0.0121 -6.692361e-7} {28.0 1.025364 0.0123 0.0123 -6.701e-7}}] \
+        leg_28.raw
 }
 
 test nodeset_lines-1.1 {node voltages of the last point, without device internals or currents} -body {

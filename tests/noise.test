@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
 source [file join $root scripts noise.tcl]
+source [file join $here rawfile.tcl]
 
 # temporary files stay outside the work tree
 close [file tempfile probe]
@@ -41,6 +42,7 @@ proc run_folder {name files} {
     file mkdir $path
     lappend ::folders $path
     foreach {case target} $files {
+        # a case given with its whole path is one the test wrote
         file copy [file join $::cases $case] [file join $path $target]
     }
     return $path
@@ -150,43 +152,83 @@ test spectrum-2.3 {a zero density is refused} -setup {
 
 # sources and the amplifier's share
 
+# the source totals of a noise run, one point as bench/noise.sp writes it: in the amplifier a
+# resistor's thermal noise, an input device's flicker noise twice under one name and its channel
+# noise; in the core a mirror device's flicker noise and an npn's collector shot noise; the
+# supply resistor; beside them the input-referred totals and the sums of each device, which
+# are not sources. The sources add up to onoise_total, 6 uV, and the amplifier's make 15/36 of
+# its power. changes gives variable indices and the values that replace theirs.
+proc sources_raw {name {changes {}}} {
+    set variables {
+        v(onoise_total_r.xdut.xota.xc1.r1_thermal) voltage
+        v(inoise_total) voltage
+        v(onoise_total) voltage
+        v(inoise_total_n.xdut.xota.xma.nsg13_hv_nmos) voltage
+        v(onoise_total_n.xdut.xota.xma.nsg13_hv_nmos) voltage
+        v(onoise_total_n.xdut.xota.xma.nsg13_hv_nmos_flicker) voltage
+        v(onoise_total_n.xdut.xota.xma.nsg13_hv_nmos_flicker) voltage
+        v(onoise_total_n.xdut.xota.xma.nsg13_hv_nmos_idid) voltage
+        v(onoise_total_r.xdut.xota.xc1.r1) voltage
+        v(onoise_total_n.xdut.xcore.x12.nsg13_hv_pmos) voltage
+        v(onoise_total_n.xdut.xcore.x12.nsg13_hv_pmos_flicker) voltage
+        v(onoise_total_q.xdut.xcore.x948.qnpn13g2) voltage
+        v(onoise_total_q.xdut.xcore.x948.qnpn13g2_ic) voltage
+        v(onoise_total_rsup) voltage
+        v(onoise_total_rsup_thermal) voltage
+    }
+    set values {1e-6 0.47 6e-6 0.2 1e-3 1e-6 3e-6 2e-6 1e-6 2e-3 4e-6 2e-6 2e-6 1e-6 1e-6}
+    foreach {index value} $changes {
+        lset values $index $value
+    }
+    makeFile [rawfile_text "Integrated Noise" real $variables [list $values]] $name
+}
+
+set sources_case [sources_raw noise_sources.raw]
+
 test read_vectors-1.1 {names unwrapped, repeats kept, in the file's order} -body {
-    set vectors [noise::read_vectors [file join $cases noise_sources.raw]]
+    set vectors [noise::read_vectors $sources_case]
     list [llength $vectors] [lrange $vectors 0 1] [lrange $vectors 10 13]
 } -match approx -result {30 {onoise_total_r.xdut.xota.xc1.r1_thermal 1e-6}
     {onoise_total_n.xdut.xota.xma.nsg13_hv_nmos_flicker 1e-6 onoise_total_n.xdut.xota.xma.nsg13_hv_nmos_flicker 3e-6}}
 
 test read_vectors-2.1 {a nan source is refused} -body {
-    noise::read_vectors [file join $cases noise_sources_garbled.raw]
-} -returnCodes error -match glob -result {*nsg13_hv_nmos_idid: not a number: "nan"}
+    noise::read_vectors [sources_raw noise_sources_garbled.raw {7 nan}]
+} -returnCodes error -match glob -result {*nsg13_hv_nmos_idid): not a number: "nan"}
 
 test read_vectors-2.2 {a missing file is refused} -body {
     noise::read_vectors [file join $cases noise_absent.raw]
 } -returnCodes error -match glob -result {noise sources: no such file*}
 
 test read_vectors-2.3 {a file cut short is refused} -setup {
-    set channel [open [file join $cases noise_sources.raw] r]
+    set channel [open $sources_case r]
     set lines [split [read $channel] \n]
     close $channel
     set path [makeFile [join [lrange $lines 0 end-3] \n] cut.raw]
 } -body {
     noise::read_vectors $path
-} -returnCodes error -match glob -result {noise sources: *cut.raw holds 15 names and 14 tokens for 15 variables}
+} -returnCodes error -match glob -result {noise sources: *cut.raw holds 15 names and 14 tokens, 1 points of 15 variables expected}
+
+test read_vectors-2.4 {a plot of two points is not the source totals and is refused} -setup {
+    set path [makeFile [rawfile_text "Integrated Noise" real {v(onoise_total) voltage} {{6e-6} {7e-6}}] \
+        two.raw]
+} -body {
+    noise::read_vectors $path
+} -returnCodes error -match glob -result {noise sources: *two.raw holds 2 points, one expected}
 
 test block_share-1.1 {the amplifier's sources, both flicker sources counted, device sums left out} -body {
-    noise::block_share [noise::read_vectors [file join $cases noise_sources.raw]] xota
+    noise::block_share [noise::read_vectors $sources_case] xota
 } -match approx -result [expr {15.0 / 36 * 100}]
 
 test block_share-1.2 {the core's sources} -body {
-    noise::block_share [noise::read_vectors [file join $cases noise_sources.raw]] xcore
+    noise::block_share [noise::read_vectors $sources_case] xcore
 } -match approx -result [expr {20.0 / 36 * 100}]
 
 test block_share-2.1 {sources that do not make up the total are refused} -body {
-    noise::block_share [noise::read_vectors [file join $cases noise_sources_short.raw]] xota
+    noise::block_share [noise::read_vectors [sources_raw noise_sources_short.raw {2 1.2e-5}]] xota
 } -returnCodes error -result {noise share: the sources add up to 6 uV, the total is 12 uV}
 
 test block_share-2.2 {a block without sources is refused} -body {
-    noise::block_share [noise::read_vectors [file join $cases noise_sources.raw]] xbank
+    noise::block_share [noise::read_vectors $sources_case] xbank
 } -returnCodes error -result {noise share: no source inside xbank}
 
 test block_share-2.3 {a plot without the total is refused} -body {
@@ -196,7 +238,7 @@ test block_share-2.3 {a plot without the total is refused} -body {
 # the post
 
 test post-1.1 {figures of the case spectrum and sources} -setup {
-    set run [run_folder post {noise_spectrum.dat noise.dat noise_sources.raw noise_sources.raw}]
+    set run [run_folder post [list noise_spectrum.dat noise.dat $sources_case noise_sources.raw]]
 } -body {
     set figures [noise::post $run [dict create vref_uvrms [expr {$case_total * 1e6}] rhigh_noise_ratio 1.0]]
     lmap name {vref_white_nv_rthz vref_flicker_corner_hz vref_white_uvrms vref_flicker_uvrms vref_ota_share_pct} {
@@ -205,7 +247,7 @@ test post-1.1 {figures of the case spectrum and sources} -setup {
 } -match integrated -result [list 100 100 9.9995 3.0349 [expr {15.0 / 36 * 100}]]
 
 test post-1.2 {run on its own, the script prints its figures alone} -setup {
-    set run [run_folder alone {noise_spectrum.dat noise.dat noise_sources.raw noise_sources.raw}]
+    set run [run_folder alone [list noise_spectrum.dat noise.dat $sources_case noise_sources.raw]]
     set channel [open [file join $run noise.log] w]
     puts $channel "rhigh_noise_ratio = 1.00025\nvref_uvrms = [expr {$case_total * 1e6}]"
     close $channel
@@ -222,13 +264,13 @@ test post-1.2 {run on its own, the script prints its figures alone} -setup {
 } -result {vref_white_nv_rthz vref_flicker_corner_hz vref_white_uvrms vref_flicker_uvrms vref_fit_dev_pct vref_ota_share_pct}
 
 test post-2.1 {a deck that printed no total fails} -setup {
-    set run [run_folder post_nototal {noise_spectrum.dat noise.dat noise_sources.raw noise_sources.raw}]
+    set run [run_folder post_nototal [list noise_spectrum.dat noise.dat $sources_case noise_sources.raw]]
 } -body {
     noise::post $run [dict create rhigh_noise_ratio 1.0]
 } -returnCodes error -result {noise post: no figure vref_uvrms}
 
 test post-2.2 {a spectrum that stops at 1 kHz fails} -setup {
-    set run [run_folder post_short {noise_sources.raw noise_sources.raw}]
+    set run [run_folder post_short [list $sources_case noise_sources.raw]]
     set channel [open [file join $run noise.dat] w]
     foreach f [lrange [lindex [spectrum 1e-14 1e-12] 0] 0 60] {
         puts $channel "$f [expr {sqrt(1e-14 + 1e-12 / $f)}]"

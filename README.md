@@ -156,6 +156,6 @@ signoff gives each planted fault an equal share of the cores, so the twelve dip 
 | scripts/ | Tcl measurements, the two-pass runner, the transient runner (repeats a stalled run at finer tolerances, then on a finer grid), the seeded runner (one settled run, then dc sweeps over the trim codes or temperature), the tempco bench, the model bench and the collector of the datasheet curves |
 | model/ | the real-number SystemVerilog model and its self-checking testbench |
 | layout/ | the layout script of coab_core, its picture script and the configuration that extracts it |
-| tests/ | tcltest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
+| tests/ | tcltest tests, the helper that writes their rawfiles (tests/rawfile.tcl), their inputs in tests/cases/, the planted faults in tests/faults/ |
 | signoff/ | the locked limits, including those of the blocks still to draw, the two configurations and the pending list |
 | doc/ | the datasheet, the design review, the design failures, the layout picture, and the typical performance curves with the gnuplot script that draws them (doc/plots/) |
