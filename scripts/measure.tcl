@@ -528,10 +528,11 @@ proc measure::read_raw_vectors {path what} {
                 if {$count eq ""} {
                     error "$what: $path lists variables before their count"
                 }
-                # index, name, type, and for a sweep variable attributes such as grid=3
+                # index, name, type, and for a sweep variable attributes such as grid=3, apart
+                # by tabs; a name may hold spaces, as the rhigh model's noise sources do
                 set expected 0
                 foreach entry [lrange $lines $index [expr {$index + $count - 1}]] {
-                    set fields [regexp -all -inline {\S+} $entry]
+                    set fields [split [string trim $entry] \t]
                     if {[llength $fields] < 3 || [lindex $fields 0] ne $expected} {
                         error "$what: $path has a garbled variable line \"$entry\""
                     }

@@ -792,6 +792,12 @@ test read_raw_vectors-1.2 {a sweep variable with a grid attribute, the last of t
         grid.raw] spectrum
 } -match approx -result {3 {frequency 100 v(vref) 0.125}}
 
+test read_raw_vectors-1.3 {a name with spaces is read whole} -body {
+    measure::read_raw_vectors [makeFile [rawfile_text "Integrated Noise" real \
+        {v(onoise_total) voltage {v(onoise_r_body thermal noise)} voltage} {{6e-6 2e-6}}] \
+        spaced.raw] sources
+} -match approx -result {1 {v(onoise_total) 6e-6 {v(onoise_r_body thermal noise)} 2e-6}}
+
 test read_raw_vectors-2.1 {a variable line without its type is refused} -body {
     measure::read_raw_vectors [makeFile [rawfile_text "Integrated Noise" real \
         {v(onoise_total) voltage v(onoise_a) ""} {{6e-6 2e-6}}] untyped.raw] sources

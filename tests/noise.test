@@ -154,10 +154,11 @@ test spectrum-2.3 {a zero density is refused} -setup {
 
 # the source totals of a noise run, one point as bench/noise.sp writes it: in the amplifier a
 # resistor's thermal noise, an input device's flicker noise twice under one name and its channel
-# noise; in the core a mirror device's flicker noise and an npn's collector shot noise; the
-# supply resistor; beside them the input-referred totals and the sums of each device, which
-# are not sources. The sources add up to onoise_total, 6 uV, and the amplifier's make 15/36 of
-# its power. changes gives variable indices and the values that replace theirs.
+# noise; in the core a mirror device's flicker noise, an npn's collector shot noise and an
+# rhigh body's thermal noise, whose name holds spaces as the kit's model writes it; the supply
+# resistor; beside them the input-referred totals and the sums of each device, which are not
+# sources. The sources add up to onoise_total, 10 uV, and the amplifier's make 15/100 of its
+# power, the core's 84/100. changes gives variable indices and the values that replace theirs.
 proc sources_raw {name {changes {}}} {
     set variables {
         v(onoise_total_r.xdut.xota.xc1.r1_thermal) voltage
@@ -175,8 +176,10 @@ proc sources_raw {name {changes {}}} {
         v(onoise_total_q.xdut.xcore.x948.qnpn13g2_ic) voltage
         v(onoise_total_rsup) voltage
         v(onoise_total_rsup_thermal) voltage
+        v(onoise_total_n.xdut.xcore.x0.nr1) voltage
+        {v(onoise_total_n.xdut.xcore.x0.nr1_body thermal noise)} voltage
     }
-    set values {1e-6 0.47 6e-6 0.2 1e-3 1e-6 3e-6 2e-6 1e-6 2e-3 4e-6 2e-6 2e-6 1e-6 1e-6}
+    set values {1e-6 0.47 10e-6 0.2 1e-3 1e-6 3e-6 2e-6 1e-6 2e-3 4e-6 2e-6 2e-6 1e-6 1e-6 3e-3 8e-6}
     foreach {index value} $changes {
         lset values $index $value
     }
@@ -185,11 +188,12 @@ proc sources_raw {name {changes {}}} {
 
 set sources_case [sources_raw noise_sources.raw]
 
-test read_vectors-1.1 {names unwrapped, repeats kept, in the file's order} -body {
+test read_vectors-1.1 {names unwrapped and whole, repeats kept, in the file's order} -body {
     set vectors [noise::read_vectors $sources_case]
-    list [llength $vectors] [lrange $vectors 0 1] [lrange $vectors 10 13]
-} -match approx -result {30 {onoise_total_r.xdut.xota.xc1.r1_thermal 1e-6}
-    {onoise_total_n.xdut.xota.xma.nsg13_hv_nmos_flicker 1e-6 onoise_total_n.xdut.xota.xma.nsg13_hv_nmos_flicker 3e-6}}
+    list [llength $vectors] [lrange $vectors 0 1] [lrange $vectors 10 13] [lrange $vectors end-1 end]
+} -match approx -result {34 {onoise_total_r.xdut.xota.xc1.r1_thermal 1e-6}
+    {onoise_total_n.xdut.xota.xma.nsg13_hv_nmos_flicker 1e-6 onoise_total_n.xdut.xota.xma.nsg13_hv_nmos_flicker 3e-6}
+    {{onoise_total_n.xdut.xcore.x0.nr1_body thermal noise} 8e-6}}
 
 test read_vectors-2.1 {a nan source is refused} -body {
     noise::read_vectors [sources_raw noise_sources_garbled.raw {7 nan}]
@@ -206,7 +210,7 @@ test read_vectors-2.3 {a file cut short is refused} -setup {
     set path [makeFile [join [lrange $lines 0 end-3] \n] cut.raw]
 } -body {
     noise::read_vectors $path
-} -returnCodes error -match glob -result {noise sources: *cut.raw holds 15 names and 14 tokens, 1 points of 15 variables expected}
+} -returnCodes error -match glob -result {noise sources: *cut.raw holds 17 names and 16 tokens, 1 points of 17 variables expected}
 
 test read_vectors-2.4 {a plot of two points is not the source totals and is refused} -setup {
     set path [makeFile [rawfile_text "Integrated Noise" real {v(onoise_total) voltage} {{6e-6} {7e-6}}] \
@@ -217,15 +221,15 @@ test read_vectors-2.4 {a plot of two points is not the source totals and is refu
 
 test block_share-1.1 {the amplifier's sources, both flicker sources counted, device sums left out} -body {
     noise::block_share [noise::read_vectors $sources_case] xota
-} -match approx -result [expr {15.0 / 36 * 100}]
+} -match approx -result [expr {15.0 / 100 * 100}]
 
 test block_share-1.2 {the core's sources} -body {
     noise::block_share [noise::read_vectors $sources_case] xcore
-} -match approx -result [expr {20.0 / 36 * 100}]
+} -match approx -result [expr {84.0 / 100 * 100}]
 
 test block_share-2.1 {sources that do not make up the total are refused} -body {
     noise::block_share [noise::read_vectors [sources_raw noise_sources_short.raw {2 1.2e-5}]] xota
-} -returnCodes error -result {noise share: the sources add up to 6 uV, the total is 12 uV}
+} -returnCodes error -result {noise share: the sources add up to 10 uV, the total is 12 uV}
 
 test block_share-2.2 {a block without sources is refused} -body {
     noise::block_share [noise::read_vectors $sources_case] xbank
@@ -244,7 +248,7 @@ test post-1.1 {figures of the case spectrum and sources} -setup {
     lmap name {vref_white_nv_rthz vref_flicker_corner_hz vref_white_uvrms vref_flicker_uvrms vref_ota_share_pct} {
         dict get $figures $name
     }
-} -match integrated -result [list 100 100 9.9995 3.0349 [expr {15.0 / 36 * 100}]]
+} -match integrated -result [list 100 100 9.9995 3.0349 [expr {15.0 / 100 * 100}]]
 
 test post-1.2 {run on its own, the script prints its figures alone} -setup {
     set run [run_folder alone [list noise_spectrum.dat noise.dat $sources_case noise_sources.raw]]
