@@ -8,9 +8,9 @@ R2 has 147 fixed units ru, the unit of R1, and six binary segments of 1 to 32 tr
 
 ## Results
 
-Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole CI run of 9fb770d printed them, on the circuit of c1c92a2: `.ci/run` on a clean clone with an empty HOME, 2026-12-27, in which both configurations ended SIGNOFF PASS with all four planted faults caught. Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists, except the two model rows, which compare the real-number model with that circuit or judge the model itself. The stretch rows are goals beyond the limits, and the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0274 V).
+Worst figure of each row over the corners (tt, ss, ff), the conditions of its bench and, where a row says so, mismatch samples, as the whole CI runs of 9fb770d and a430a15 printed them (both the same, on the circuit of c1c92a2): `.ci/run` on a clean clone with an empty HOME, 2026-12-27, in which both configurations ended SIGNOFF PASS with all four planted faults caught. Every figure comes from the whole circuit with coab_core extracted from its layout (build/pex/coab_core.spice, see Layout) and the other four blocks from their SPICE netlists, except the two model rows, which compare the real-number model with that circuit or judge the model itself. The stretch rows are goals beyond the limits, and the noise stretch goal is missed. The drawn core's own configuration, `signoff run signoff/coab_core.toml` in the same run, reported no DRC error, an LVS match and core_vref within its limits at every corner (1.0254 to 1.0274 V).
 
-signoff's own table, build/signoff/coab/spec/table.md, says "met on the schematic" for every row, because a configuration of kind models labels its rows so whatever netlist its [[cell]] entry gives. What a row simulated is in the cells.spice of each of its runs (build/signoff/coab/spec/BENCH/WHERE/cells.spice), whose second line reads "coab_core, extracted by the project" in every run of signoff/coab.toml that simulates the core (126 of 126 in the CI run of 9fb770d; the 100 runs of the offset bench simulate the amplifier alone). The Core column below says the same.
+signoff's own table, build/signoff/coab/spec/table.md, says "met on the schematic" for every row, because a configuration of kind models labels its rows so whatever netlist its [[cell]] entry gives. What a row simulated is in the cells.spice of each of its runs (build/signoff/coab/spec/BENCH/WHERE/cells.spice), whose second line reads "coab_core, extracted by the project" in every run of signoff/coab.toml that simulates the core (126 of 126 in the CI runs of 9fb770d and a430a15; the 100 runs of the offset bench simulate the amplifier alone). The Core column below says the same.
 
 | Row | What | Limit | Worst | Where | Status | Core |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ make crossings CROSSING=tt_70c CROSSING_BENCHES="main loop"   # some benches at 
 
 ## CI
 
-`make test` is what CI runs (`.ci/run`): the unit tests, the layout and its extraction, then `signoff run` on both configurations with their planted faults, then the pending list. The last whole `.ci/run`, of 9fb770d (the circuit of c1c92a2, with the documents corrected) on a clean clone with an empty HOME, 2026-12-27, took 20.5 minutes on 8 cores and 121.3 CPU-minutes, the user and system time of every process under it as `/usr/bin/time` counted them, and printed the same figures as the run of c1c92a2. That is within the project's budget of 150 CPU-minutes and 25 minutes on 8 cores, and 1.3 CPU-minutes and half a minute over the 120 CPU-minutes and 20 minutes at which the sign-off aims, so that the drawn blocks still fit. The whole `.ci/run` of c1c92a2 earlier that day took 27.5 minutes and 163.4 CPU-minutes, over both. The machine was slower at that run: the same `.ci/run` of 182d47f, the circuit before this release, run right after it on the same machine, took 26.7 minutes and 160.4 CPU-minutes, against 17.6 minutes and 106 CPU-minutes for the same benches (514fc44) the day before. This release's own cost is the four new rows (settle_hot_supply, vref_psrr, tempco_mismatch_yield and amplifier_offset), about 6 CPU-minutes on that day's machine; its benches took 144.5 CPU-minutes of spec runs against 146.5 for 182d47f.
+`make test` is what CI runs (`.ci/run`): the unit tests, the layout and its extraction, then `signoff run` on both configurations with their planted faults, then the pending list. The last whole `.ci/run`, of a430a15 (the circuit of c1c92a2) on a clean clone with an empty HOME, 2026-12-27, took 22.0 minutes on 8 cores and 128.0 CPU-minutes, the user and system time of every process under it as the shell's `time` counted them, and printed the same figures as the run of 9fb770d before it (20.5 minutes, 121.3 CPU-minutes). That is within the project's budget of 150 CPU-minutes and 25 minutes on 8 cores, and 8 CPU-minutes and 2 minutes over the 120 CPU-minutes and 20 minutes at which the sign-off aims, so that the drawn blocks still fit. The whole `.ci/run` of c1c92a2 earlier that day took 27.5 minutes and 163.4 CPU-minutes, over both. The machine was slower at that run: the same `.ci/run` of 182d47f, the circuit before this release, run right after it on the same machine, took 26.7 minutes and 160.4 CPU-minutes, against 17.6 minutes and 106 CPU-minutes for the same benches (514fc44) the day before. This release's own cost is the four new rows (settle_hot_supply, vref_psrr, tempco_mismatch_yield and amplifier_offset), about 6 CPU-minutes on that day's machine; its benches took 144.5 CPU-minutes of spec runs against 146.5 for 182d47f.
 
 The table sums the bench runs of the two runs of 2026-12-27. Each run's CPU time is taken from the first to the last file time of its run folder, one thread a run.
 
